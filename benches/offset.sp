@@ -1,0 +1,26 @@
+* offset: v(out) - v(vin) at DC, mid code 16, normal mode, settled in a transient; prints vos_mv.
+.include ../cells/notch.sp
+.param vdd=1.2 iptat=20n
+vdd  vdd 0 {vdd}
+vcm  vcm 0 0.4
+vin  vin 0 0.4
+iref vdd ibias {iptat}          ; the bench's PTAT bias, sourced into ibias
+vt4  t4  0 {vdd}                 ; mid code 16 = 10000
+vt3  t3  0 0
+vt2  t2  0 0
+vt1  t1  0 0
+vt0  t0  0 0
+vtm  tm  0 0                     ; normal mode
+xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
+cadc out 0 2p                    ; the ADC input
+.control
+set num_threads=1
+save v(out) v(vin)
+tran 1m 300m
+meas tran vout_avg avg v(out) from=250m to=300m
+meas tran vin_avg avg v(vin) from=250m to=300m
+meas tran vout_pp pp v(out) from=250m to=300m
+let vos_mv = 1000 * (vout_avg - vin_avg)
+let settled_pp_mv = 1000 * vout_pp
+print vos_mv settled_pp_mv
+.endc

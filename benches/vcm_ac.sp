@@ -1,0 +1,25 @@
+* vcm_ac: a signal common to vin and vcm (60 Hz ripple on the front end's ground) reaches out at 0 dB,
+* since C1 returns to vcm (design-review F5). Recorded, not a row: prints the gain's least and greatest
+* value over 0.5 to 500 Hz, mid code, normal mode.
+.include ../cells/notch.sp
+.param vdd=1.2 iptat=20n
+vdd  vdd 0 {vdd}
+vc   vc  0 dc 0.4 ac 1           ; one source for both: vin and vcm move together
+vcm  vcm vc 0
+vin  vin vc 0
+iref vdd ibias {iptat}
+vt4  t4  0 {vdd}                 ; mid code 16
+vt3  t3  0 0
+vt2  t2  0 0
+vt1  t1  0 0
+vt0  t0  0 0
+vtm  tm  0 0
+xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
+cadc out 0 2p
+.control
+set num_threads=1
+save v(out)
+ac dec 50 0.5 500
+meas ac gcm_min_db min vdb(out)
+meas ac gcm_max_db max vdb(out)
+.endc

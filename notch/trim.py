@@ -1,0 +1,42 @@
+"""The signoff benches' trim: the code from the AC pole frequency (architecture.md, "Trim and test mode").
+
+All 32 codes are swept in one ngspice run (alterparam and reset keep a mismatch sample's draw); each code's
+pole frequency comes from a fit of the biquad to the complex response around 60 Hz. The tester would count
+the test-mode frequency, which may be off by up to 0.5% (the specification's test-mode error), so the code is
+chosen for f_pole (1 + 0.005) and for f_pole (1 - 0.005), and a bench reports the worse of the two.
+"""
+
+from dataclasses import dataclass
+
+from notch import acfit
+from notch.fixture import circuit, set_code
+from notch.spice import read_ac
+
+TARGET_HZ = 60.0
+TEST_ERROR = 0.005
+
+
+@dataclass
+class Sweep:
+    poles: dict  # code -> acfit.Biquad
+
+    def nearest(self, scale):
+        """The code whose pole frequency, seen scaled by (1 + error), lies nearest the target."""
+        return min(self.poles, key=lambda code: abs(self.poles[code].f_pole * scale - TARGET_HZ))
+
+    def codes(self):
+        """The two codes a tester could choose: (with the test-mode error high, with it low)."""
+        return self.nearest(1 + TEST_ERROR), self.nearest(1 - TEST_ERROR)
+
+
+def sweep(setting, codes=range(32), points=451):
+    """One ngspice run over the codes; the fitted biquad of each."""
+    control = ["set num_threads=1", "save v(out)"]
+    for code in codes:
+        control += [set_code(code) + "reset", f"ac lin {points} 30 120", f"wrdata trim_code{code}.txt v(out)"]
+    setting.run("trim_sweep", circuit(vin="dc {vcm} ac 1") + ".control\n" + "\n".join(control) + "\n.endc")
+    poles = {}
+    for code in codes:
+        f, h = read_ac(setting.folder / f"trim_code{code}.txt")
+        poles[code] = acfit.fit(f, h)
+    return Sweep(poles)
