@@ -28,14 +28,17 @@ xsw4  d4    t4    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
 xmnt  nt    nt    vss vss sg13_lv_nmos w=1u l=30u   ; I_t diode (15 to 25 nA)
 xmn2  vbp   nt    vss vss sg13_lv_nmos w=1u l=30u   ; 1:1 copy of I_t into vbp
 xmpt  vbp   vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=51  ; vbp diode: 51 tail units; with the two NMOS copies' gain (1.17 each, Vds 0.2 V against 0.95 V) a tail unit carries 0.54 nA
-* --- g3's branch: 8 copies of 2 tail units (16/37 I_t); in test mode 7 are cut (tm high), leaving 1/8
-xmg0  g0    vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=2   ; always-on part: 2 tail units
-xmg1  g1    vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=14  ; switched part: 14 tail units
-xsg0  g0    vss   n3  vdd sg13_lv_pmos w=0.5u l=0.13u   ; always on: matches the drop of the switched part
-xsg1  g1    tm    n3  vdd sg13_lv_pmos w=0.5u l=0.13u   ; test-mode cut at 7.6 nA: off with its gate at vdd
-xmn3d n3    n3    vss vss sg13_lv_nmos w=1u l=30u   ; g3 reference diode: 8.6 nA normal, 1.1 nA test
-xmn3o vbp3  n3    vss vss sg13_lv_nmos w=1u l=30u   ; 1:1 copy into vbp3
-xmp3  vbp3  vbp3  vdd vdd sg13_lv_pmos w=2u l=20u m=44  ; vbp3 diode: 44 tail units: with the third NMOS copy's gain, g3's tail is 4/9 of g1's
+* --- g3's branch: 8 copies of 2 tail units (16/51 of vbp's diode current); in test mode 7 are steered to vss
+xmg0  n3    vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=2   ; always-on part: 2 tail units, straight into the n3 diode
+xmg1  g1    vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=14  ; switched part: 14 tail units, 7.6 nA at tt
+xsg1  g1    tm    n3  vdd sg13_lv_pmos w=0.5u l=0.13u   ; normal: passes the switched part into n3; test: its gate at vdd sits 0.9 V above its source, so it is hard off
+xsd1  g1    tm    gd1 vss sg13_lv_nmos w=0.15u l=0.13u  ; test: dumps the switched part to vss, pulling g1 low so xsg1 is hard off
+xsd2  gd1   tm    vss vss sg13_lv_nmos w=0.15u l=0.13u  ; two in series: normal-mode off current 10 pA or less at ff/70 C against 10 nA
+xmn3d x3d   n3    vss vss sg13_lv_nmos w=1u l=30u   ; g3 reference, lower half of a self-cascode diode: 8.7 nA normal, 1.1 nA test
+xmn3e n3    n3    x3d vss sg13_lv_nmos w=4u l=2u   ; upper half: W/L 60 x the lower's, so the lower's Vds is about 4 U_T in both modes
+xmn3o x3o   n3    vss vss sg13_lv_nmos w=1u l=30u   ; copy into vbp3, lower half: same Vds as the diode's lower half
+xmn3p vbp3  n3    x3o vss sg13_lv_nmos w=4u l=2u   ; upper half: takes vbp3's 0.8 V so the copy's gain does not change with level
+xmp3  vbp3  vbp3  vdd vdd sg13_lv_pmos w=2u l=20u m=37  ; vbp3 diode: 37 tail units; with the copies' gains, g3's tail is 4/9 of g1's (246 pA at tt, mid code)
 * --- buffer reference
 xmpb  vbpb  vbpb  vdd vdd sg13_lv_pmos w=4u l=2u m=2    ; vbpb diode: 2 buffer units at iptat
 .ends bias

@@ -91,7 +91,7 @@ class Setting:
         spiceinit(folder)
         return cls(folder, header(corners()[corner], seed), netlist_lines(), corner)
 
-    def run(self, name, body, minutes=20):
+    def run(self, name, body):
         """Run one deck (title, header, cells, body) in the folder; return its 'name = number' values."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {name}\n{self.header}{self.netlist}{body}\n.end\n")
@@ -99,7 +99,7 @@ class Setting:
         if "SIGNOFF_DIR" not in os.environ:
             env["SPICE_USERINIT_DIR"] = str(self.folder)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=env)
+                              env=env)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if ERRORS.search(line)]
