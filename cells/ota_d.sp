@@ -4,7 +4,7 @@
 * Sizes come from sizing/size.py (architecture.md, "Blocks"; docs/failures.md, "NMOS leakage").
 .subckt ota_d inp inn out vbp vdd vss
 * Tail: one PMOS tail unit, the same device as bias's vbp diode units, so the copy ratio is set by count.
-xmt  tail vbp  vdd  vdd sg13_lv_pmos w=2u l=20u   ; tail unit: W L = 40 um2 for a 1% copy; Vds >= 0.3 V at 0.4 V inputs
+xmt  tail vbp  vdd  vdd sg13_lv_pmos w=0.15u l=100u ; tail unit, as bias's vbp3 diode units: W/L 1/667 passes 0.8 pA at Vgs = 0 (ff/70 C), 1/40 of the 31 pA test-mode tail (F7)
 * Input pair: large gate area for offset (2.2 mV um / sqrt(WL) each), long L for gain.
 xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 0.35 mV each; L 10 um for output resistance
 xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)

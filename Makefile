@@ -1,0 +1,39 @@
+# daymark-notch. Every target runs from the project's root; ngspice runs one thread each.
+# make            the main job: the filter at tt, its response at mid code and trimmed (build/response_tt.png)
+# make test       pytest: the tester's procedure, the sizing, one integration run at tt
+# make tables     gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the locked corners (build/tables/)
+# make size       the sizing script's choices and predicted figures (needs the tables)
+# make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
+# make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all response test tables size signoff plots clean
+
+all: response
+
+response:
+	$(PYTHON) -m notch.response build/response_tt.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+tables:
+	$(PYTHON) -m sizing.gmid
+
+size: tables
+	$(PYTHON) -m sizing.size
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done
+
+plots: response
+	mkdir -p docs/plots
+	cp build/response_tt.png docs/plots/response_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+# daymark-notch: design failures met, their causes and their fixes
+
+Each entry: what failed, why, and what changed. Figures name the run that made them
+(`signoff sim signoff/notch.toml BENCH --corner C`, schematic, unless another command is named).
+
+## 1. NMOS leakage at ff/70 C: the OTA mirrors and bias copies (first cut)
+- **Failed:** a first OTA with its mirror as one long NMOS (W 0.15 um, L 100 um) held the mirror diode at
+  44 mV at fast_hot and gave a systematic output offset of -16.6 mV (offset bench, hand run of the first
+  cut at fast_hot).
+- **Cause:** sg13_lv NMOS conducts a large current at Vgs = 0 at ff/70 C, and long or narrow devices do
+  not reduce it in proportion: Id(Vgs = 0, Vds = 0.95 V) is 0.64 nA for W 1 um L 30 um and 0.49 nA for
+  W 0.15 um L 30 um (hand run of one device each, ngspice, fast_hot). The OTA branches carry 0.27 nA, so
+  the mirror sat near Vgs = 0, out of saturation. Minimum-length devices, with their pocket implants, have
+  the highest threshold: a series stack of 8 x (W 0.15 um, L 0.13 um) passes 17 pA, of 32 x (W 1 um,
+  L 0.13 um) 12 pA at Vgs = 0, fast_hot.
+- **Fix:** every low-current NMOS mirror is a series stack of minimum-length devices (ota, ota_d, buf, g3's
+  branch in bias), each element its own instance for its own mismatch draw.
+
+## 2. Untrimmed notch at 82.7 Hz, Q 1.23 (first cut)
+- **Failed:** notch_ac at tt, first cut: f_notch 82.7 Hz, Q 1.23.
+- **Cause:** each NMOS 1:1 copy from a diode at about 0.2 V into a PMOS diode at about 0.95 V gains about
+  1.17 (DIBL and channel-length modulation); vbp passes through two such copies, vbp3 through three.
+- **Fix:** the vbp diode has 51 tail units (from 37) and the vbp3 diode 44 (from 36), so that a tail unit
+  carries 0.54 nA at mid code and g3's tail is 4/9 of g1's. (Superseded for vbp3 by entry 5.)
+
+## 3. Two instances named xmp3 in bias
+- **Failed:** the trim did not move the notch as expected at the first AC sweep of the codes.
+- **Cause:** a trim bit and the vbp3 diode had the same instance name; ngspice kept one of them.
+- **Fix:** the bit units are xmb0..xmb4. Parameters named `ln` or `wn` also collide with ngspice
+  functions and are not used.
+
+## 4. Test-mode frequency error -0.67% at tt; zero-pole residue -0.72%
+- **Failed:** testmode at tt: f_err_pct -0.67 (row: within +-0.5%); notch_ac depth 39.5 dB (stretch row 40).
+- **Cause:** the OTA mirror was two stacks of 32 elements of W 2 um: about 0.25 to 0.3 pF on the mirror
+  node (gate overlap of 64 devices), twice the budget of architecture.md ("Blocks", ota: 0.15 pF). Its delay
+  is excess phase in g1 and g2: it splits the zero from the pole (fitted residue e = -0.72%) and adds to
+  the test-mode growth, so the swing at the window's end was larger and tanh compression pulled the count
+  low.
+- **Fix:** 16-element stacks (node about 0.13 pF). testmode at tt: f_err_pct -0.49, vpp_end_mv 21.6;
+  notch_ac at tt: depth 49.6 dB; trim_ac at tt: e -0.22%.
+
+## 5. g3's test-mode ratio off 1/8 at fast_hot (design-review F7)
+- **Failed:** g3's tail current in test mode over normal mode was 0.139 at tt and 0.194 to 0.305 at
+  fast_hot (limit of F7: 1/8 +- 10%); at fast_hot the oscillation grew too fast: testmode at fast_hot
+  f_err_pct -5.4, vpp_end_mv 139.
+- **Causes, three:** (a) the PMOS switch that cut the branch had its gate at vdd and its source pulled up
+  to vdd: at Vgs = 0 a minimum-length PMOS passed about 1.3 nA at ff/70 C, as much as the test-mode branch;
+  (b) the n3 diode (W 1 um, L 30 um) sat at Vgs = 47 mV in test mode at fast_hot, under 2 U_T, so the diode
+  was out of saturation while its copy was not (current ratio set by 1 - exp(-Vds / U_T)); (c) the same
+  for the vbp3 PMOS diode of W 2 um L 20 um units at 37 pA a unit.
+- **Fix:** the switched part is steered: a PMOS switch into n3 (hard off in test mode, its gate 0.9 V
+  above its source) and two NMOS in series dumping to vss; the n3 diode and its copy are stacks of
+  32 x (W 1 um, L 0.13 um) (Vgs 0.22 V at fast_hot in test mode); the vbp3 diode and ota_d's tail are units
+  of W 0.15 um L 100 um (0.8 pA at Vgs = 0, fast_hot). Bias alone, hand run at each corner: ratio 0.1255
+  (tt), 0.1280 (fast_hot), 0.1253 (slow_cold).
