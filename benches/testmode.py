@@ -1,22 +1,33 @@
-"""Command bench testmode: the code from the AC pole frequency (notch.trim, nearest 60 Hz), then a transient
-from the settled normal-mode state in which tm rises and vin steps by 1 mV at the same instant (design-review
-F3); the tester's counter (notch.tester) counts five periods from the first swing above 5 mV pk-pk.
+"""Command bench testmode: the code from the AC pole frequency (notch.trim, nearest 60 Hz); the tester's
+kick null (notch.tester.null_kick: vin's DC set so that raising tm alone leaves out under 5 mV pk-pk);
+then a transient from the settled normal-mode state in which tm rises and vin steps by 1 mV at the same
+instant (design-review F3), counted by the tester's counter (notch.tester.count_frequency): five periods
+from the first swing above 5 mV pk-pk.
+
+    python3 benches/testmode.py [--vin-offset V]   vin starts V above vcm (default 0; the port allows 20 mV)
 
 Prints f_err_pct (counted against the AC pole frequency, %), vpp_end_mv (swing over the last counted
-period), both frequencies compared (F2), and g3's tail current in normal and test mode with their ratio (F7)."""
+period), both frequencies compared (F2), g3's tail current in normal and test mode with their ratio (F7),
+and the null: vin - vcm at the count, the swing left with tm alone, and the entries it took."""
+
+import argparse
 
 from notch.fixture import T_SWITCH, run_testmode
 from notch.spice import Setting
-from notch.tester import count_frequency
+from notch.tester import count_frequency, null_kick
 from notch.trim import sweep
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--vin-offset", type=float, default=0.0, help="vin - vcm before the null (V)")
+    start = parser.parse_args().vin_offset
     setting = Setting.from_environment()
     found = sweep(setting)
     code = found.nearest(1.0)
     f_pole = found.poles[code].f_pole
-    t, v, v_settled, values = run_testmode(setting, code)
+    null = null_kick(lambda dc: run_testmode(setting, code, start + dc, 0.0, T_SWITCH + 4 / 60)[:3])
+    t, v, v_settled, values = run_testmode(setting, code, start + null.vin_dc)
     count = count_frequency(t, v, v_settled)
     i3n, i3t = abs(values["i3_normal"]), abs(values["i3_test"])
     print(f"code = {code}")
@@ -26,6 +37,10 @@ def main():
     print(f"i3_normal_pa = {1e12 * i3n:.4g}")
     print(f"i3_test_pa = {1e12 * i3t:.4g}")
     print(f"i3_ratio = {i3t / i3n:.4g}")
+    print(f"vin_start_mv = {1e3 * start:.4g}")
+    print(f"vin_null_mv = {1e3 * (start + null.vin_dc):.4g}")
+    print(f"kick_pp_mv = {1e3 * null.swing_pp:.4g}")
+    print(f"null_entries = {len(null.tried)}")
     print(f"vpp_end_mv = {1e3 * count.vpp_end:.4g}")
     print(f"f_err_pct = {100 * (count.f_hz - f_pole) / f_pole:.4g}")
 

@@ -3,32 +3,33 @@
 * inp is the input on the mirror's diode side (non-inverting); out sinks/sources Gm (inp - inn).
 * Sizes come from sizing/size.py (architecture.md, "Blocks"; docs/failures.md, "NMOS leakage").
 .subckt ota_d inp inn out vbp vdd vss
-* Tail: one PMOS tail unit, the same device as bias's vbp diode units, so the copy ratio is set by count.
+* Tail: one unit of bias's vbp3 diode device (port vbp here, vbp3 at the top), so the copy ratio is set by count.
 xmt  tail vbp  vdd  vdd sg13_lv_pmos w=0.15u l=100u ; tail unit, as bias's vbp3 diode units: W/L 1/667 passes 0.8 pA at Vgs = 0 (ff/70 C), 1/40 of the 31 pA test-mode tail (F7)
 * Input pair: large gate area for offset (2.2 mV um / sqrt(WL) each), long L for gain.
 xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 0.35 mV each; L 10 um for output resistance
 xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)
 * Mirror: two stacks of 16 minimum-length NMOS in series (see ota.sp for why stacks). Compact: the mirror
 * node's delay acts as -C_m/2 on y in normal mode and +C_m/2 in test mode (design-review F2), so C_m is kept
-* near 75 fF (a 0.23% test-mode error) at the price of a larger offset, which only moves n1.
+* near 40 fF (W 0.5 um elements: testmode at tt -0.38% against -0.49% with W 1 um) at the price of a larger
+* offset, which only moves n1 and which the tester's kick null cancels (notch/tester.py, null_kick).
 xm3  d1   d1   vss  nstackd
 xm4  out  d1   vss  nstackd
 .ends ota_d
 
-* Series stack of 16 NMOS, W 1 um, L 0.13 um: one device of W/L 1/2.1 with the short device's leakage,
-* gate area 2.1 um2 (sigma dVth about 2.7 mV). Each device is its own instance.
+* Series stack of 16 NMOS, W 0.5 um, L 0.13 um: one device of W/L 0.5/2.1 with the short device's leakage,
+* gate area 1.0 um2 (sigma dVth about 3.5 mV). Each device is its own instance.
 .subckt nstackd d g s
 xa d g n1 s nstackd8
 xb n1 g s s nstackd8
 .ends nstackd
 
 .subckt nstackd8 d g s b
-xm1 d  g n1 b sg13_lv_nmos w=1u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
-xm2 n1 g n2 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xm3 n2 g n3 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xm4 n3 g n4 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xm5 n4 g n5 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xm6 n5 g n6 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xm7 n6 g n7 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xm8 n7 g s  b sg13_lv_nmos w=1u l=0.13u  ; stack element
+xm1 d  g n1 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
+xm2 n1 g n2 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm3 n2 g n3 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm4 n3 g n4 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm5 n4 g n5 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm6 n5 g n6 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm7 n6 g n7 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm8 n7 g s  b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
 .ends nstackd8

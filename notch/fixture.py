@@ -41,24 +41,27 @@ T_END = 0.32      # s: room for about 15 periods after the switch
 TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
 
 
-def run_testmode(setting, code):
-    """One test-mode entry at a code, as the tester makes it (design-review.md F3): settled normal mode,
-    then tm rises and vin steps by 1 mV at the same instant. Returns (time, v(out) after the switch,
-    v_settled, values) with values holding g3's tail current before (i3_normal) and after (i3_test)."""
+def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END):
+    """One test-mode entry at a code, as the tester makes it (design-review.md F3): settled normal mode with
+    vin at vcm + vin_dc, then tm rises and vin steps by `step` at the same instant (step 0: tm alone, as the
+    tester's kick null uses it), simulated to t_end. Returns (time, v(out) after the switch, v_settled, values) with values
+    holding g3's tail current before (i3_normal) and after (i3_test)."""
     import numpy as np
 
     t0, t1 = T_SWITCH, T_SWITCH + 10e-6
-    body = circuit(vin=f"pwl(0 {{vcm}} {t0} {{vcm}} {t1} {{vcm+1m}})", tm=f"pwl(0 0 {t0} 0 {t1} {{vdd}})")
+    before, after = f"{{vcm+{vin_dc:.6g}}}", f"{{vcm+{vin_dc + step:.6g}}}"
+    body = circuit(vin=f"pwl(0 {before} {t0} {before} {t1} {after})", tm=f"pwl(0 0 {t0} 0 {t1} {{vdd}})")
     body += ".control\nset num_threads=1\n" + set_code(code) + "reset\n"
-    body += f"save v(out) {TAIL3}\ntran 20u {T_END} 0 50u\n"
+    body += f"save v(out) {TAIL3}\ntran 20u {t_end} 0 50u\n"
     body += f"meas tran v_settled avg v(out) from={t0 - 5e-3} to={t0}\n"
     body += f"meas tran i3_normal avg {TAIL3} from={t0 - 5e-3} to={t0}\n"
     body += f"meas tran i3_test avg {TAIL3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
-    body += f"wrdata testmode_code{code}.txt v(out)\n.endc"
-    values = setting.run(f"testmode_code{code}", body)
-    for name in ("v_settled", "i3_normal", "i3_test"):
-        if name not in values:
-            raise RuntimeError(f"testmode at code {code}: the measure {name} found nothing")
-    data = np.loadtxt(setting.folder / f"testmode_code{code}.txt")
-    after = data[:, 0] >= T_SWITCH
-    return data[after, 0], data[after, 1], values["v_settled"], values
+    name = f"testmode_code{code}_dc{1e6 * vin_dc:.0f}u_step{1e6 * step:.0f}u"
+    body += f"wrdata {name}.txt v(out)\n.endc"
+    values = setting.run(name, body)
+    for key in ("v_settled", "i3_normal", "i3_test"):
+        if key not in values:
+            raise RuntimeError(f"testmode at code {code}: the measure {key} found nothing")
+    data = np.loadtxt(setting.folder / f"{name}.txt")
+    keep = data[:, 0] >= T_SWITCH
+    return data[keep, 0], data[keep, 1], values["v_settled"], values

@@ -11,7 +11,12 @@ trim_search() picks the 5-bit code (t4 = MSB, I_t = iptat (48 + code)/64, so the
 code) whose counted frequency is nearest 60 Hz: a binary search from the MSB, then the nearer of the
 final code and its upper neighbour.
 
-Both refuse, with a TesterError naming what was seen, what they cannot judge: an oscillation that never
+null_kick() first sets vin's DC so that raising tm alone leaves the output still: an offset of g3, or
+vin away from vcm, moves the biquad's equilibrium when g3 reverses, and that kick would start the
+oscillation at a large swing (a review case of the plan: "Reversing g3 kicks the oscillator"). The trim
+procedure, trim_procedure(), nulls the kick once at mid code and then searches.
+
+All refuse, with a TesterError naming what was seen, what they cannot judge: an oscillation that never
 starts, a count that never completes, an invalid time base, a target outside the trim range, or a
 frequency that is not monotonic in code.
 """
@@ -258,3 +263,72 @@ def trim_search(measure: Callable[[int], float], target_hz: float = 60.0, bits: 
     if code < top and abs(f(code + 1) - target_hz) < abs(f(code) - target_hz):
         code += 1
     return Trim(code=code, f_hz=measured[code], measured=dict(measured))
+
+
+@dataclass(frozen=True)
+class Null:
+    """The kick null's result: vin's DC offset (V, from where vin started) at which raising tm alone leaves
+    the output swinging under the limit, that swing, and every offset tried with its (kick, swing)."""
+
+    vin_dc: float
+    swing_pp: float
+    tried: dict[float, tuple[float, float]]
+
+
+def kick(t, v, v_settled: float, periods: float = 1.0, f_nominal: float = 60.0,
+         smooth_s: float = 0.5e-3) -> tuple[float, float]:
+    """(signed kick, swing) of a test-mode entry with tm alone, no input step.
+
+    The equilibrium moves by k when tm rises, and the output then swings about v_settled + k: the mean of
+    v - v_settled over the first `periods` nominal periods is about k (the oscillation averages out), and
+    linear in vin's DC. swing is the peak-to-peak of the averaged record over the first three periods."""
+    t, v = _record(t, v, v_settled)
+    v = _boxcar(t, v, smooth_s)
+    first = t <= t[0] + periods / f_nominal
+    window = t <= t[0] + 3 / f_nominal
+    if t[-1] < t[0] + 3 / f_nominal or first.sum() < 8:
+        raise TesterError(f"the record ({t[0]:.4g} s to {t[-1]:.4g} s, {t.size} samples) is shorter than the "
+                          f"kick window of three periods at {f_nominal:g} Hz")
+    return float(np.mean(v[first]) - v_settled), float(np.ptp(v[window]))
+
+
+def null_kick(enter: Callable[[float], tuple], probe: float = 5e-3, limit_pp: float = 5e-3,
+              tries: int = 5) -> Null:
+    """Find vin's DC offset at which raising tm alone leaves the output under limit_pp (5 mV pk-pk).
+
+    enter(vin_dc) makes one test-mode entry with tm alone, vin held at its start + vin_dc, and returns
+    (t, v, v_settled) from the instant tm rises. The kick is linear in vin_dc: the first entry is at 0,
+    the second `probe` (5 mV) against the kick's sign, then secant steps to the kick's zero, at most
+    `tries` entries in all (a count, not a time). Raises TesterError listing every offset tried if none
+    gets under the limit, or if the kick does not move with vin's DC."""
+    tried: dict[float, tuple[float, float]] = {}
+    points = []
+    offset = 0.0
+    for n in range(tries):
+        k, swing = kick(*enter(offset))
+        tried[offset] = (k, swing)
+        if swing < limit_pp:
+            return Null(vin_dc=offset, swing_pp=swing, tried=dict(tried))
+        points.append((offset, k))
+        if len(points) == 1:
+            offset = offset - np.sign(k) * probe
+            continue
+        (x0, k0), (x1, k1) = points[-2], points[-1]
+        if k1 == k0:
+            raise TesterError(f"the kick does not move with vin's DC: {k0 * 1e3:.3g} mV at both "
+                              f"{x0 * 1e3:.3g} mV and {x1 * 1e3:.3g} mV")
+        offset = x1 - k1 * (x1 - x0) / (k1 - k0)
+    seen = ", ".join(f"{x * 1e3:+.3f} mV: kick {k * 1e3:+.3f} mV, swing {s * 1e3:.3f} mV pk-pk"
+                     for x, (k, s) in tried.items())
+    raise TesterError(f"the kick was not nulled under {limit_pp * 1e3:g} mV pk-pk in {tries} entries ({seen})")
+
+
+def trim_procedure(enter: Callable[[int, float, float], tuple], target_hz: float = 60.0,
+                   step: float = 1e-3, mid_code: int = 16) -> tuple[Trim, Null]:
+    """The tester's whole trim: the kick null at mid code, then the binary search on counted frequencies.
+
+    enter(code, vin_dc, step) makes one test-mode entry at a code (tm rises and vin steps by `step` at the
+    same instant, from vin's start + vin_dc) and returns (t, v, v_settled) from that instant."""
+    null = null_kick(lambda dc: enter(mid_code, dc, 0.0))
+    found = trim_search(lambda code: count_frequency(*enter(code, null.vin_dc, step)).f_hz, target_hz)
+    return found, null

@@ -1,10 +1,12 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from DC sweeps of the kit's models at the locked corners.
 
-Each table holds, on a grid of |Vgs| x |Vds| x |Vsb|, a device's drain current and the small-signal figures
-the sizing needs: gm, gmb, gds, the gate capacitance (PSP's cgg plus both overlaps), the gate-drain overlap,
-the drain junction capacitance, and the drain current noise (thermal sid and flicker sfl, both A^2/Hz, sfl at 1 Hz).
-Single devices are swept at W = 1 um; the NMOS stacks are swept as the cells draw them (series chains of
-L = 0.13 um elements) and reduced to one two-terminal-pair device here (`reduce_stack`).
+Each table holds, on a grid of |Vgs| x |Vds| x |Vsb|, a device's drain current and the small-signal figures the
+sizing needs: gm, gmb, gds, the gate capacitance (PSP's cgg plus both overlaps), the gate-drain overlap, the
+drain junction capacitance and the drain current noise (thermal sid and flicker sfl at 1 Hz, both A^2/Hz).
+The Vds axis lets sizing/size.py read each device at the Vds its circuit leaves it (a mirror diode near 0.2 V,
+its copy at 0.4 V, a bias copy near 0.95 V). Single devices are swept at W = 1 um, narrow ones as drawn; the
+NMOS stacks are swept as the cells draw them (series chains of L = 0.13 um elements) and reduced here to one
+device (`reduce_stack`).
 
     python3 -m sizing.gmid      writes build/tables/<corner>/<key>.npz; runs under build/tables/runs/<corner>
 """
@@ -18,22 +20,29 @@ import numpy as np
 from notch.spice import ROOT, Setting, corners
 
 TABLES = ROOT / "build/tables"
-LENGTHS = (0.13, 2, 4, 10, 20, 30)  # um, at W = 1 um: every length the cells draw (0.13 um for the switches and stacks)
+LENGTHS = (0.13, 2, 4, 10, 20, 30)  # um, at W = 1 um: the lengths the cells draw (0.13 um for the switches and stacks)
+NARROW = {"pmos": ((0.15, 100),)}  # (W, L) um swept as drawn, not scaled from W = 1 um: bias's vbp3 diode units
+                                   # and ota_d's tail, where narrow-width effects would go unseen
 STACKS = {  # key: (elements in series, element W in um), all elements L = 0.13 um, bulk on the bottom source
-    "nstk16_w2": (16, 2.0),  # ota's mirror (nstack16)
-    "nstk16_w1": (16, 1.0),  # ota_d's mirror (nstackd)
-    "nstk32_w4": (32, 4.0),  # buf's mirror: four bufstk8 in series
-    "nstk8_w4": (8, 4.0),    # buf's stage-2 device: one bufstk8 (the cell puts two in parallel)
+    "nstk16_w2": (16, 2.0),    # ota's mirror (nstack16)
+    "nstk16_w0.5": (16, 0.5),  # ota_d's mirror (nstackd)
+    "nstk32_w1": (32, 1.0),    # bias's n3 diode and its copy (nstk32)
+    "nstk32_w4": (32, 4.0),    # buf's mirror: four bufstk8 in series
+    "nstk8_w4": (8, 4.0),      # buf's stage-2 device: one bufstk8 (the cell puts two in parallel)
 }
 VGS = np.round(np.arange(0, 1.2 + 1e-9, 0.005), 3)
-VDS = (0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1,
-       1.2, 1.3)  # fine below 0.15 V, where the current still rises with Vds in weak inversion
+VDS = (0.005, 0.0125, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8,
+       0.9, 1.0, 1.1, 1.2, 1.3)  # fine below 0.15 V, where the current still rises with Vds in weak inversion
 VSB = (0.0, 0.2, 0.4, 0.6)  # reverse body bias: ota's PMOS pair has its n-well on vdd, 0.2 to 0.6 V above its source
 OP = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "sid", "sfl")
 
 
-def single_key(kind, l):
-    return f"{kind}_w1_l{l:g}"
+def single_key(kind, w, l):
+    return f"{kind}_w{w:g}_l{l:g}"
+
+
+def singles(kind):
+    return [(1.0, l) for l in LENGTHS] + list(NARROW.get(kind, ()))
 
 
 def vector(inst, kind, field):
@@ -54,12 +63,12 @@ def sweeps(polarity, biases):
 
 
 def single_deck(kind):
-    """Every length at W = 1 um on shared terminals; each device reports through its own OP vectors."""
+    """Every single device on shared terminals; each reports through its own OP vectors."""
     polarity = 1 if kind == "nmos" else -1
-    devices = [f"x{i} d g 0 b sg13_lv_{kind} w=1u l={l}u" for i, l in enumerate(LENGTHS)]
+    devices = [f"x{i} d g 0 b sg13_lv_{kind} w={w}u l={l}u" for i, (w, l) in enumerate(singles(kind))]
     control = sweeps(polarity, [(vds, vsb) for vsb in VSB for vds in VDS])
     return "\n".join(["vg g 0 0", "vd d 0 0", "vb b 0 0", *devices,
-                      *[saves(f"x{i}", kind) for i in range(len(LENGTHS))], ".control", *control, ".endc"])
+                      *[saves(f"x{i}", kind) for i in range(len(devices))], ".control", *control, ".endc"])
 
 
 def stack_instances(key):
@@ -69,11 +78,10 @@ def stack_instances(key):
             for j in range(k)]  # element 0 at the source, element k-1 at the drain
 
 
-def stack_deck():
+def stack_deck(key):
     lines = ["vg g 0 0", "vd d 0 0", "vb b 0 0"]
-    for key in STACKS:
-        for inst, line in stack_instances(key):
-            lines += [line, saves(inst, "nmos")]
+    for inst, line in stack_instances(key):
+        lines += [line, saves(inst, "nmos")]
     control = sweeps(1, [(vds, 0.0) for vds in VDS])
     return "\n".join([*lines, ".control", *control, ".endc"])
 
@@ -103,9 +111,9 @@ def reduce_stack(el):
 
     Element j (source node v_j, drain node v_j+1, gate v_g, bulk grounded) carries
         i = gm_j (v_g - v_j) - gmb_j v_j + gds_j (v_j+1 - v_j) + n_j,
-    the same i in every element, v_0 = 0 (source). Unknowns i, v_1 .. v_k-1. Three right-hand sides give
-    gm (v_g = 1), gds (v_k = 1) and the weight a_j by which element j's noise current n_j reaches the drain;
-    the gate capacitance takes off the charge that the internal nodes, following the gate, return.
+    the same i in every element, v_0 = 0 (source). Unknowns i, v_1 .. v_k-1. The right-hand sides give gm
+    (v_g = 1), gds (v_k = 1) and, one for each element, the weight a_j by which its noise current n_j reaches
+    the drain. The gate capacitance takes off the charge that the internal nodes return as they follow the gate.
     """
     gm, gmb, gds = el["gm"], el["gmb"], el["gds"]  # (points, k)
     npts, k = gm.shape
@@ -119,14 +127,15 @@ def reduce_stack(el):
     rhs = np.zeros((npts, k, k + 2))
     rhs[:, :, 0] = gm  # v_g = 1
     rhs[:, k - 1, 1] = gds[:, k - 1]  # v_k = 1
-    rhs[:, :, 2:] = -np.eye(k)  # n_j = 1, one column each
+    rhs[:, :, 2:] = np.eye(k)  # n_j = 1, one column each
     x = np.linalg.solve(a, rhs)
     v_follow = np.concatenate([np.zeros((npts, 1)), x[:, 1:, 0], np.zeros((npts, 1))], axis=1)  # v_j per volt on g
     weight = x[:, 0, 2:]
     cg = (el["cgg"] + el["cgsol"] + el["cgdol"]).sum(1) - ((el["cgs"] + el["cgsol"]) * v_follow[:, :-1]).sum(1) \
         - ((el["cgd"] + el["cgdol"]) * v_follow[:, 1:]).sum(1)
     return {"id": el["ids"][:, -1], "gm": x[:, 0, 0], "gds": x[:, 0, 1], "gmb": np.zeros(npts), "cg": cg,
-            "cgdo": el["cgdol"][:, -1], "cjd": el["cjd"][:, -1], "sid": (weight ** 2 * el["sid"]).sum(1), "sfl": (weight ** 2 * el["sfl"]).sum(1)}
+            "cgdo": el["cgdol"][:, -1], "cjd": el["cjd"][:, -1], "sid": (weight ** 2 * el["sid"]).sum(1),
+            "sfl": (weight ** 2 * el["sfl"]).sum(1)}
 
 
 def save(corner, key, fields, w, l, count, vsb):
@@ -145,22 +154,22 @@ def build(corner):
         raw.unlink(missing_ok=True)
         setting.run(kind, single_deck(kind))
         plots, shape = read_raw(raw), (len(VSB), len(VDS), len(VGS))
-        for i, l in enumerate(LENGTHS):
+        for i, (w, l) in enumerate(singles(kind)):
             op = {f: grid(plots, vector(f"x{i}", kind, f), shape) for f in OP}
             # cgg excludes the overlaps (an AC run of the gate current at one bias matched cgg + cgsol + cgdol)
             fields = {"id": op["ids"], "gm": op["gm"], "gmb": op["gmb"], "gds": op["gds"],
                       "cg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgdo": op["cgdol"], "cjd": op["cjd"],
                       "sid": op["sid"], "sfl": op["sfl"]}
-            save(corner, single_key(kind, l), fields, 1.0, l, 1, VSB)
-    raw.unlink(missing_ok=True)
-    setting.run("nstack", stack_deck())
-    plots = read_raw(raw)
-    for key, (k, w) in STACKS.items():
+            save(corner, single_key(kind, w, l), fields, w, l, 1, VSB)
+    for key, (k, w) in STACKS.items():  # one run a stack keeps each run to a few seconds
+        raw.unlink(missing_ok=True)
+        setting.run(key, stack_deck(key))
+        plots = read_raw(raw)
         names = [inst for inst, _ in stack_instances(key)]
         el = {f: np.stack([np.concatenate([p[vector(n, "nmos", f)] for p in plots]) for n in names], axis=1)
               for f in OP}
         save(corner, key, reduce_stack(el), w, 0.13 * k, k, (0.0,))
-    raw.unlink()  # 36 MB of sweeps, all of it now in the tables
+    raw.unlink()  # the sweeps (up to 20 MB a run) are all in the tables now
 
 
 def main():

@@ -18,7 +18,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from notch.spice import corners
-from sizing.gmid import STACKS, TABLES, single_key
+from sizing.gmid import NARROW, STACKS, TABLES, single_key
 
 Q_E = 1.602176634e-19
 K_B = 1.380649e-23
@@ -72,13 +72,20 @@ class Dev:
     series: int = 1  # elements in series (a stack of L = 0.13 um elements)
 
     @property
+    def drawn(self):
+        """Swept as drawn (stacks, narrow devices), or scaled from W = 1 um."""
+        return self.series > 1 or (self.w, self.l) in NARROW.get(self.kind, ())
+
+    @property
     def key(self):
-        return f"nstk{self.series}_w{self.w:g}" if self.series > 1 else single_key(self.kind, self.l)
+        if self.series > 1:
+            return f"nstk{self.series}_w{self.w:g}"
+        return single_key(self.kind, self.w, self.l) if self.drawn else single_key(self.kind, 1, self.l)
 
     @property
     def scale(self):
-        """How many of the table's device this one is (tables: W = 1 um singles, stacks as drawn)."""
-        return self.m if self.series > 1 else self.w * self.m
+        """How many of the table's device this one is."""
+        return self.m if self.drawn else self.w * self.m
 
     @property
     def area(self):
@@ -98,8 +105,9 @@ TAIL = Dev("pmos", 2, 20)            # one unit of vbp's diode: the copy ratio i
 PAIR = Dev("pmos", 4, 10)            # 40 um2 for offset; L 10 um for output resistance; n-well on vdd
 MIRROR = stack(16, 2)                # 16 x (2/0.13): the short device's high threshold stops ff/70 C leakage (a long
                                      # device leaks 0.5 to 1.2 nA against the 0.27 nA branch); node near 0.15 pF
-# ota_d (g3): cells/ota_d.sp, the same tail and pair, a compact mirror for the test-mode error (F2)
-MIRROR_D = stack(16, 1)              # half the width: half the mirror-node capacitance; its offset only moves n1
+# ota_d (g3): cells/ota_d.sp, the same pair, a compact mirror for the test-mode error (F2)
+TAIL_D = Dev("pmos", 0.15, 100)      # W/L 1/667: 0.8 pA at Vgs = 0, ff/70 C, 1/40 of the 31 pA test-mode tail (F7)
+MIRROR_D = stack(16, 0.5)            # a quarter of ota's width: a small mirror node; its offset only moves n1
 
 # bias: cells/bias.sp
 IN_DIODE = Dev("nmos", 1, 30)        # ibias's diode and its 1:1 copies: long L keeps ff/70 C leakage under 1/30
@@ -112,9 +120,9 @@ VBP_UNITS = 51                       # vbp's diode, in tail units: derived in vb
 G3_UNITS = (2, 14)                   # g3's branch from vbp, in tail units: always-on and switched; 2/16 = 1/8 in test
 G3_TEST = Dev("pmos", 0.5, 0.13)     # the switched part's series switch (xsg1)
 G3_DUMP = Dev("nmos", 0.15, 0.13)    # the test-mode dump, two in series: off leakage 10 pA or less at ff/70 C
-N3_LOW = Dev("nmos", 1, 30)          # lower half of g3's self-cascode diode and of its copy into vbp3
-N3_UP = Dev("nmos", 4, 2)            # upper half: W/L 60 x the lower's, so the lower sits near 4 U_T
-VBP3_UNITS = 37                      # vbp3's diode, in tail units: derived in vbp3_units(), checked in main()
+N3 = stack(32, 1)                    # n3's diode and its 1:1 copy into vbp3: minimum-L elements keep Vgs above 5 U_T
+                                     # at 1.1 nA (test mode) even at ff/70 C, so diode and copy are both saturated
+VBP3_UNITS = 36                      # vbp3's diode, in ota_d tail units: derived in vbp3_units(), checked in main()
 BUF_UNIT = Dev("pmos", 4, 2)         # buffer unit: W/L 2 for the buffer's larger currents at small Vsg
 VBPB_UNITS = 2                       # vbpb's diode: 2 units at iptat (xmn4's copy)
 
@@ -139,7 +147,8 @@ def chosen():
     """{cell: {instance: (w_um, l_um, m or elements in series)}} of the cells' main devices."""
     ota = {"xmt": (TAIL.w, TAIL.l, 1), "xm1": (PAIR.w, PAIR.l, 1), "xm2": (PAIR.w, PAIR.l, 1),
            "xm3": (MIRROR.w, MIRROR.l, MIRROR.series), "xm4": (MIRROR.w, MIRROR.l, MIRROR.series)}
-    ota_d = {**ota, "xm3": (MIRROR_D.w, MIRROR_D.l, MIRROR_D.series), "xm4": (MIRROR_D.w, MIRROR_D.l, MIRROR_D.series)}
+    ota_d = {**ota, "xmt": (TAIL_D.w, TAIL_D.l, 1), "xm3": (MIRROR_D.w, MIRROR_D.l, MIRROR_D.series),
+             "xm4": (MIRROR_D.w, MIRROR_D.l, MIRROR_D.series)}
     bias = {name: (IN_DIODE.w, IN_DIODE.l, 1) for name in ("xmn0", "xmn1", "xmn4", "xmnt", "xmn2")}
     bias.update({"xmpr": (TRIM_UNIT.w, TRIM_UNIT.l, TRIM_REF), "xmpf": (TRIM_UNIT.w, TRIM_UNIT.l, TRIM_FIXED)})
     bias.update({f"xmb{b}": (TRIM_UNIT.w, TRIM_UNIT.l, m) for b, m in enumerate(TRIM_BITS)})
@@ -147,9 +156,8 @@ def chosen():
     bias.update({"xmpt": (TAIL.w, TAIL.l, VBP_UNITS), "xmg0": (TAIL.w, TAIL.l, G3_UNITS[0]),
                  "xmg1": (TAIL.w, TAIL.l, G3_UNITS[1]), "xsg1": (G3_TEST.w, G3_TEST.l, 1),
                  "xsd1": (G3_DUMP.w, G3_DUMP.l, 1), "xsd2": (G3_DUMP.w, G3_DUMP.l, 1),
-                 "xmn3d": (N3_LOW.w, N3_LOW.l, 1), "xmn3e": (N3_UP.w, N3_UP.l, 1),
-                 "xmn3o": (N3_LOW.w, N3_LOW.l, 1), "xmn3p": (N3_UP.w, N3_UP.l, 1),
-                 "xmp3": (TAIL.w, TAIL.l, VBP3_UNITS), "xmpb": (BUF_UNIT.w, BUF_UNIT.l, VBPB_UNITS)})
+                 "xmn3d": (N3.w, N3.l, N3.series), "xmn3o": (N3.w, N3.l, N3.series),
+                 "xmp3": (TAIL_D.w, TAIL_D.l, VBP3_UNITS), "xmpb": (BUF_UNIT.w, BUF_UNIT.l, VBPB_UNITS)})
     per_side = BUF_MIRROR.series // 8
     buf = {"xmt": (BUF_UNIT.w, BUF_UNIT.l, BUF_TAIL_UNITS), "xm7": (BUF_UNIT.w, BUF_UNIT.l, BUF_LOAD_UNITS)}
     buf.update({f"xm{s}{u}": (BUF_PAIR.w, BUF_PAIR.l, 1) for s in (1, 2) for u in "ab"})
@@ -205,10 +213,7 @@ def vgs_for(dev, corner, i, vds, vsb=0.0):
 
 def diode(dev, corner, i, vsb=0.0):
     """|Vgs| of a diode-connected device (Vds = Vgs) carrying i."""
-    v = 0.3
-    for _ in range(ITER):
-        v = vgs_for(dev, corner, i, v, vsb)
-    return v
+    return brentq(lambda v: math.log(current(dev, corner, v, v, vsb) / i), 0.005, 1.2, xtol=1e-6)
 
 
 def op(dev, corner, i, vds, vsb=0.0):
@@ -243,22 +248,6 @@ def sigma_copy(dev_a, dev_b, n, c):
 
 
 # --- bias: the currents into the tails (cells/bias.sp)
-def self_cascode(c, i, vdrain=None, vgate=None):
-    """N3_LOW under N3_UP. As a diode (vdrain None): (gate, middle) voltages at i. As a copy on vgate with its
-    drain at vdrain: (current, middle)."""
-    if vdrain is None:
-        def mismatch(vx):
-            up = diode(N3_UP, c, i, vsb=vx)
-            return math.log(current(N3_LOW, c, vx + up, vx)) - math.log(i)
-        vx = brentq(mismatch, 0.01, 0.3, xtol=1e-6)
-        return vx + diode(N3_UP, c, i, vsb=vx), vx
-
-    def balance(vx):
-        return math.log(current(N3_LOW, c, vgate, vx)) - math.log(current(N3_UP, c, vgate - vx, vdrain - vx, vx))
-    vx = brentq(balance, 0.01, 0.3, xtol=1e-6)
-    return current(N3_LOW, c, vgate, vx), vx
-
-
 def bias_point(c, code=CODE_MID, test=False):
     """Voltages and currents of bias at one corner; tails are returned as the Vsg of their references."""
     ip, vdd = c.iptat, c.vdd
@@ -278,13 +267,13 @@ def bias_point(c, code=CODE_MID, test=False):
         i_vbp = current(IN_DIODE, c, p["v_nt"], vdd - p["v_bp"])
     g3 = TAIL.units(G3_UNITS[0] if test else sum(G3_UNITS))
     i_n3 = i_vbp * g3.m / VBP_UNITS
-    for _ in range(ITER):  # g3's branch at vbp into the self-cascode diode n3
-        p["v_n3"], p["v_x3d"] = self_cascode(c, i_n3)
+    for _ in range(ITER):  # g3's branch at vbp into the n3 diode
+        p["v_n3"] = diode(N3, c, i_n3)
         i_n3 = current(g3, c, p["v_bp"], vdd - p["v_n3"])
     i_vbp3 = i_n3
-    for _ in range(ITER):  # the self-cascode copy into vbp3's diode
-        p["v_bp3"] = diode(TAIL.units(VBP3_UNITS), c, i_vbp3)
-        i_vbp3, p["v_x3o"] = self_cascode(c, i_n3, vdrain=vdd - p["v_bp3"], vgate=p["v_n3"])
+    for _ in range(ITER):  # n3's copy into vbp3's diode
+        p["v_bp3"] = diode(TAIL_D.units(VBP3_UNITS), c, i_vbp3)
+        i_vbp3 = current(N3, c, p["v_n3"], vdd - p["v_bp3"])
     i_b = ip
     for _ in range(ITER):  # xmn4 copies iptat into vbpb's diode
         p["v_bpb"] = diode(BUF_UNIT.units(VBPB_UNITS), c, i_b)
@@ -295,38 +284,63 @@ def bias_point(c, code=CODE_MID, test=False):
 
 
 # --- the 5T OTA (cells/ota.sp, ota_d.sp)
-def pair_point(c, i, mirror):
-    """Tail and d1 voltages of a 5T OTA carrying i, both inputs at VCM and out at its balance (= d1)."""
+@dataclass(frozen=True)
+class Ota:
+    tail: Dev       # the tail unit
+    ref: Dev        # its reference diode in bias (tail units)
+    mirror: Dev     # each side of the NMOS mirror
+    node_budget: float  # F, the mirror node (architecture.md, "Blocks")
+
+
+def otas():
+    return {"ota": Ota(TAIL, TAIL.units(VBP_UNITS), MIRROR, 0.15e-12),
+            "ota_d": Ota(TAIL_D, TAIL_D.units(VBP3_UNITS), MIRROR_D, 20e-15)}
+
+
+def pair_point(c, i, mirror, pair=PAIR, well_on_vdd=True):
+    """Tail and mirror-diode voltages of a PMOS pair carrying i, both inputs at VCM (each side takes i / 2)."""
     d1, tail = diode(mirror, c, i / 2), VCM + 0.4
     for _ in range(ITER):
-        tail = VCM + vgs_for(PAIR, c, i / 2, tail - d1, c.vdd - tail)  # n-well on vdd: Vsb = vdd - tail
+        vsb = c.vdd - tail if well_on_vdd else 0.0  # ota's n-well is on vdd, the buffer's on its tail
+        tail = VCM + vgs_for(pair, c, i / 2, tail - d1, vsb)
     return tail, d1
 
 
-def ota_point(c, v_bias, mirror):
+def ota_point(c, v_bias, ota):
     """The OTA's tail current from its reference's Vsg, with the tail at the Vds the pair leaves it."""
-    i = current(TAIL, c, v_bias, v_bias)
+    i = current(ota.tail, c, v_bias, v_bias)
     for _ in range(ITER):
-        tail, d1 = pair_point(c, i, mirror)
-        i = current(TAIL, c, v_bias, c.vdd - tail)
+        tail, d1 = pair_point(c, i, ota.mirror)
+        i = current(ota.tail, c, v_bias, c.vdd - tail)
     return {"i": i, "tail": tail, "d1": d1}
 
 
-def ota_figures(c, v_bias, mirror):
-    pt = ota_point(c, v_bias, mirror)
-    i, tail, d1, vdd = pt["i"], pt["tail"], pt["d1"], c.vdd
-    pair = op(PAIR, c, i / 2, tail - d1, vdd - tail)
-    mir = op(mirror, c, i / 2, d1)
-    gm = pair["gm"]
-    c_m = 2 * mir["cg"] + mir["cjd"] + pair["cjd"] + pair["cgdo"]  # both stacks' gates, d1's drains, xm1's overlap
-    vos = math.sqrt(2 * sigma_vt(PAIR) ** 2 + 2 * (sigma_vt(mirror) * mir["gm"] / gm) ** 2
+def ota_figures(c, v_bias, ota):
+    """The OTA in the notch: out held at VCM by the loop (n1 and y sit at vcm), inputs at VCM."""
+    pt = ota_point(c, v_bias, ota)
+    i, tail, d1, vdd, mirror = pt["i"], pt["tail"], pt["d1"], c.vdd, ota.mirror
+    p1, p2 = op(PAIR, c, i / 2, tail - d1, vdd - tail), op(PAIR, c, i / 2, tail - VCM, vdd - tail)
+    m3, m4 = op(mirror, c, i / 2, d1), op(mirror, c, i / 2, VCM)
+    gm = p1["gm"]
+    c_m = m3["cg"] + m4["cg"] + m3["cjd"] + p1["cjd"] + p1["cgdo"]  # both stacks' gates, d1's drains, xm1's overlap
+    vos = math.sqrt(2 * sigma_vt(PAIR) ** 2 + 2 * (sigma_vt(mirror) * m3["gm"] / gm) ** 2
                     + (i / 2 / gm) ** 2 * 2 * (sigma_beta(PAIR) ** 2 + sigma_beta(mirror) ** 2))
-    s_th = 2 * (pair["sid"] + mir["sid"]) / gm ** 2  # four drain noise currents; the mirror's refers 1:1 (F9)
-    s_fl = 2 * (pair["sfl"] + mir["sfl"]) / gm ** 2  # at 1 Hz
-    vds = {"xmt": vdd - tail, "xm1/xm2": tail - d1, "xm3/xm4": d1}
-    return {**pt, "gm": gm, "n": slope(pair, c), "gain_db": 20 * math.log10(gm / (pair["gds"] + mir["gds"])),
-            "c_m": c_m, "f_m": mir["gm"] / (2 * math.pi * c_m), "vos": vos, "noise": band_rms(s_th, s_fl),
-            "s_th": s_th, "s_fl": s_fl, "vds": vds, "copy": sigma_copy(TAIL, TAIL.units(VBP_UNITS), slope(pair, c), c)}
+    s_th = (p1["sid"] + p2["sid"] + m3["sid"] + m4["sid"]) / gm ** 2  # the mirror's noise refers 1:1 (F9)
+    s_fl = (p1["sfl"] + p2["sfl"] + m3["sfl"] + m4["sfl"]) / gm ** 2  # at 1 Hz
+    n_tail = slope(op(ota.tail, c, i, vdd - tail), c)
+    vds = {"xmt": vdd - tail, "xm1": tail - d1, "xm2": tail - VCM, "xm3": d1, "xm4": VCM}
+    return {**pt, "gm": gm, "n": slope(p1, c), "gain_db": 20 * math.log10(p2["gm"] / (p2["gds"] + m4["gds"])),
+            "c_m": c_m, "f_m": m3["gm"] / (2 * math.pi * c_m), "vos": vos,
+            "systematic": ota_systematic(c, i, tail, d1, mirror), "noise": band_rms(s_th, s_fl), "s_th": s_th,
+            "s_fl": s_fl, "vds": vds, "copy": sigma_copy(ota.tail, ota.ref, n_tail, c)}
+
+
+def ota_systematic(c, i, tail, d1, mirror):
+    """Input offset from the mirror's Vds imbalance: xm4 at VCM copies k times xm3's current (xm3 at d1), so the
+    pair must split i as 1 : k; the offset is the difference of the two sides' Vsg at those currents."""
+    k = current(mirror, c, d1, VCM) / current(mirror, c, d1, d1)
+    i1, i2 = i / (1 + k), k * i / (1 + k)
+    return vgs_for(PAIR, c, i2, tail - VCM, c.vdd - tail) - vgs_for(PAIR, c, i1, tail - d1, c.vdd - tail)
 
 
 def band_rms(s_th, s_fl_1hz, band=BAND):
@@ -335,20 +349,19 @@ def band_rms(s_th, s_fl_1hz, band=BAND):
 
 
 def vbp_units(c):
-    """vbp's diode count: the current it receives over the tail current that gives g (n taken at the pair)."""
-    p = bias_point(c)
-    i = tail_for(g_target(), 1.2, ut(c))
-    for _ in range(ITER):
-        tail, d1 = pair_point(c, i, MIRROR)
-        i = tail_for(g_target(), slope(op(PAIR, c, i / 2, tail - d1, c.vdd - tail), c), ut(c))
-    copy_gain = current(TAIL, c, p["v_bp"], c.vdd - tail) / current(TAIL, c, p["v_bp"], p["v_bp"])
-    return p["i_vbp"] * copy_gain / i, i
+    """vbp's diode count for g: the tail current scales as 1 / count, and g needs I = 2 n U_T g (n at the pair)."""
+    i = ota_point(c, bias_point(c)["v_bp"], otas()["ota"])
+    n = slope(op(PAIR, c, i["i"] / 2, i["tail"] - i["d1"], c.vdd - i["tail"]), c)
+    target = tail_for(g_target(), n, ut(c))
+    return VBP_UNITS * i["i"] / target, target
 
 
 def vbp3_units(c):
-    """vbp3's diode count: g3's tail is 4/9 of g1's, so the count is 9/4 of the units g3's branch takes."""
+    """vbp3's diode count for g3 = 4 g / 9: g3's tail over g1's is the same ratio (both pairs at one n)."""
     p = bias_point(c)
-    return p["i_vbp3"] / (p["i_vbp"] / VBP_UNITS) * (g_target() / g3_target()), p
+    i1 = ota_point(c, p["v_bp"], otas()["ota"])["i"]
+    i3 = ota_point(c, p["v_bp3"], otas()["ota_d"])["i"]
+    return VBP3_UNITS * i3 / (i1 * g3_target() / g_target())
 
 
 # --- buf (cells/buf.sp)
@@ -356,9 +369,7 @@ def buf_figures(c, v_bpb):
     vdd = c.vdd
     i1 = current(BUF_UNIT.units(BUF_TAIL_UNITS), c, v_bpb, 0.3)
     for _ in range(ITER):
-        x = diode(BUF_MIRROR, c, i1 / 2)
-        tail = VCM + vgs_for(BUF_PAIR.units(2), c, i1 / 2, VCM + 0.4 - x)  # body on the tail: Vsb = 0
-        tail = VCM + vgs_for(BUF_PAIR.units(2), c, i1 / 2, tail - x)
+        tail, x = pair_point(c, i1, BUF_MIRROR, BUF_PAIR.units(2), well_on_vdd=False)
         i1 = current(BUF_UNIT.units(BUF_TAIL_UNITS), c, v_bpb, vdd - tail)
     i2 = current(BUF_UNIT.units(BUF_LOAD_UNITS), c, v_bpb, vdd - VCM)  # out sits at vin = 0.4 V
     pair = op(BUF_PAIR.units(2), c, i1 / 2, tail - x)
@@ -402,16 +413,19 @@ def margins(vds, c):
     return "  ".join(f"{k} {v:.3f} ({v - floor:+.3f})" for k, v in vds.items()), min(vds.values()) - floor
 
 
-def report_ota(name, mirror, budget_cm, points, test_points=None):
+def report_ota(name, points, test_points=None):
     print(f"\n{name}")
     show_sizes(name)
+    ota = otas()[name]
+    budget_cm = ota.node_budget
     for cname, (c, p) in points.items():
         v_bias = p["v_bp"] if name == "ota" else p["v_bp3"]
-        f = ota_figures(c, v_bias, mirror)
+        f = ota_figures(c, v_bias, ota)
         text, least = margins(f["vds"], c)
         print(f"  {cname}: I_tail {f['i'] * 1e9:.3f} nA  gm {f['gm'] * 1e9:.2f} nS  gm/ID {2 * f['gm'] / f['i']:.1f} /V  "
               f"n {f['n']:.3f}  gain {f['gain_db']:.1f} dB  mirror node {f['c_m'] * 1e15:.1f} fF "
-              f"(pole {f['f_m'] / 1e3:.1f} kHz)  sigma(Vos) {f['vos'] * 1e3:.2f} mV")
+              f"(pole {f['f_m'] / 1e3:.1f} kHz)")
+        print(f"      sigma(Vos) {f['vos'] * 1e3:.2f} mV  systematic {f['systematic'] * 1e3:+.3f} mV")
         print(f"      noise 0.5-500 Hz {f['noise'] * 1e6:.1f} uV rms (white {math.sqrt(f['s_th']) * 1e9:.0f} nV/rtHz, "
               f"flicker {math.sqrt(f['s_fl']) * 1e6:.2f} uV/rtHz at 1 Hz)  tail copy sigma(dI/I) {f['copy'] * 100:.2f}%")
         print(f"      Vds (margin over 4 U_T + 50 mV): {text}")
@@ -419,7 +433,7 @@ def report_ota(name, mirror, budget_cm, points, test_points=None):
             print(f"      f0 = g / (2 pi sqrt(C1 C2)) = {f['gm'] / (2 * math.pi * math.sqrt(C1 * C2)):.2f} Hz at mid "
                   f"code; the code for 60 Hz about {(TRIM_FIXED + CODE_MID) * g_target() / f['gm'] - TRIM_FIXED:.1f}")
         if test_points:
-            ft = ota_figures(c, test_points[cname]["v_bp3"], mirror)
+            ft = ota_figures(c, test_points[cname]["v_bp3"], ota)
             print(f"      test mode: I_tail {ft['i'] * 1e12:.1f} pA, {ft['i'] / f['i']:.4f} of normal (1/8 = 0.125)")
         checks = [("gain >= 56 dB", f["gain_db"] >= 56), (f"mirror node <= {budget_cm * 1e15:.0f} fF", f["c_m"] <= budget_cm)]
         if name == "ota":
@@ -434,21 +448,23 @@ def report_bias(points, tests):
     show_sizes("bias")
     for cname, (c, p) in points.items():
         t = tests[cname]
-        n = 1.2  # the copies' slope factor, for the mismatch figures only
+        n_trim = slope(op(TRIM_UNIT.units(TRIM_REF), c, p["i_ref"], c.vdd - p["v_nt"]), c)
+        n_tail = slope(op(TAIL.units(VBP_UNITS), c, p["i_vbp"], p["v_bp"]), c)
         print(f"  {cname}: iptat {c.iptat * 1e9:.2f} nA  ref {p['i_ref'] * 1e9:.2f}  I_t {p['i_t'] * 1e9:.2f}  "
               f"vbp {p['i_vbp'] * 1e9:.2f}  n3 {p['i_n3'] * 1e9:.2f} (test {t['i_n3'] * 1e9:.2f})  "
               f"vbp3 {p['i_vbp3'] * 1e9:.2f} (test {t['i_vbp3'] * 1e9:.2f})  vbpb {p['i_b'] * 1e9:.2f} nA")
         print(f"      copy gains: xmn1 {p['i_ref'] / c.iptat:.3f}  trim {p['i_t'] / p['i_ref']:.3f}  "
-              f"xmn2 {p['i_vbp'] / p['i_t']:.3f}  self-cascode {p['i_vbp3'] / p['i_n3']:.3f}  xmn4 {p['i_b'] / c.iptat:.3f}")
+              f"xmn2 {p['i_vbp'] / p['i_t']:.3f}  n3 copy {p['i_vbp3'] / p['i_n3']:.3f}  xmn4 {p['i_b'] / c.iptat:.3f}")
         print(f"      nodes: ibias {p['v_in']:.3f}  dref {c.vdd - p['v_ref']:.3f}  nt {p['v_nt']:.3f}  "
-              f"vbp {c.vdd - p['v_bp']:.3f}  n3 {p['v_n3']:.3f} (x3d {p['v_x3d']:.3f}, x3o {p['v_x3o']:.3f})  "
+              f"vbp {c.vdd - p['v_bp']:.3f}  n3 {p['v_n3']:.3f} (test {t['v_n3']:.3f}, 5 U_T {5 * ut(c):.3f})  "
               f"vbp3 {c.vdd - p['v_bp3']:.3f}  vbpb {c.vdd - p['v_bpb']:.3f} V;  supply {p['supply'] * 1e9:.1f} nA")
-        unit = sigma_copy(TRIM_UNIT, TRIM_UNIT.units(TRIM_REF), n, c)
-        msb = unit * math.sqrt(sum(TRIM_BITS)) / TRIM_REF  # MSB against the 15 units below it, as a part of iptat
-        print(f"      trim unit sigma(dI/I) {unit * 100:.2f}%; MSB step DNL sigma {msb * 100:.3f}% of iptat; tail copy "
-              f"sigma(dI/I) {sigma_copy(TAIL, TAIL.units(VBP_UNITS), n, c) * 100:.2f}% (n = {n} assumed)")
-        print(f"      budget: supply {flag(p['supply'] <= 40e-9)} (40 nA); tail copy sigma(dI/I) <= 0.8% "
-              f"{flag(sigma_copy(TAIL, TAIL.units(VBP_UNITS), n, c) <= 0.008)}; DNL <= 0.1% {flag(msb <= 0.001)}")
+        unit = sigma_copy(TRIM_UNIT, TRIM_UNIT.units(TRIM_REF), n_trim, c)
+        msb = unit * math.sqrt(sum(TRIM_BITS)) / TRIM_REF  # bit 4's 16 units against the 15 below it, over iptat
+        tail = sigma_copy(TAIL, TAIL.units(VBP_UNITS), n_tail, c)
+        print(f"      trim unit sigma(dI/I) {unit * 100:.2f}%; code 15 to 16 step error sigma {msb * 100:.3f}% of I_t; "
+              f"tail unit copy sigma(dI/I) {tail * 100:.2f}%")
+        print(f"      budget: supply <= 40 nA {flag(p['supply'] <= 40e-9)}; copies' sigma(dI/I) <= 0.8% "
+              f"{flag(tail <= 0.008)}; DNL <= 0.1% {flag(msb <= 0.001)}")
 
 
 def report_buf(points):
@@ -472,6 +488,20 @@ def report_buf(points):
         print("      budget: " + "; ".join(f"{text} {flag(ok)}" for text, ok in checks))
 
 
+def derivations(c):
+    """What the budgets imply, from the tables at c, beside the cells' values: (what, derived, chosen)."""
+    units, i_target = vbp_units(c)
+    stage2 = (BUF_CS.w * BUF_CS.m / (BUF_CS.l * BUF_CS.series)) / (BUF_MIRROR.w / (BUF_MIRROR.l * BUF_MIRROR.series))
+    return [("C1 / C2 (n1 swings 2/3 of vin; g3 = 4 g / 9)", 2.25, C1 / C2),
+            (f"vbp's diode units (tail for g: 2 n U_T g = {i_target * 1e9:.3f} nA)", units, VBP_UNITS),
+            ("vbp3's diode units (g3's tail 4/9 of g1's)", vbp3_units(c), VBP3_UNITS),
+            ("mid code's units over the reference's (I_t = iptat)", 1.0, (TRIM_FIXED + CODE_MID) / TRIM_REF),
+            ("g3's test-mode part of its branch (1/8, F2)", 0.125, G3_UNITS[0] / sum(G3_UNITS)),
+            ("buffer tail units over vbpb's (I1 = vbpb's current)", 1.0, BUF_TAIL_UNITS / VBPB_UNITS),
+            ("stage-2 W/L over a mirror side's (= their currents' ratio, so cc = x)", 2 * BUF_LOAD_UNITS /
+             BUF_TAIL_UNITS, stage2)]
+
+
 def main():
     try:
         points = {name: (c, bias_point(c)) for name, c in corners().items()}
@@ -479,18 +509,19 @@ def main():
     except TablesMissing as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    tt = corners()["tt"]
-    units, i_target = vbp_units(tt)
-    units3, _ = vbp3_units(tt)
     print(f"g = 2 pi F0 sqrt(C1 C2) = {g_target() * 1e9:.3f} nS; g3 = 4 g / 9 = {g3_target() * 1e9:.3f} nS; "
           f"C1 {C1 * 1e12:g} pF, C2 {C2 * 1e12:g} pF")
-    print(f"tt: tail for g, 2 n U_T g = {i_target * 1e9:.3f} nA; vbp's diode: {units:.2f} units -> {VBP_UNITS}; "
-          f"vbp3's diode: {units3:.2f} units -> {VBP3_UNITS}")
-    if round(units) != VBP_UNITS or round(units3) != VBP3_UNITS:
-        print("error: the tables no longer give the cells' diode counts", file=sys.stderr)
+    print("derived at tt -> chosen:")
+    wrong = []
+    for what, derived, value in derivations(corners()["tt"]):
+        print(f"  {what}: {derived:.3f} -> {value:g}")
+        if round(derived, 2) != round(value, 2) and round(derived) != value:
+            wrong.append(what)
+    if wrong:
+        print(f"error: the tables or budgets no longer give the cells' values: {'; '.join(wrong)}", file=sys.stderr)
         return 1
-    report_ota("ota", MIRROR, 0.15e-12, points)
-    report_ota("ota_d", MIRROR_D, 20e-15, points, tests)
+    report_ota("ota", points)
+    report_ota("ota_d", points, tests)
     report_bias(points, tests)
     report_buf(points)
     return 0

@@ -201,3 +201,31 @@ def test_search_on_counted_records(c0, seed):
     assert max(calls.values()) == 1
     for code, f_counted in res.measured.items():
         assert f_counted == pytest.approx(f(code), rel=2e-3)
+
+
+# --- the kick null (tests/cases/null_cases.json) ---------------------------------------------------
+
+NULLS = load("null_cases.json")
+
+
+def entry(case, vin_dc):
+    """(t, v, v_settled) of one synthetic entry with tm alone at vin's DC offset vin_dc."""
+    rng = np.random.default_rng(case["seed"])
+    t = np.arange(int(round(case["duration_s"] * case["fs_hz"]))) / case["fs_hz"]
+    k = case["gain_per_v"] * (vin_dc - 1e-3 * case["vin_null_mv"]) + 1e-3 * case["inject_mv"]
+    sigma = case["f_hz"] * np.log(case["growth_per_period"])
+    v = case["v_settled"] + k * (1 - np.exp(sigma * t) * np.cos(2 * np.pi * case["f_hz"] * t))
+    return t, v + 1e-6 * case["noise_uv"] * rng.standard_normal(t.size), case["v_settled"]
+
+
+@pytest.mark.parametrize("case", [c for c in NULLS if "expect_under_mv" in c], ids=ids([c for c in NULLS if "expect_under_mv" in c]))
+def test_null_kick_reaches_a_still_output(case):
+    found = tester.null_kick(lambda dc: entry(case, dc))
+    assert found.swing_pp < 1e-3 * case["expect_under_mv"]
+    assert len(found.tried) <= 5
+
+
+@pytest.mark.parametrize("case", [c for c in NULLS if "error_match" in c], ids=ids([c for c in NULLS if "error_match" in c]))
+def test_null_kick_refuses(case):
+    with pytest.raises(tester.TesterError, match=case["error_match"]):
+        tester.null_kick(lambda dc: entry(case, dc))

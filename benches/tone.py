@@ -1,0 +1,53 @@
+"""Command bench tone: a 60 Hz tone at the trimmed code, in a transient (a review case of the plan: "A
+60 Hz tone at the rated input moves the notch off 60 Hz"; design-review F8).
+
+The codes come from the AC pole frequency as in trim_ac (notch.trim: nearest 60 Hz for f_pole (1 +- 0.5%)).
+At each of the two codes, vin carries 60 Hz at 50 mV pk-pk about vcm; the 60 Hz part of v(out) is taken
+by a discrete Fourier sum over the last six whole periods of a 300 ms run (the biquad settles in about
+8 ms a time constant). Prints atten_50mv_db, the worse code's gain at DC minus its gain at 60 Hz for the
+tone, and, recorded at that code, the same for 5 and 20 mV pk-pk (F8)."""
+
+import numpy as np
+
+from notch.fixture import circuit, set_code
+from notch.spice import Setting
+from notch.trim import sweep
+
+F_TONE = 60.0
+T_END = 0.3
+
+
+def tone_gain_db(setting, code, vpp):
+    """Gain at DC and the tone's gain at 60 Hz (dB) at one code for a vpp (V pk-pk) tone."""
+    body = circuit(vin=f"dc {{vcm}} ac 1 sin({{vcm}} {vpp / 2:.6g} {F_TONE})") + ".control\nset num_threads=1\nsave v(out) v(vin)\n"
+    body += set_code(code) + "reset\nac dec 4 0.001 0.01\nlet gdc = vdb(out)[0]\nprint gdc\n"
+    name = f"tone_code{code}_{1e3 * vpp:.0f}mv"
+    body += f"tran 20u {T_END} 0 20u\nlinearize v(out) v(vin)\nwrdata {name}.txt v(out) v(vin)\n.endc"
+    gdc = setting.run(name, body)["gdc"]
+    data = np.loadtxt(setting.folder / f"{name}.txt")
+    t, out, vin = data[:, 0], data[:, 1], data[:, 3]
+    keep = t >= T_END - 6 / F_TONE
+    if keep.sum() < 100:
+        raise RuntimeError(f"{name}: only {keep.sum()} samples in the last six periods")
+    phasor = np.exp(-2j * np.pi * F_TONE * t[keep])
+    a_out, a_in = abs(np.mean(out[keep] * phasor)), abs(np.mean(vin[keep] * phasor))
+    return gdc, 20 * np.log10(a_out / a_in)
+
+
+def main():
+    setting = Setting.from_environment()
+    found = sweep(setting)
+    results = []
+    for code in dict.fromkeys(found.codes()):
+        gdc, g60 = tone_gain_db(setting, code, 50e-3)
+        results.append((gdc - g60, code))
+    atten, code = min(results)
+    print(f"code_worst = {code}")
+    for vpp in (5e-3, 20e-3):
+        gdc, g60 = tone_gain_db(setting, code, vpp)
+        print(f"atten_{1e3 * vpp:.0f}mv_db = {gdc - g60:.5g}")
+    print(f"atten_50mv_db = {atten:.5g}")
+
+
+if __name__ == "__main__":
+    main()
