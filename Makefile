@@ -4,12 +4,13 @@
 # make tables     gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the locked corners (build/tables/)
 # make size       the sizing script's choices and predicted figures (needs the tables)
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
+# make records   the recorded benches with no row (vcm_ac, F5; headroom, F10) at every corner
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all response test tables size signoff plots clean
+.PHONY: all response test tables size signoff records plots clean
 
 all: response
 
@@ -30,6 +31,9 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
 	done
+
+records:
+	signoff sim signoff/notch.toml vcm_ac headroom --corner tt,slow_cold,fast_hot --samples 0 --out build/records
 
 plots: response
 	mkdir -p docs/plots

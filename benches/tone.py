@@ -3,7 +3,7 @@
 
 The codes come from the AC pole frequency as in trim_ac (notch.trim: nearest 60 Hz for f_pole (1 +- 0.5%)).
 At each of the two codes, vin carries 60 Hz at 50 mV pk-pk about vcm; the 60 Hz part of v(out) is taken
-by a discrete Fourier sum over the last six whole periods of a 300 ms run (the biquad settles in about
+by a least-squares fit over the last six whole periods of a 300 ms run (the biquad settles in about
 8 ms a time constant). Prints atten_50mv_db, the worse code's gain at DC minus its gain at 60 Hz for the
 tone, and, recorded at that code, the same for 5 and 20 mV pk-pk (F8)."""
 
@@ -29,9 +29,16 @@ def tone_gain_db(setting, code, vpp):
     keep = t >= T_END - 6 / F_TONE
     if keep.sum() < 100:
         raise RuntimeError(f"{name}: only {keep.sum()} samples in the last six periods")
-    phasor = np.exp(-2j * np.pi * F_TONE * t[keep])
-    a_out, a_in = abs(np.mean(out[keep] * phasor)), abs(np.mean(vin[keep] * phasor))
-    return gdc, 20 * np.log10(a_out / a_in)
+    return gdc, 20 * np.log10(amplitude(t[keep], out[keep]) / amplitude(t[keep], vin[keep]))
+
+
+def amplitude(t, v):
+    """Amplitude of the 60 Hz part of v(t): least-squares fit of offset, drift, cosine and sine (a plain
+    Fourier sum would take a share of the 0.4 V level for the window's extra end sample)."""
+    w = 2 * np.pi * F_TONE * t
+    basis = np.column_stack([np.ones_like(t), t - t.mean(), np.cos(w), np.sin(w)])
+    coef = np.linalg.lstsq(basis, v, rcond=None)[0]
+    return float(np.hypot(coef[2], coef[3]))
 
 
 def main():

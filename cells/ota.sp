@@ -19,17 +19,23 @@ xm4  out  d1   vss  nstack16
 * Series stack of 16 NMOS, W 2 um, L 0.13 um: acts as one device of W/L 2/2.1 with the leakage of the
 * short device and a gate area of 4.2 um2 (sigma dVth about 1.9 mV). Each device is its own instance.
 .subckt nstack16 d g s
-xa d g n1 s nstack8
-xb n1 g s s nstack8
+xa d  g n1 s nstack8
+xb n1 g n2 s nstack8
+xc n2 g n3 s nstack8
+xd n3 g n4 s nstack8
+xe n4 g n5 s nstack8
+xf n5 g n6 s nstack8
+xg n6 g n7 s nstack8
+xh n7 g s  s nstack8
 .ends nstack16
 
 .subckt nstack8 d g s b
-xm1 d  g n1 b sg13_lv_nmos w=2u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
-xm2 n1 g n2 b sg13_lv_nmos w=2u l=0.13u  ; stack element
-xm3 n2 g n3 b sg13_lv_nmos w=2u l=0.13u  ; stack element
-xm4 n3 g n4 b sg13_lv_nmos w=2u l=0.13u  ; stack element
-xm5 n4 g n5 b sg13_lv_nmos w=2u l=0.13u  ; stack element
-xm6 n5 g n6 b sg13_lv_nmos w=2u l=0.13u  ; stack element
-xm7 n6 g n7 b sg13_lv_nmos w=2u l=0.13u  ; stack element
-xm8 n7 g s  b sg13_lv_nmos w=2u l=0.13u  ; stack element
+xm1 d  g n1 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
+xm2 n1 g n2 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm3 n2 g n3 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm4 n3 g n4 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm5 n4 g n5 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm6 n5 g n6 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm7 n6 g n7 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm8 n7 g s  b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
 .ends nstack8

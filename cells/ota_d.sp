@@ -19,17 +19,21 @@ xm4  out  d1   vss  nstackd
 * Series stack of 16 NMOS, W 0.5 um, L 0.13 um: one device of W/L 0.5/2.1 with the short device's leakage,
 * gate area 1.0 um2 (sigma dVth about 3.5 mV). Each device is its own instance.
 .subckt nstackd d g s
-xa d g n1 s nstackd8
-xb n1 g s s nstackd8
+xa d  g n1 s nstackd8
+xb n1 g n2 s nstackd8
+xc n2 g n3 s nstackd8
+xd n3 g n4 s nstackd8
+xe n4 g n5 s nstackd8
+xf n5 g s  s nstackd8
 .ends nstackd
 
 .subckt nstackd8 d g s b
-xm1 d  g n1 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
-xm2 n1 g n2 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
-xm3 n2 g n3 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
-xm4 n3 g n4 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
-xm5 n4 g n5 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
-xm6 n5 g n6 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
-xm7 n6 g n7 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
-xm8 n7 g s  b sg13_lv_nmos w=0.5u l=0.13u  ; stack element
+xm1 d  g n1 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
+xm2 n1 g n2 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
+xm3 n2 g n3 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
+xm4 n3 g n4 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
+xm5 n4 g n5 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
+xm6 n5 g n6 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
+xm7 n6 g n7 b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
+xm8 n7 g s  b sg13_lv_nmos w=0.15u l=0.13u  ; stack element
 .ends nstackd8
