@@ -8,17 +8,18 @@ xmt  tail vbp  vdd  vdd sg13_lv_pmos w=2u l=20u   ; tail unit: W L = 40 um2 for 
 * Input pair: large gate area for offset (2.2 mV um / sqrt(WL) each), long L for gain.
 xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 0.35 mV each; L 10 um for output resistance
 xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)
-* Mirror: two stacks of 16 minimum-length NMOS in series. Pocket implants give L = 0.13 um the highest
+* Mirror: two stacks of 64 minimum-length NMOS in series. Pocket implants give L = 0.13 um the highest
 * threshold of sg13_lv NMOS; a single long device leaks 0.5 to 1.2 nA at ff/70 C, above the 0.27 nA branch.
-* 16 elements of W 2 um keep the mirror node near 0.13 pF (budget 0.15 pF): its delay is excess phase in
-* g1 and g2, which splits the zero from the pole and speeds the test-mode growth (docs/failures.md).
-xm3  d1   d1   vss  nstack16
-xm4  out  d1   vss  nstack16
+* 64 elements of W 0.5 um: 32 um of gate width on the mirror node (about 0.13 pF, budget 0.15 pF; its delay
+* is excess phase in g1 and g2, docs/failures.md entry 4), W/L 0.5/8.3 so the diode sits at 0.22 V even at
+* ff/70 C (Vds margin, design-review F10), 4.2 um2 of gate for the offset.
+xm3  d1   d1   vss  nstack64
+xm4  out  d1   vss  nstack64
 .ends ota
 
-* Series stack of 16 NMOS, W 2 um, L 0.13 um: acts as one device of W/L 2/2.1 with the leakage of the
-* short device and a gate area of 4.2 um2 (sigma dVth about 1.9 mV). Each device is its own instance.
-.subckt nstack16 d g s
+* Series stack of 64 NMOS, W 0.5 um, L 0.13 um: acts as one device of W/L 0.5/8.3 with the leakage of the
+* short device and a gate area of 4.2 um2. Each device is its own instance.
+.subckt nstack64 d g s
 xa d  g n1 s nstack8
 xb n1 g n2 s nstack8
 xc n2 g n3 s nstack8
@@ -27,7 +28,7 @@ xe n4 g n5 s nstack8
 xf n5 g n6 s nstack8
 xg n6 g n7 s nstack8
 xh n7 g s  s nstack8
-.ends nstack16
+.ends nstack64
 
 .subckt nstack8 d g s b
 xm1 d  g n1 b sg13_lv_nmos w=0.5u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)

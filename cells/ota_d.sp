@@ -8,16 +8,16 @@ xmt  tail vbp  vdd  vdd sg13_lv_pmos w=0.15u l=100u ; tail unit, as bias's vbp3 
 * Input pair: large gate area for offset (2.2 mV um / sqrt(WL) each), long L for gain.
 xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 0.35 mV each; L 10 um for output resistance
 xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)
-* Mirror: two stacks of 16 minimum-length NMOS in series (see ota.sp for why stacks). Compact: the mirror
+* Mirror: two stacks of 48 minimum-length NMOS in series (see ota.sp for why stacks). Compact: the mirror
 * node's delay acts as -C_m/2 on y in normal mode and +C_m/2 in test mode (design-review F2), so C_m is kept
-* near 40 fF (W 0.5 um elements: testmode at tt -0.38% against -0.49% with W 1 um) at the price of a larger
-* offset, which only moves n1 and which the tester's kick null cancels (notch/tester.py, null_kick).
+* small: 14 um of gate width, about 50 fF. W/L 0.15/6.2 holds the diode at 0.17 V at ff/70 C (F10). The
+* price is a larger offset, which only moves n1 and which the tester's kick null cancels (notch/tester.py).
 xm3  d1   d1   vss  nstackd
 xm4  out  d1   vss  nstackd
 .ends ota_d
 
-* Series stack of 16 NMOS, W 0.5 um, L 0.13 um: one device of W/L 0.5/2.1 with the short device's leakage,
-* gate area 1.0 um2 (sigma dVth about 3.5 mV). Each device is its own instance.
+* Series stack of 48 NMOS, W 0.15 um, L 0.13 um: one device of W/L 0.15/6.2 with the short device's
+* leakage, gate area 0.94 um2. Each device is its own instance.
 .subckt nstackd d g s
 xa d  g n1 s nstackd8
 xb n1 g n2 s nstackd8
