@@ -10,7 +10,7 @@ xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 
 xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)
 * Mirror: two stacks of 48 minimum-length NMOS in series (see ota.sp for why stacks). Compact: the mirror
 * node's delay acts as -C_m/2 on y in normal mode and +C_m/2 in test mode (design-review F2), so C_m is kept
-* small: 14 um of gate width, about 50 fF. W/L 0.15/6.2 holds the diode at 0.17 V at ff/70 C (F10). The
+* small: 14 um of gate width, about 23 fF (sizing/size.py; budget 20 fF). W/L 0.15/6.2 holds the diode at 0.17 V at ff/70 C (F10). The
 * price is a larger offset, which only moves n1 and which the tester's kick null cancels (notch/tester.py).
 xm3  d1   d1   vss  nstackd
 xm4  out  d1   vss  nstackd

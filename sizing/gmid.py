@@ -24,11 +24,11 @@ LENGTHS = (0.13, 2, 4, 10, 20, 30)  # um, at W = 1 um: the lengths the cells dra
 NARROW = {"pmos": ((0.15, 100),)}  # (W, L) um swept as drawn, not scaled from W = 1 um: bias's vbp3 diode units
                                    # and ota_d's tail, where narrow-width effects would go unseen
 STACKS = {  # key: (elements in series, element W in um), all elements L = 0.13 um, bulk on the bottom source
-    "nstk16_w2": (16, 2.0),    # ota's mirror (nstack16)
-    "nstk16_w0.5": (16, 0.5),  # ota_d's mirror (nstackd)
-    "nstk32_w1": (32, 1.0),    # bias's n3 diode and its copy (nstk32)
-    "nstk32_w4": (32, 4.0),    # buf's mirror: four bufstk8 in series
-    "nstk8_w4": (8, 4.0),      # buf's stage-2 device: one bufstk8 (the cell puts two in parallel)
+    "nstk64_w0.5": (64, 0.5),    # ota's mirror
+    "nstk48_w0.15": (48, 0.15),  # ota_d's mirror (nstackd)
+    "nstk32_w1": (32, 1.0),      # bias's n3 diode and its copy (nstk32)
+    "nstk32_w4": (32, 4.0),      # buf's mirror: four bufstk8 in series
+    "nstk8_w4": (8, 4.0),        # buf's stage-2 device: one bufstk8 (the cell puts two in parallel)
 }
 VGS = np.round(np.arange(0, 1.2 + 1e-9, 0.005), 3)
 VDS = (0.005, 0.0125, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8,

@@ -103,11 +103,14 @@ def stack(elements, w):
 # ota (g1, g2): cells/ota.sp
 TAIL = Dev("pmos", 2, 20)            # one unit of vbp's diode: the copy ratio is a count; 40 um2 for about 1% copy
 PAIR = Dev("pmos", 4, 10)            # 40 um2 for offset; L 10 um for output resistance; n-well on vdd
-MIRROR = stack(16, 2)                # 16 x (2/0.13): the short device's high threshold stops ff/70 C leakage (a long
-                                     # device leaks 0.5 to 1.2 nA against the 0.27 nA branch); node near 0.15 pF
+MIRROR = stack(64, 0.5)              # 64 x (0.5/0.13): minimum-L elements leak least at ff/70 C (W 1 um L 30 um passes
+                                     # 0.64 nA at Vgs = 0 against the 0.27 nA branch); W/L 0.5/8.3 holds the diode
+                                     # near 0.2 V at ff/70 C (F10); 32 um of gate width keeps the node under 0.15 pF
+                                     # (docs/failures.md, 1 and 4)
 # ota_d (g3): cells/ota_d.sp, the same pair, a compact mirror for the test-mode error (F2)
-TAIL_D = Dev("pmos", 0.15, 100)      # W/L 1/667: 0.8 pA at Vgs = 0, ff/70 C, 1/40 of the 31 pA test-mode tail (F7)
-MIRROR_D = stack(16, 0.5)            # a quarter of ota's width: a small mirror node; its offset only moves n1
+TAIL_D = Dev("pmos", 0.15, 100)      # W/L 1/667: under 1 pA at Vgs = 0, ff/70 C, against the 31 pA test-mode tail (F7)
+MIRROR_D = stack(48, 0.15)           # 7.2 um of gate width for a small node (F2); W/L 0.15/6.2 holds the diode near
+                                     # 0.17 V at ff/70 C (F10); its larger offset only moves n1
 
 # bias: cells/bias.sp
 IN_DIODE = Dev("nmos", 1, 30)        # ibias's diode and its 1:1 copies: long L keeps ff/70 C leakage under 1/30
@@ -127,16 +130,16 @@ BUF_UNIT = Dev("pmos", 4, 2)         # buffer unit: W/L 2 for the buffer's large
 VBPB_UNITS = 2                       # vbpb's diode: 2 units at iptat (xmn4's copy)
 
 # buf: cells/buf.sp, two-stage Miller
-BUF_TAIL_UNITS = 2                   # stage-1 tail: 2 units, so I1 = vbpb's current = iptat by count
+BUF_TAIL_UNITS = 2                   # stage-1 tail: as many units as vbpb's diode, so I1 = its current by count
 BUF_PAIR = Dev("pmos", 4, 4)         # each side 2 units (ABBA): 32 um2 a side sets flicker and sigma(Vos); body on tail
 BUF_MIRROR = stack(32, 4)            # each side four 8-stacks of (4/0.13) in series: W/L 4/4.16, 16.6 um2
 BUF_CS = stack(8, 4).units(2)        # stage 2: two 8-stacks in parallel, W/L 8/1.04
-BUF_LOAD_UNITS = 8                   # stage-2 load: 8 units = 4 iptat, so p2 sits near 6 x the UGF into 2 pF
-CC_SIDE = 35.0                       # um, cells/cc.sp: cap_cmim w = l, 1.84 pF: UGF near 27 kHz at tt
+BUF_LOAD_UNITS = 8                   # stage-2 load: 8 units = 4 x I1, so p2 sits near 6 x the UGF into 2 pF
+CC_SIDE = 35.0                       # um, cells/cc.sp: cap_cmim w = l, 1.84 pF: UGF near 30 kHz, 1/7 of the RHP zero
 CMIM = (1.5e-15, 40e-18)             # F/um2, F/um edge (known-traps.md, "IHP SG13G2")
 
 CODE_MID = 16
-ITER = 8                             # fixed-point passes of the operating points (each converges in 3 or 4)
+ITER = 8                             # fixed-point passes of the operating points (4 settle them to 1e-5 at fast_hot)
 
 
 def cc_value():
@@ -241,6 +244,13 @@ def sigma_beta(dev):
     return A_BETA[dev.kind] / math.sqrt(dev.area)
 
 
+def sigma_vos(pair, mirror, gm_pair, gm_mirror, i_side):
+    """sigma(Vos) of a pair on a mirror, each side its own draw: the pair's dVth, the mirror's through
+    gm_mirror / gm_pair, and both dbeta / beta as a current error i_side dbeta / beta over gm_pair."""
+    return math.sqrt(2 * sigma_vt(pair) ** 2 + 2 * (sigma_vt(mirror) * gm_mirror / gm_pair) ** 2
+                     + 2 * (i_side / gm_pair) ** 2 * (sigma_beta(pair) ** 2 + sigma_beta(mirror) ** 2))
+
+
 def sigma_copy(dev_a, dev_b, n, c):
     """sigma(dI/I) of two devices at the same gate voltage, weak inversion: dVth / (n U_T) and dbeta / beta."""
     return math.hypot(math.hypot(sigma_vt(dev_a), sigma_vt(dev_b)) / (n * ut(c)),
@@ -323,8 +333,7 @@ def ota_figures(c, v_bias, ota):
     m3, m4 = op(mirror, c, i / 2, d1), op(mirror, c, i / 2, VCM)
     gm = p1["gm"]
     c_m = m3["cg"] + m4["cg"] + m3["cjd"] + p1["cjd"] + p1["cgdo"]  # both stacks' gates, d1's drains, xm1's overlap
-    vos = math.sqrt(2 * sigma_vt(PAIR) ** 2 + 2 * (sigma_vt(mirror) * m3["gm"] / gm) ** 2
-                    + (i / 2 / gm) ** 2 * 2 * (sigma_beta(PAIR) ** 2 + sigma_beta(mirror) ** 2))
+    vos = sigma_vos(PAIR, mirror, gm, m3["gm"], i / 2)
     s_th = (p1["sid"] + p2["sid"] + m3["sid"] + m4["sid"]) / gm ** 2  # the mirror's noise refers 1:1 (F9)
     s_fl = (p1["sfl"] + p2["sfl"] + m3["sfl"] + m4["sfl"]) / gm ** 2  # at 1 Hz
     n_tail = slope(op(ota.tail, c, i, vdd - tail), c)
@@ -385,8 +394,7 @@ def buf_figures(c, v_bpb):
     p_mirror = mir["gm"] / (2 * math.pi * (2 * mir["cg"] + mir["cjd"] + pair["cjd"]))
     doublet = math.atan(ugf / p_mirror) - math.atan(ugf / (2 * p_mirror))  # the mirror's pole with its zero at 2 p_m
     pm = 90 - math.degrees(math.atan(ugf / p2) + math.atan(ugf / zero) + doublet)
-    vos = math.sqrt(2 * sigma_vt(BUF_PAIR.units(2)) ** 2 + 2 * (sigma_vt(BUF_MIRROR) * mir["gm"] / pair["gm"]) ** 2
-                    + (i1 / 2 / pair["gm"]) ** 2 * 2 * (sigma_beta(BUF_PAIR.units(2)) ** 2 + sigma_beta(BUF_MIRROR) ** 2))
+    vos = sigma_vos(BUF_PAIR.units(2), BUF_MIRROR, pair["gm"], mir["gm"], i1 / 2)
     v_cc = vgs_for(BUF_CS, c, i2, VCM)  # the stage-2 gate that sinks the load's current
     systematic = (v_cc - x) / a1  # cc away from x, referred to the input by stage 1's gain
     s_th = 2 * (pair["sid"] + mir["sid"]) / pair["gm"] ** 2
@@ -399,7 +407,7 @@ def buf_figures(c, v_bpb):
 
 # --- report
 def flag(ok):
-    return "ok" if ok else "OVER BUDGET"
+    return "ok" if ok else "MISSED"
 
 
 def show_sizes(cell):
@@ -422,12 +430,13 @@ def report_ota(name, points, test_points=None):
         v_bias = p["v_bp"] if name == "ota" else p["v_bp3"]
         f = ota_figures(c, v_bias, ota)
         text, least = margins(f["vds"], c)
-        print(f"  {cname}: I_tail {f['i'] * 1e9:.3f} nA  gm {f['gm'] * 1e9:.2f} nS  gm/ID {2 * f['gm'] / f['i']:.1f} /V  "
-              f"n {f['n']:.3f}  gain {f['gain_db']:.1f} dB  mirror node {f['c_m'] * 1e15:.1f} fF "
-              f"(pole {f['f_m'] / 1e3:.1f} kHz)")
+        print(f"  {cname}: I_tail {f['i'] * 1e9:.3f} nA  gm {f['gm'] * 1e9:.2f} nS  "
+              f"gm/ID {2 * f['gm'] / f['i']:.1f} /V  n {f['n']:.3f}  gain {f['gain_db']:.1f} dB  "
+              f"mirror node {f['c_m'] * 1e15:.1f} fF (pole {f['f_m'] / 1e3:.1f} kHz)")
         print(f"      sigma(Vos) {f['vos'] * 1e3:.2f} mV  systematic {f['systematic'] * 1e3:+.3f} mV")
         print(f"      noise 0.5-500 Hz {f['noise'] * 1e6:.1f} uV rms (white {math.sqrt(f['s_th']) * 1e9:.0f} nV/rtHz, "
-              f"flicker {math.sqrt(f['s_fl']) * 1e6:.2f} uV/rtHz at 1 Hz)  tail copy sigma(dI/I) {f['copy'] * 100:.2f}%")
+              f"flicker {math.sqrt(f['s_fl']) * 1e6:.2f} uV/rtHz at 1 Hz)  "
+              f"tail copy sigma(dI/I) {f['copy'] * 100:.2f}%")
         print(f"      Vds (margin over 4 U_T + 50 mV): {text}")
         if name == "ota":
             print(f"      f0 = g / (2 pi sqrt(C1 C2)) = {f['gm'] / (2 * math.pi * math.sqrt(C1 * C2)):.2f} Hz at mid "
@@ -435,7 +444,8 @@ def report_ota(name, points, test_points=None):
         if test_points:
             ft = ota_figures(c, test_points[cname]["v_bp3"], ota)
             print(f"      test mode: I_tail {ft['i'] * 1e12:.1f} pA, {ft['i'] / f['i']:.4f} of normal (1/8 = 0.125)")
-        checks = [("gain >= 56 dB", f["gain_db"] >= 56), (f"mirror node <= {budget_cm * 1e15:.0f} fF", f["c_m"] <= budget_cm)]
+        checks = [("gain >= 56 dB", f["gain_db"] >= 56),
+                  (f"mirror node <= {budget_cm * 1e15:.0f} fF", f["c_m"] <= budget_cm)]
         if name == "ota":
             checks += [("sigma(Vos) <= 1.5 mV", f["vos"] <= 1.5e-3), ("mirror pole >= 10 kHz", f["f_m"] >= 1e4)]
         if cname == "slow_cold":
@@ -448,7 +458,7 @@ def report_bias(points, tests):
     show_sizes("bias")
     for cname, (c, p) in points.items():
         t = tests[cname]
-        n_trim = slope(op(TRIM_UNIT.units(TRIM_REF), c, p["i_ref"], c.vdd - p["v_nt"]), c)
+        n_trim = slope(op(TRIM_UNIT.units(TRIM_REF), c, p["i_ref"], p["v_ref"]), c)
         n_tail = slope(op(TAIL.units(VBP_UNITS), c, p["i_vbp"], p["v_bp"]), c)
         print(f"  {cname}: iptat {c.iptat * 1e9:.2f} nA  ref {p['i_ref'] * 1e9:.2f}  I_t {p['i_t'] * 1e9:.2f}  "
               f"vbp {p['i_vbp'] * 1e9:.2f}  n3 {p['i_n3'] * 1e9:.2f} (test {t['i_n3'] * 1e9:.2f})  "
@@ -477,8 +487,9 @@ def report_buf(points):
         print(f"  {cname}: I1 {f['i1'] * 1e9:.2f} nA  I2 {f['i2'] * 1e9:.2f} nA  gm1 {f['gm1'] * 1e6:.3f} uS  "
               f"gm6 {f['gm6'] * 1e6:.2f} uS  gain {f['gain_db']:.1f} dB  UGF {f['ugf'] / 1e3:.1f} kHz  "
               f"p2 {f['p2'] / 1e3:.0f} kHz  zero {f['zero'] / 1e3:.0f} kHz  mirror pole {f['p_mirror'] / 1e3:.0f} kHz")
-        print(f"      PM about {f['pm']:.0f} deg  sigma(Vos) {f['vos'] * 1e3:.2f} mV  systematic {f['systematic'] * 1e3:+.3f} mV  "
-              f"noise 0.5-500 Hz {f['noise'] * 1e6:.1f} uV rms  node x {f['c_x'] * 1e15:.0f} fF")
+        print(f"      PM about {f['pm']:.0f} deg  sigma(Vos) {f['vos'] * 1e3:.2f} mV  "
+              f"systematic {f['systematic'] * 1e3:+.3f} mV  noise 0.5-500 Hz {f['noise'] * 1e6:.1f} uV rms  "
+              f"node x {f['c_x'] * 1e15:.0f} fF")
         print(f"      Vds (margin over 4 U_T + 50 mV): {text}")
         supply = f["i1"] + f["i2"]
         checks = [("supply <= 300 nA", supply <= 300e-9), ("PM >= 45 deg", f["pm"] >= 45),
@@ -489,17 +500,17 @@ def report_buf(points):
 
 
 def derivations(c):
-    """What the budgets imply, from the tables at c, beside the cells' values: (what, derived, chosen)."""
+    """What the budgets imply, from the tables at c, beside the cells' values: (what, derived, chosen, a count)."""
     units, i_target = vbp_units(c)
     stage2 = (BUF_CS.w * BUF_CS.m / (BUF_CS.l * BUF_CS.series)) / (BUF_MIRROR.w / (BUF_MIRROR.l * BUF_MIRROR.series))
-    return [("C1 / C2 (n1 swings 2/3 of vin; g3 = 4 g / 9)", 2.25, C1 / C2),
-            (f"vbp's diode units (tail for g: 2 n U_T g = {i_target * 1e9:.3f} nA)", units, VBP_UNITS),
-            ("vbp3's diode units (g3's tail 4/9 of g1's)", vbp3_units(c), VBP3_UNITS),
-            ("mid code's units over the reference's (I_t = iptat)", 1.0, (TRIM_FIXED + CODE_MID) / TRIM_REF),
-            ("g3's test-mode part of its branch (1/8, F2)", 0.125, G3_UNITS[0] / sum(G3_UNITS)),
-            ("buffer tail units over vbpb's (I1 = vbpb's current)", 1.0, BUF_TAIL_UNITS / VBPB_UNITS),
-            ("stage-2 W/L over a mirror side's (= their currents' ratio, so cc = x)", 2 * BUF_LOAD_UNITS /
-             BUF_TAIL_UNITS, stage2)]
+    return [("C1 / C2 (n1 swings 2/3 of vin; g3 = 4 g / 9)", 2.25, C1 / C2, False),
+            (f"vbp's diode units (tail for g: 2 n U_T g = {i_target * 1e9:.3f} nA)", units, VBP_UNITS, True),
+            ("vbp3's diode units (g3's tail 4/9 of g1's)", vbp3_units(c), VBP3_UNITS, True),
+            ("mid code's units over the reference's (I_t = iptat)", 1.0, (TRIM_FIXED + CODE_MID) / TRIM_REF, False),
+            ("g3's test-mode part of its branch (1/8, F2)", 0.125, G3_UNITS[0] / sum(G3_UNITS), False),
+            ("buffer tail units over vbpb's (I1 = vbpb's current)", 1.0, BUF_TAIL_UNITS / VBPB_UNITS, False),
+            ("stage-2 W/L over a mirror side's (their currents' ratio, so cc = x)", 2 * BUF_LOAD_UNITS / BUF_TAIL_UNITS,
+             stage2, False)]
 
 
 def main():
@@ -513,9 +524,9 @@ def main():
           f"C1 {C1 * 1e12:g} pF, C2 {C2 * 1e12:g} pF")
     print("derived at tt -> chosen:")
     wrong = []
-    for what, derived, value in derivations(corners()["tt"]):
+    for what, derived, value, count in derivations(corners()["tt"]):
         print(f"  {what}: {derived:.3f} -> {value:g}")
-        if round(derived, 2) != round(value, 2) and round(derived) != value:
+        if not math.isclose(round(derived) if count else derived, value, rel_tol=1e-9):
             wrong.append(what)
     if wrong:
         print(f"error: the tables or budgets no longer give the cells' values: {'; '.join(wrong)}", file=sys.stderr)
