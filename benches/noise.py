@@ -5,7 +5,7 @@ for each code a tester could choose; prints the worse as vn_out_uvrms, and the l
 import collections
 import re
 
-from notch.fixture import circuit, set_code
+from notch.fixture import circuit, run, start
 from notch.spice import Setting
 from notch.trim import sweep
 
@@ -17,9 +17,10 @@ def main():
     setting = Setting.from_environment()
     worst = None
     for code in dict.fromkeys(sweep(setting).codes()):
-        body = circuit(vin="dc {vcm} ac 1") + ".control\nset num_threads=1\n" + set_code(code) + "reset\n"
-        body += "noise v(out) vin dec 50 0.5 500 1\nsetplot noise2\nlet vn_uvrms = 1e6 * onoise_total\nprint vn_uvrms\nprint all\n.endc"
-        vn = setting.run(f"noise_code{code}", body)["vn_uvrms"]
+        control = start(setting.vdd, code, "all")
+        control += "noise v(out) vin dec 50 0.5 500 1\nsetplot noise2\nlet vn_uvrms = 1e6 * onoise_total\nprint vn_uvrms\nprint all\n.endc"
+        values = run(setting, f"noise_code{code}", lambda nodeset: circuit("dc {vcm} ac 1", nodeset=nodeset) + control)
+        vn = values["vn_uvrms"]
         if worst is None or vn > worst[0]:
             worst = (vn, code)
     vn, code = worst

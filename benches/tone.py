@@ -9,7 +9,7 @@ tone, and, recorded at that code, the same for 5 and 20 mV pk-pk (F8)."""
 
 import numpy as np
 
-from notch.fixture import circuit, set_code
+from notch.fixture import circuit, run, start
 from notch.spice import Setting
 from notch.trim import sweep
 
@@ -19,11 +19,11 @@ T_END = 0.3
 
 def tone_gain_db(setting, code, vpp):
     """Gain at DC and the tone's gain at 60 Hz (dB) at one code for a vpp (V pk-pk) tone."""
-    body = circuit(vin=f"dc {{vcm}} ac 1 sin({{vcm}} {vpp / 2:.6g} {F_TONE})") + ".control\nset num_threads=1\nsave v(out) v(vin)\n"
-    body += set_code(code) + "reset\nac dec 4 0.001 0.01\nlet gdc = vdb(out)[0]\nprint gdc\n"
+    control = start(setting.vdd, code, "v(out) v(vin)") + "ac dec 4 0.001 0.01\nlet gdc = vdb(out)[0]\nprint gdc\n"
     name = f"tone_code{code}_{1e3 * vpp:.0f}mv"
-    body += f"tran 20u {T_END} 0 20u\nlinearize v(out) v(vin)\nwrdata {name}.txt v(out) v(vin)\n.endc"
-    gdc = setting.run(name, body)["gdc"]
+    control += f"tran 20u {T_END} 0 20u\nlinearize v(out) v(vin)\nwrdata {name}.txt v(out) v(vin)\n.endc"
+    vin = f"dc {{vcm}} ac 1 sin({{vcm}} {vpp / 2:.6g} {F_TONE})"
+    gdc = run(setting, name, lambda nodeset: circuit(vin, nodeset=nodeset) + control)["gdc"]
     data = np.loadtxt(setting.folder / f"{name}.txt")
     t, out, vin = data[:, 0], data[:, 1], data[:, 3]
     keep = t >= T_END - 6 / F_TONE

@@ -1,6 +1,8 @@
 """The circuit around the IP that the command benches and the tester share: supplies, the PTAT input,
 the trim pins, test mode, vcm, vin and the ADC's 2 pF (architecture.md, "Ports")."""
 
+from notch.spice import OperatingPointError
+
 VCM = 0.4
 
 
@@ -11,9 +13,10 @@ def bits(code):
     return [(code >> k) & 1 for k in range(5)]
 
 
-def circuit(vin="dc {vcm}", tm="0", save="v(out)"):
-    """The IP in its bench. Pins t0..t4 follow the parameters b0..b4 (alterparam sets a code); tm and vin
-    take source specifications. vdd, iptat come from the corner."""
+def circuit(vin="dc {vcm}", tm="0", nodeset=True):
+    """The IP in its bench. Pins t0..t4 start at code 16 (parameters b0..b4); set_code alters their
+    sources. tm and vin take source specifications; vdd and iptat come from the corner. With nodeset, the
+    operating point's search starts at the settled levels of n1, y and out (docs/failures.md, entry 6)."""
     return f"""\
 .param vcm={VCM} b0=0 b1=0 b2=0 b3=0 b4=1
 vdd  vdd 0 {{vdd}}
@@ -28,16 +31,38 @@ vt4  t4 0 {{b4*vdd}}
 vtm  tm 0 {tm}
 xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
 cadc out 0 2p
-"""
+""" + (NODESET if nodeset else "")
 
 
-def set_code(code):
-    """Control lines that set a code's pins (then a reset takes them in)."""
-    return "".join(f"alterparam b{k}={b}\n" for k, b in enumerate(bits(code)))
+NODESET = ".nodeset v(xdut.n1)=0.4 v(xdut.y)=0.4 v(out)=0.4\n"
+
+
+def run(setting, name, deck):
+    """Run the deck deck(nodeset) (its body, from circuit(..., nodeset) on) and return its values. The
+    operating point's search starts from the nodeset; where all of ngspice's methods fail from there, the
+    same deck runs once more from ngspice's own start, and a second failure stands (docs/failures.md,
+    entry 6). Both starts seek the same operating point; neither changes the circuit."""
+    try:
+        return setting.run(name, deck(True))
+    except OperatingPointError:
+        return setting.run(f"{name}_nonodeset", deck(False))
+
+
+def set_code(code, vdd):
+    """Control lines that set a code's pins by altering their sources (vdd in V: the corner's supply); the
+    next analysis takes them in. A mismatch sample keeps its draw across the alterations."""
+    return "".join(f"alter vt{k} dc={b * vdd:.6g}\n" for k, b in enumerate(bits(code)))
+
+
+def start(vdd, code=None, save="v(out)"):
+    """The control section's start: one thread, the saved vectors, then the pins of `code` if given."""
+    lines = f".control\nset num_threads=1\nsave {save}\n"
+    return lines + (set_code(code, vdd) if code is not None else "")
 
 
 T_SWITCH = 0.02   # s: settled normal mode before tm rises
 T_END = 0.32      # s: room for about 15 periods after the switch
+EDGE = 100e-6     # s: the tm edge and the input step, together; slow enough for the simulator at the switch
 TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
 
 
@@ -48,20 +73,23 @@ def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END):
     holding g3's tail current before (i3_normal) and after (i3_test)."""
     import numpy as np
 
-    t0, t1 = T_SWITCH, T_SWITCH + 10e-6
+    t0, t1 = T_SWITCH, T_SWITCH + EDGE
     before, after = f"{{vcm+{vin_dc:.6g}}}", f"{{vcm+{vin_dc + step:.6g}}}"
-    body = circuit(vin=f"pwl(0 {before} {t0} {before} {t1} {after})", tm=f"pwl(0 0 {t0} 0 {t1} {{vdd}})")
-    body += ".control\nset num_threads=1\n" + set_code(code) + "reset\n"
-    body += f"save v(out) {TAIL3}\ntran 20u {t_end} 0 50u\n"
-    body += f"meas tran v_settled avg v(out) from={t0 - 5e-3} to={t0}\n"
-    body += f"meas tran i3_normal avg {TAIL3} from={t0 - 5e-3} to={t0}\n"
-    body += f"meas tran i3_test avg {TAIL3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
+    vin, tm = f"pwl(0 {before} {t0} {before} {t1} {after})", f"pwl(0 0 {t0} 0 {t1} {{vdd}})"
+    # abstol 1e-14 A for this transient only: the test-mode branches carry 30 pA, and with the default 1 pA
+    # the step control stalled at the tm edge (docs/failures.md, entry 7).
+    control = ".option abstol=1e-14\n" + start(setting.vdd, code, f"v(out) {TAIL3}")
+    control += f"tran 20u {t_end} 0 50u\n"
+    control += f"meas tran v_settled avg v(out) from={t0 - 5e-3} to={t0}\n"
+    control += f"meas tran i3_normal avg {TAIL3} from={t0 - 5e-3} to={t0}\n"
+    control += f"meas tran i3_test avg {TAIL3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
     name = f"testmode_code{code}_dc{1e6 * vin_dc:.0f}u_step{1e6 * step:.0f}u"
-    body += f"wrdata {name}.txt v(out)\n.endc"
-    values = setting.run(name, body)
+    control += f"wrdata {name}.txt v(out)\n.endc"
+    values = run(setting, name, lambda nodeset: circuit(vin, tm, nodeset) + control)
     for key in ("v_settled", "i3_normal", "i3_test"):
         if key not in values:
             raise RuntimeError(f"testmode at code {code}: the measure {key} found nothing")
     data = np.loadtxt(setting.folder / f"{name}.txt")
     keep = data[:, 0] >= T_SWITCH
     return data[keep, 0], data[keep, 1], values["v_settled"], values
+

@@ -17,11 +17,18 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"undefined parameter|unable to open|cannot compute substitute")
+FALLBACK = re.compile(r"(?i)transient op started")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 class SpiceError(RuntimeError):
     """An ngspice run failed: its log names why."""
+
+
+class OperatingPointError(SpiceError):
+    """Newton, gmin and source stepping all failed, and ngspice fell back to a transient operating point.
+    That fallback runs 10 us by default, far short of this circuit's settling, so the run counts as failed
+    (known-traps.md, "ngspice"; docs/failures.md, entry 6)."""
 
 
 @dataclass(frozen=True)
@@ -54,7 +61,7 @@ def header(corner, seed=None):
     models, end = pdk() / "models", "_mismatch" if seed else ""
     lines = [f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
              f".lib {models}/cornerCAP.lib cap_{corner.cap}{end}",
-             f".option seed={seed or 1} method=gear reltol=1e-4",
+             f".option seed={seed or 1} method=gear reltol=1e-4 rshunt=1e15",
              f".temp {corner.temp}", f".param vdd={corner.vdd}", f".param iptat={corner.iptat}"]
     return "\n".join(lines) + "\n"
 
@@ -79,17 +86,18 @@ class Setting:
     header: str
     netlist: str
     corner: str
+    vdd: float
 
     @classmethod
     def from_environment(cls, corner="tt", folder=None, seed=None):
         if "SIGNOFF_DIR" in os.environ:
             return cls(Path(os.environ["SIGNOFF_DIR"]), f'.include "{os.environ["SIGNOFF_HEADER"]}"\n',
                        f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include {ROOT / "cells/notch.sp"}\n',
-                       os.environ.get("SIGNOFF_CORNER", ""))
+                       os.environ.get("SIGNOFF_CORNER", ""), float(os.environ["SIGNOFF_VDD"]))
         folder = Path(folder or ROOT / "build/runs" / corner)
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        return cls(folder, header(corners()[corner], seed), netlist_lines(), corner)
+        return cls(folder, header(corners()[corner], seed), netlist_lines(), corner, corners()[corner].vdd)
 
     def run(self, name, body):
         """Run one deck (title, header, cells, body) in the folder; return its 'name = number' values."""
@@ -105,6 +113,8 @@ class Setting:
         bad = [line for line in log.splitlines() if ERRORS.search(line)]
         if done.returncode or bad:
             raise SpiceError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+        if FALLBACK.search(log):
+            raise OperatingPointError(f"ngspice fell back to a transient operating point on {deck}")
         return {m[1].lower(): float(m[2]) for m in map(VALUE.match, log.splitlines()) if m}
 
 

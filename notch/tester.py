@@ -275,21 +275,24 @@ class Null:
     tried: dict[float, tuple[float, float]]
 
 
-def kick(t, v, v_settled: float, periods: float = 1.0, f_nominal: float = 60.0,
-         smooth_s: float = 0.5e-3) -> tuple[float, float]:
+def kick(t, v, v_settled: float, f_nominal: float = 60.0, smooth_s: float = 0.5e-3) -> tuple[float, float]:
     """(signed kick, swing) of a test-mode entry with tm alone, no input step.
 
-    The equilibrium moves by k when tm rises, and the output then swings about v_settled + k: the mean of
-    v - v_settled over the first `periods` nominal periods is about k (the oscillation averages out), and
-    linear in vin's DC. swing is the peak-to-peak of the averaged record over the first three periods."""
+    At DC, g1's integrator holds y at vin in both modes, so raising tm moves the equilibrium of n1 only;
+    y then starts from v_settled on a growing sine, v - v_settled ~ k exp(sigma t) sin(w t), with k linear
+    in vin's DC. k is the sine's amplitude fitted (with a cosine and an offset) over the first nominal
+    period; swing is the peak-to-peak of the averaged record over the first three periods."""
     t, v = _record(t, v, v_settled)
     v = _boxcar(t, v, smooth_s)
-    first = t <= t[0] + periods / f_nominal
+    first = t <= t[0] + 1 / f_nominal
     window = t <= t[0] + 3 / f_nominal
     if t[-1] < t[0] + 3 / f_nominal or first.sum() < 8:
         raise TesterError(f"the record ({t[0]:.4g} s to {t[-1]:.4g} s, {t.size} samples) is shorter than the "
                           f"kick window of three periods at {f_nominal:g} Hz")
-    return float(np.mean(v[first]) - v_settled), float(np.ptp(v[window]))
+    w = 2 * np.pi * f_nominal * (t[first] - t[0])
+    basis = np.column_stack([np.sin(w), np.cos(w), np.ones_like(w)])
+    coef = np.linalg.lstsq(basis, v[first] - v_settled, rcond=None)[0]
+    return float(coef[0]), float(np.ptp(v[window]))
 
 
 def null_kick(enter: Callable[[float], tuple], probe: float = 5e-3, limit_pp: float = 5e-3,

@@ -1,7 +1,7 @@
 """The signoff benches' trim: the code from the AC pole frequency (architecture.md, "Trim and test mode").
 
-All 32 codes are swept in one ngspice run (alterparam and reset keep a mismatch sample's draw); each code's
-pole frequency comes from a fit of the biquad to the complex response around 60 Hz. The tester would count
+All 32 codes are swept in one ngspice run (the pins' sources are altered, and a mismatch sample keeps its
+draw); each code's pole frequency comes from a fit of the biquad to the complex response around 60 Hz. The tester would count
 the test-mode frequency, which may be off by up to 0.5% (the specification's test-mode error), so the code is
 chosen for f_pole (1 + 0.005) and for f_pole (1 - 0.005), and a bench reports the worse of the two.
 """
@@ -9,8 +9,8 @@ chosen for f_pole (1 + 0.005) and for f_pole (1 - 0.005), and a bench reports th
 from dataclasses import dataclass
 
 from notch import acfit
-from notch.fixture import circuit, set_code
-from notch.spice import read_ac
+from notch.fixture import circuit, run, set_code, start
+from notch.spice import OperatingPointError, read_ac
 
 TARGET_HZ = 60.0
 TEST_ERROR = 0.005
@@ -30,11 +30,17 @@ class Sweep:
 
 
 def sweep(setting, codes=range(32), points=451):
-    """One ngspice run over the codes; the fitted biquad of each."""
-    control = ["set num_threads=1", "save v(out)"]
-    for code in codes:
-        control += [set_code(code) + "reset", f"ac lin {points} 30 120", f"wrdata trim_code{code}.txt v(out)"]
-    setting.run("trim_sweep", circuit(vin="dc {vcm} ac 1") + ".control\n" + "\n".join(control) + "\n.endc")
+    """One ngspice run over the codes; the fitted biquad of each. Where that run's operating point falls
+    back at some code, each code runs on its own (fixture.run), so the failing code is known and gets
+    its second start."""
+    control = start(setting.vdd) + "".join(
+        set_code(code, setting.vdd) + f"ac lin {points} 30 120\nwrdata trim_code{code}.txt v(out)\n" for code in codes)
+    try:
+        setting.run("trim_sweep", circuit(vin="dc {vcm} ac 1") + control + ".endc")
+    except OperatingPointError:
+        for code in codes:
+            one = start(setting.vdd, code) + f"ac lin {points} 30 120\nwrdata trim_code{code}.txt v(out)\n.endc"
+            run(setting, f"trim_code{code}", lambda nodeset: circuit(vin="dc {vcm} ac 1", nodeset=nodeset) + one)
     poles = {}
     for code in codes:
         f, h = read_ac(setting.folder / f"trim_code{code}.txt")

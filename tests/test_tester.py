@@ -214,7 +214,7 @@ def entry(case, vin_dc):
     t = np.arange(int(round(case["duration_s"] * case["fs_hz"]))) / case["fs_hz"]
     k = case["gain_per_v"] * (vin_dc - 1e-3 * case["vin_null_mv"]) + 1e-3 * case["inject_mv"]
     sigma = case["f_hz"] * np.log(case["growth_per_period"])
-    v = case["v_settled"] + k * (1 - np.exp(sigma * t) * np.cos(2 * np.pi * case["f_hz"] * t))
+    v = case["v_settled"] + k * np.exp(sigma * t) * np.sin(2 * np.pi * case["f_hz"] * t)
     return t, v + 1e-6 * case["noise_uv"] * rng.standard_normal(t.size), case["v_settled"]
 
 

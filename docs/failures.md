@@ -53,3 +53,35 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   32 x (W 1 um, L 0.13 um) (Vgs 0.22 V at fast_hot in test mode); the vbp3 diode and ota_d's tail are units
   of W 0.15 um L 100 um (0.8 pA at Vgs = 0, fast_hot). Bias alone, hand run at each corner: ratio 0.1255
   (tt), 0.1280 (fast_hot), 0.1253 (slow_cold).
+
+## 6. A mismatch sample's operating point fell back to a transient one
+- **Failed:** trim_ac under mismatch, the whole sign-off run of 2026-12-24 (the second): 4 of 30 tt samples
+  stopped with "the response is not a notch biquad near 60 Hz"; in tt sample 1, code 15's response was flat
+  at -0.08 dB while codes 14 and 16 were notches.
+- **Cause:** at that code, Newton, gmin stepping and source stepping all failed, and ngspice fell back to
+  its transient operating point, which runs 10 us by default (ngspice's README.optran), far short of this
+  circuit's settling (known-traps.md, "ngspice"); the AC analysis linearised the circuit about that state.
+  Every operating point of the sweep needed dynamic gmin stepping; the long series stacks of the mirrors
+  (64, 48 and 32 elements) came with it, and with the 16-element stacks of the earlier cut no sample failed.
+  Which code fails moves with the start: tt sample 2 of a later run (signoff sim trim_ac --samples 30,
+  /tmp/exp/tr30d) failed at code 23 from the nodeset below and converged from ngspice's own start, in a
+  fresh run of the same deck; a nodeset alone gave 3 failures in 30 samples, abstol 1e-14 gave 8 in 30,
+  rshunt 1e15 ohm 1 in 30.
+- **Fix:** a fallback to a transient operating point now fails the run (notch/spice.py,
+  OperatingPointError) instead of passing a wrong state on. Every command bench starts the search from a
+  nodeset at the settled levels (n1, y and out at 0.4 V), and where that fails runs the same deck once more
+  from ngspice's own start (notch/fixture.py, run); the trim sweep then runs each code on its own so that
+  the failing code is the one retried. Both starts seek the same operating point of the same circuit; a
+  second failure stands as a failed run. rshunt 1e15 ohm in every run (1 fA at 1 V against the 30 pA of
+  the smallest branch). tt sample 2 then gave code 23 from the second start and 30.8 dB.
+
+## 7. Timestep too small at the test-mode edge
+- **Failed:** testmode_vin20 under mismatch: 6 of 8 tt samples stopped with "timestep too small" within
+  25 us of the tm edge (signoff sim, schematic).
+- **Cause:** the current tolerance abstol was ngspice's default, 1 pA, against test-mode branches of
+  30 pA and a switched node (gs in bias) that rises while tm does; the step control stalled there. With
+  edges of 10 us, 100 us or 1 ms, trap, maxord 2, a looser reltol, gmin, itl4 or rshunt the stop came
+  back (hand runs of one sample's deck).
+- **Fix:** abstol 1e-14 A in the test-mode transient's deck (notch/fixture.py, run_testmode); the two
+  failing samples' decks ran through in 20 s each. Set for every run instead, it made the AC sweep's
+  operating points fail more often (entry 6) and the sweep slower, so the other runs keep the default.
