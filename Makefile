@@ -4,7 +4,7 @@
 # make tables     gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the locked corners (build/tables/)
 # make size       the sizing script's choices and predicted figures (needs the tables)
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
-# make records    the recorded benches (vcm_ac, F5; headroom, F10; powerup) at every corner
+# make records    the recorded benches (vcm_ac, F5; headroom, F10; powerup; buf_noise) at every corner
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
 
 PYTHON ?= python3
@@ -33,7 +33,7 @@ signoff:
 	done
 
 records:
-	signoff sim signoff/notch.toml vcm_ac headroom powerup --corner tt,slow_cold,fast_hot --samples 0 --out build/records
+	signoff sim signoff/notch.toml vcm_ac headroom powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
 
 plots: response
 	mkdir -p docs/plots

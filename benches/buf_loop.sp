@@ -5,7 +5,7 @@ buf_loop: loop gain of the output buffer into the ADC's 2 pF, loop broken betwee
 * loop's; 1 kF from the test source holds inn at the AC signal above 1e-9 Hz. The copy draws nothing from out
 * (inn's gate, about 4 fF, is left off out's 2 pF). Loop gain T = -v(out)/v(inn); pm_deg = 180 + phase(T) at |T| = 1.
 * idd_na: the buffer's supply current from a settled transient with the loop closed (cbrk shrunk to 1 fF).
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 .include ../cells/cc.sp
 vddb vddb 0 {vdd}                                   ; the buffer's supply, measured
 vddr vddr 0 {vdd}                                   ; the reference diode's supply
@@ -19,6 +19,7 @@ ebrk fb 0 out 0 1                                   ; copy of out, no load on it
 rbrk fb inn 1meg                                    ; closes the loop at DC
 cbrk inn ac 1k                                      ; opens it above 1e-9 Hz
 vac  ac 0 dc 0 ac 1                                 ; test signal into inn
+.nodeset v(out)=0.4 v(fb)=0.4 v(inn)=0.4            ; the loop's settled level: without it the first op failed at slow_cold
 .control
 set num_threads=1
 ac dec 20 0.01 100meg

@@ -3,7 +3,7 @@ buf_noise: output noise and systematic offset of the output buffer alone, in uni
 * a diode of 2 units w=4u l=2u on {iptat} (as in bias; its noise reaches out as it does in the IP).
 * vos_mv: out - inp from a settled transient (known-traps.md); vn_uvrms: .noise at out, 0.5 to 500 Hz,
 * default solver (KLU breaks .noise).
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 .include ../cells/cc.sp
 vddb vddb 0 {vdd}                                   ; the buffer's supply
 vddr vddr 0 {vdd}                                   ; the reference diode's supply

@@ -5,7 +5,7 @@
 * stage: tail, both pair devices, mirror diode and mirror output. Prints each block's least margin and
 * vds_margin_mv, the least of all (post: benches/headroom.py).
 .include ../cells/notch.sp
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 {vdd}
 vcm  vcm 0 0.4
 vin  vin 0 0.4

@@ -1,6 +1,6 @@
 * notch_ac: the filter's response at mid code 16, normal mode; prints f_notch_hz and depth_db (post).
 .include ../cells/notch.sp
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 {vdd}
 vcm  vcm 0 0.4
 vin  vin 0 dc 0.4 ac 1

@@ -1,6 +1,6 @@
 * offset: v(out) - v(vin) at DC, mid code 16, normal mode, settled in a transient; prints vos_mv.
 .include ../cells/notch.sp
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 {vdd}
 vcm  vcm 0 0.4
 vin  vin 0 0.4

@@ -1,7 +1,7 @@
 * power: vdd x (mean supply current + the PTAT input current), settled transient, mid code, normal mode.
 * The PTAT input comes from its own source (vbench), so the supply current holds only the IP's own.
 .include ../cells/notch.sp
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 vdd    vdd 0 {vdd}
 vbench vbench 0 {vdd}           ; feeds the bench's PTAT source only
 vcm    vcm 0 0.4

@@ -4,7 +4,7 @@
 * normal mode. Prints out's level at 300 ms against vin, the time after which out stays within 5 mV of
 * it, and g1's tail current at the end.
 .include ../cells/notch.sp
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 pwl(0 0 1m {vdd})
 vcm  vcm 0 0.4
 vin  vin 0 0.4

@@ -8,7 +8,8 @@ from the first swing above 5 mV pk-pk.
 
 Prints f_err_pct (counted against the AC pole frequency, %), vpp_end_mv (swing over the last counted
 period), both frequencies compared (F2), g3's tail current in normal and test mode with their ratio (F7),
-and the null: vin - vcm at the count, the swing left with tm alone, and the entries it took."""
+and the null: vin - vcm at the count, the swing with tm alone before the null (kick_unnulled_pp_mv) and
+after it (kick_pp_mv), and the entries it took."""
 
 import argparse
 
@@ -39,6 +40,7 @@ def main():
     print(f"i3_ratio = {i3t / i3n:.4g}")
     print(f"vin_start_mv = {1e3 * start:.4g}")
     print(f"vin_null_mv = {1e3 * (start + null.vin_dc):.4g}")
+    print(f"kick_unnulled_pp_mv = {1e3 * null.tried[0.0][1]:.4g}")
     print(f"kick_pp_mv = {1e3 * null.swing_pp:.4g}")
     print(f"null_entries = {len(null.tried)}")
     print(f"vpp_end_mv = {1e3 * count.vpp_end:.4g}")

@@ -2,7 +2,7 @@
 * since C1 returns to vcm (design-review F5). Recorded, not a row: prints the gain's least and greatest
 * value over 0.5 to 500 Hz, mid code, normal mode.
 .include ../cells/notch.sp
-.param vdd=1.2 iptat=20n
+* vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 {vdd}
 vc   vc  0 dc 0.4 ac 1           ; one source for both: vin and vcm move together
 vcm  vcm vc 0

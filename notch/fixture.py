@@ -15,8 +15,10 @@ def bits(code):
 
 def circuit(vin="dc {vcm}", tm="0", nodeset=True):
     """The IP in its bench. Pins t0..t4 start at code 16 (parameters b0..b4); set_code alters their
-    sources. tm and vin take source specifications; vdd and iptat come from the corner. With nodeset, the
-    operating point's search starts at the settled levels of n1, y and out (docs/failures.md, entry 6)."""
+    sources. tm and vin take source specifications; tm reaches its pin through the tester's driver, 1 Mohm
+    into 20 pF (a 20 us time constant: a smooth edge, docs/failures.md, entry 9); vdd and iptat come from
+    the corner. With nodeset, the operating point's search starts at the settled levels of n1, y and out
+    (docs/failures.md, entry 6)."""
     return f"""\
 .param vcm={VCM} b0=0 b1=0 b2=0 b3=0 b4=1
 vdd  vdd 0 {{vdd}}
@@ -28,7 +30,9 @@ vt1  t1 0 {{b1*vdd}}
 vt2  t2 0 {{b2*vdd}}
 vt3  t3 0 {{b3*vdd}}
 vt4  t4 0 {{b4*vdd}}
-vtm  tm 0 {tm}
+vtm  tmd 0 {tm}
+rtm  tmd tm 1meg
+ctm  tm 0 20p
 xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
 cadc out 0 2p
 """ + (NODESET if nodeset else "")

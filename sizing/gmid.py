@@ -14,6 +14,7 @@ device (`reduce_stack`).
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -172,11 +173,17 @@ def build(corner):
     raw.unlink()  # the sweeps (up to 20 MB a run) are all in the tables now
 
 
+def timed_build(corner):
+    start = time.monotonic()
+    build(corner)
+    return f"{corner}: tables in {TABLES / corner} ({time.monotonic() - start:.1f} s)"
+
+
 def main():
-    for name in corners():
-        start = time.monotonic()
-        build(name)
-        print(f"{name}: tables in {TABLES / name} ({time.monotonic() - start:.1f} s)")
+    # One process a corner: each runs its own ngspice (one thread) in its own run folder.
+    with ProcessPoolExecutor(max_workers=len(corners())) as pool:
+        for line in pool.map(timed_build, corners()):
+            print(line)
     return 0
 
 

@@ -63,9 +63,9 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   circuit's settling (known-traps.md, "ngspice"); the AC analysis linearised the circuit about that state.
   Every operating point of the sweep needed dynamic gmin stepping; the long series stacks of the mirrors
   (64, 48 and 32 elements) came with it, and with the 16-element stacks of the earlier cut no sample failed.
-  Which code fails moves with the start: tt sample 2 of a later run (signoff sim trim_ac --samples 30,
-  /tmp/exp/tr30d) failed at code 23 from the nodeset below and converged from ngspice's own start, in a
-  fresh run of the same deck; a nodeset alone gave 3 failures in 30 samples, abstol 1e-14 gave 8 in 30,
+  Which code fails moves with the start: tt sample 2 of a later run (`signoff sim signoff/notch.toml
+  trim_ac --corner tt --samples 30`, 2026-12-24) failed at code 23 from the nodeset below and converged
+  from ngspice's own start, in a fresh run of the same deck; a nodeset alone gave 3 failures in 30 samples, abstol 1e-14 gave 8 in 30,
   rshunt 1e15 ohm 1 in 30.
 - **Fix:** a fallback to a transient operating point now fails the run (notch/spice.py,
   OperatingPointError) instead of passing a wrong state on. Every command bench starts the search from a
@@ -85,3 +85,24 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
 - **Fix:** abstol 1e-14 A in the test-mode transient's deck (notch/fixture.py, run_testmode); the two
   failing samples' decks ran through in 20 s each. Set for every run instead, it made the AC sweep's
   operating points fail more often (entry 6) and the sweep slower, so the other runs keep the default.
+
+## 8. buf_loop's operating point fell back to a transient one at slow_cold
+- **Failed:** the whole sign-off run of 2026-12-24 (the third, `signoff run signoff/notch.toml`): buf_loop
+  at slow_cold printed pm_deg 280.67 with the unity-gain frequency at 5.4 Hz, and signoff noted that an
+  operating point of the bench converged only by ngspice's transient fallback.
+- **Cause:** Newton, gmin stepping and source stepping all failed from ngspice's own start (the loop of
+  the buffer's 103 dB gain closed through the ideal copy of out); the fallback's 10 us transient left the
+  buffer far from its operating point, and the AC analysis linearised that state.
+- **Fix:** the deck starts the search at the loop's settled level (`.nodeset` of out, fb and inn at
+  0.4 V). `signoff sim signoff/notch.toml buf_loop --corner slow_cold`: the operating point converged by
+  dynamic gmin stepping, pm_deg 69.08, ugf_hz 24408.
+
+## 9. Timestep too small at the test-mode edge at slow_cold
+- **Failed:** the same run: testmode at slow_cold stopped in the tester's first null entry (code 29, tm
+  alone) with "timestep too small" 29 us into the 100 us tm edge.
+- **Cause:** the step control stalls where tm's straight ramp drives the switches of tmsw and bias through
+  their thresholds (entry 7). In hand runs of that deck, the stop came and went with the edge: a 10 us or
+  a 1 ms ramp ran through, 100 us stopped, and abstol 1e-13 or the default, or no nodeset, stopped too.
+- **Fix:** tm reaches its pin through a driver of 1 Mohm into 20 pF (a 20 us time constant after the
+  100 us ramp), as a tester's pin driver would; the edge has no corner for the step control to stall on.
+  The failing deck ran through with 10, 20 and 50 pF. The pin is static in every other run.
