@@ -36,7 +36,38 @@ architecture.md, "Ports".
 
 ## Results
 
-RESULTS_TABLE
+Made by the sign-off run of 2026-12-25, 00:14 to 00:40 UTC (`signoff run signoff/notch.toml`), copied
+from the table it writes (build/signoff/notch/spec/table.md); every figure is on the schematic. Rows with
+samples give the worst of their mismatch samples at tt (30, or 8 for the test-mode rows with vin 20 mV
+above vcm), nominal runs at each corner for the rest. The last four rows are the project's own
+(signoff/notch.toml). The model rows are not built yet (signoff/pending).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| frequency of the \|H\| minimum at mid code 16, untrimmed; extracted once the core is drawn | at least 54, at most 66 | 60.024 | Hz | tt | 60.024 | 60.024 | met on the schematic |
+| gain at DC minus gain at 60 Hz; code from the AC pole frequency, offset by the worst test-mode error (0.5%) in the unfavourable direction | at least 20 | 24.905 | dB | tt sample 13 | 24.905 | 43.021 | met on the schematic |
+| gain at 20 Hz relative to DC gain, trimmed code | at least -1, at most 1 | -0.27752 | dB | fast_hot | -0.27752 | -0.25241 | met on the schematic |
+| gain at 200 Hz relative to DC gain, trimmed code | at least -1, at most 1 | -0.29832 | dB | fast_hot | -0.29832 | -0.27819 | met on the schematic |
+| v(out) - v(vin) at DC, mid code 16, settled in a transient | at least -15, at most 15 | 7.9326 | mV | tt sample 14 | -4.3202 | 7.9326 | met on the schematic |
+| .noise at out, 0.5 to 500 Hz, trimmed code; extracted once the core is drawn | at most 200 | 73.533 | uV rms | fast_hot | 63.82 | 73.533 | met on the schematic |
+| five periods counted from the first swing above 5 mV pk-pk after a 1 mV input step, against the AC pole frequency, trimmed code | at least -0.5, at most 0.5 | -0.3919 | % | slow_cold | -0.3919 | -0.3558 | met on the schematic |
+| output swing over the last counted period | at most 30 | 26.94 | mV pk-pk | fast_hot | 21.75 | 26.94 | met on the schematic |
+| vdd x (mean supply current + the PTAT input current) over a settled transient, normal mode | at most 0.8 | 0.30821 | uW | tt | 0.30821 | 0.30821 | met on the schematic |
+| loop phase margin of the unity-gain output buffer into the 2 pF ADC input; the check asks each feedback amplifier's stability to be shown | at least 45 | 64.487 | deg | fast_hot | 64.487 | 69.079 | met on the schematic |
+| Verilog-A model's notch centre against the transistors', parameters from block runs at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
+| THD for 50 mV pk-pk at 10 Hz, Verilog-A model; 1% is -40 dB | at most 1 |  | % |  |  |  | not measured (stretch) |
+| gain at DC minus gain at the \|H\| minimum, mid code 16; extracted once the core is drawn | at least 40 | 46.383 | dB | tt | 46.383 | 46.383 | met on the schematic (stretch) |
+| share of 500 model mismatch samples whose trimmed 60 Hz attenuation is at least 20 dB; the specification's main figure asks for every sample | at least 100 |  | % |  |  |  | not measured (stretch) |
+| the testmode row's figure with vin starting 20 mV above vcm and the tester's kick null, under mismatch (the project's own row) | at least -0.5, at most 0.5 | -0.4197 | % | tt sample 3 | -0.4197 | 0.168 | met on the schematic |
+| the testmode swing row's figure with vin starting 20 mV above vcm and the tester's kick null, under mismatch (the project's own row) | at most 30 | 24.99 | mV pk-pk | tt sample 2 | 17.67 | 24.99 | met on the schematic |
+| gain at DC minus the 60 Hz gain for a 50 mV pk-pk 60 Hz tone, trimmed codes as in trim_ac, transient (the project's own row) | at least 20 | 21.262 | dB | slow_cold | 21.262 | 24.967 | met on the schematic |
+| least Vds margin over 4 U_T + 50 mV of the OTAs' devices (g1, g2, g3, buffer stage 1), settled transient (the project's own row) | at least 0 | 134.7 | mV | slow_cold | 134.7 | 134.7 | met on the schematic |
+
+The main job at tt (`make`, the same day): notch 60.02 Hz at mid code, depth 46.4 dB, 46.0 dB at 60 Hz,
+-0.26 dB at 20 Hz and -0.28 dB at 200 Hz; the trimmed code is 16. docs/review.md holds the design-review
+findings and review cases with their runs; docs/datasheet.md the datasheet.
+
+![response at tt](docs/plots/response_tt.png)
 
 ## Commands
 

@@ -106,3 +106,19 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
 - **Fix:** tm reaches its pin through a driver of 1 Mohm into 20 pF (a 20 us time constant after the
   100 us ramp), as a tester's pin driver would; the edge has no corner for the step control to stall on.
   The failing deck ran through with 10, 20 and 50 pF. The pin is static in every other run.
+
+## 10. The power-up transient stalled at slow_cold and fast_hot; its end level is off the operating point
+- **Failed:** `make records` of 2026-12-25: powerup stopped with "timestep too small" at slow_cold (0.57 ms
+  into the 1 ms supply ramp) and at fast_hot (at the first time point, from uic), both at node ibias.
+- **Cause:** as in entries 7 and 9, the step control stalls where the pA-level branches turn on; the uic
+  start, with every node at 0 V against vin and vcm at 0.4 V, failed at its first point. Hand runs of the
+  slow_cold deck: without uic it still stopped (0.49 to 0.62 ms, also with a 20 us step limit, a 100 us or
+  10 ms ramp, trap, or vntol 1e-5); with abstol 1e-14 A it ran through.
+- **Fix:** the supply ramps from the operating point at zero supply (no uic), with abstol 1e-14 A in the
+  deck. `signoff sim signoff/notch.toml powerup --corner tt,slow_cold,fast_hot`: it runs at all three.
+- **Open:** the level out settles to is off the operating point's: vout_err_mv 4.10 (tt), 5.94
+  (slow_cold), -0.28 (fast_hot), against 0.035, 0.068 and -0.283 mV from the offset deck (an operating
+  point, then 300 ms). At tt the end state held to 1 uV over a 3 s run; an operating point started from
+  that state (every node's voltage as a nodeset) went back to 400.04 mV, so the end state is not a DC
+  solution of the same netlist. A transient from all nodes at 0 V (uic, default abstol, before this fix)
+  had ended at 0.04 mV at tt. Its cause is not found; it stands in signoff/pending.
