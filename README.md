@@ -86,8 +86,8 @@ Other targets: `make tables` (gm/ID tables from ngspice sweeps of the kit's mode
 corners, into build/tables/), `make size` (the sizing script's choices and predicted figures), `make
 signoff` (`signoff run` on every configuration in signoff/), `make records` (the recorded benches with no
 row: vcm_ac, headroom and the power-up transient at every corner), `make plots` (refreshes docs/plots/ from the main job).
-.ci/run is the whole CI: it installs what it uses, builds the tables, runs `make test`, `make signoff` and
-`make records`, and prints signoff/pending.
+.ci/run is the whole CI: it installs what it uses, builds the tables, runs `make test` beside `make signoff`
+(the tests take one core), then `make records`, and prints signoff/pending.
 
 ## Sign-off
 
