@@ -102,7 +102,8 @@ The check's logic parts (a self-checking bench, the Icarus reset test, the OpenR
 fault) have nothing to judge here: the IP has no logic. The trim and test-mode pins are static levels that
 drive switches directly; tmsw's inverter and the steering switch in bias are the only gates.
 
-CI time: CI_TIME
+CI time: 26 min on 8 cores (`HOME=$(mktemp -d) bash .ci/run` on a clean clone, 2026-12-25, 01:25 to 01:51
+UTC; the spec check of `signoff run` took 1535 s of it, `make test` 618 s beside it). The aim is 30 minutes.
 
 ## Layout of the project
 
