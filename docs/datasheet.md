@@ -69,16 +69,16 @@ Recorded, no limit (`make records`, 2026-12-25): the buffer alone in unity gain,
 
 ## Trim
 
-Code c on t4..t0 scales the tails of g1, g2 and g3 by (48 + c)/64: about -25% to +23% in steps of 1/(48 + c), 1.3% to
-2.1%. The pole frequency rises with code. Codes found (trim_ac, sign-off run): 16 and 17 at tt, 29 at slow_cold, 4 at fast_hot; the
-untrimmed pole at mid code is 59.7, 50.4 and 72.3 Hz. At slow_cold two codes are left above the one found.
+Code c on t4..t0 scales the tails of g1, g2 and g3 by (48 + c)/64: about -25% to +23% in steps of
+1/(48 + c), 1.3% to 2.1%. The pole frequency rises with code. Codes found (trim_ac, sign-off run): 16
+and 17 at tt, 29 at slow_cold, 4 at fast_hot; the untrimmed pole at mid code is 59.7, 50.4 and 72.3 Hz. At slow_cold two codes are left above the one found.
 
 **The tester's procedure** (notch/tester.py, `trim_procedure`):
 1. Settle the part in normal mode at mid code, with vin and vcm at their levels.
 2. Kick null (`null_kick`): raise tm alone and watch out for three periods; set vin's DC so that raising tm
    alone leaves out swinging under 5 mV pk-pk (first entry at the present DC, the second 5 mV against the
    kick's sign, then secant steps; at most five entries). Without it, g3's offset or a vin - vcm difference
-   starts the oscillation at a large swing, and the count is made compressed and low.
+   starts the oscillation at a large swing, and the count is taken on a compressed swing and reads low.
 3. Binary search of the five bits from the MSB: at each trial code, settle in normal mode, then raise tm
    and step vin by 1 mV at the same instant; count five periods from the first swing above 5 mV pk-pk, on
    crossings of the settled pre-step output plus 1 mV, rising and falling edges counted apart and
@@ -93,8 +93,9 @@ target outside the trim range, and a kick that cannot be nulled.
 
 tm = 1 reverses g3's inputs (tmsw) and cuts g3's tail to 1/8 (bias, switched at the 10 nA level): the
 biquad is negatively damped and oscillates at its pole frequency, growing about 1.3 times a period. The
-count over five periods is within -0.36 to -0.39% of the AC pole frequency at the three corners (sign-off run), with the swing at the window's end
-21.8 to 26.9 mV pk-pk. g3's tail in test mode is 0.125 to 0.128 of its normal-mode current. The tm edge as simulated: a 100 us ramp through 1 Mohm into 20 pF.
+count over five periods reads 0.36 to 0.39% below the AC pole frequency at the three corners (sign-off
+run), with the swing at the window's end 21.8 to 26.9 mV pk-pk. g3's tail in test mode is 0.125 to 0.128
+of its normal-mode current. The tm edge as simulated: a 100 us ramp through 1 Mohm into 20 pF.
 
 ## Input range
 
@@ -102,7 +103,8 @@ count over five periods is within -0.36 to -0.39% of the AC pole frequency at th
   null, the count holds its limits (8 samples, above).
 - Signal: up to 50 mV pk-pk. A 60 Hz tone at the trimmed code is attenuated by 46.3 / 36.8 / 21.5 dB at
   5 / 20 / 50 mV pk-pk at tt; 36.9 / 45.3 / 21.3 dB at slow_cold; 42.7 / 50.3 / 25.0 dB at fast_hot (tone
-  bench, sign-off run). Large tones compress g1 and g2 and move the notch; 50 mV pk-pk is the rated limit.
+  bench, sign-off run). The attenuation moves with the tone's amplitude (design-review F8 puts it down to the OTAs' tanh
+  compression, which moves the notch); 50 mV pk-pk is the rated limit.
 - Not yet run: the AC response with vin 20 mV from vcm (design-review F8; signoff/pending).
 
 ## Power-up
