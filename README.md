@@ -85,7 +85,7 @@ integration run of the tester's procedure on the transistor netlist at tt):
 Other targets: `make tables` (gm/ID tables from ngspice sweeps of the kit's models at the three locked
 corners, into build/tables/), `make size` (the sizing script's choices and predicted figures), `make
 signoff` (`signoff run` on every configuration in signoff/), `make records` (the recorded benches with no
-row: vcm_ac, headroom and the power-up transient at every corner), `make plots` (refreshes docs/plots/ from the main job).
+row: vcm_ac, headroom, the power-up transient and buf_noise at every corner), `make plots` (refreshes docs/plots/ from the main job).
 .ci/run is the whole CI: it installs what it uses, builds the tables, runs `make test` beside `make signoff`
 (the tests take one core), then `make records`, and prints signoff/pending.
 
