@@ -5,7 +5,7 @@ for each code a tester could choose; prints the worse as vn_out_uvrms, and the l
 import collections
 import re
 
-from notch.fixture import circuit, run, start
+from notch.fixture import run, start
 from notch.spice import Setting
 from notch.trim import sweep
 
@@ -19,7 +19,7 @@ def main():
     for code in dict.fromkeys(sweep(setting).codes()):
         control = start(setting.vdd, code, "all")
         control += "noise v(out) vin dec 50 0.5 500 1\nsetplot noise2\nlet vn_uvrms = 1e6 * onoise_total\nprint vn_uvrms\nprint all\n.endc"
-        values = run(setting, f"noise_code{code}", lambda nodeset: circuit("dc {vcm} ac 1", nodeset=nodeset) + control)
+        values = run(setting, f"noise_code{code}", "dc {vcm} ac 1", control)
         vn = values["vn_uvrms"]
         if worst is None or vn > worst[0]:
             worst = (vn, code)

@@ -9,7 +9,7 @@ tone, and, recorded at that code, the same for 5 and 20 mV pk-pk (F8)."""
 
 import numpy as np
 
-from notch.fixture import circuit, run, start
+from notch.fixture import run, start
 from notch.spice import Setting
 from notch.trim import sweep
 
@@ -23,7 +23,7 @@ def tone_gain_db(setting, code, vpp):
     name = f"tone_code{code}_{1e3 * vpp:.0f}mv"
     control += f"tran 20u {T_END} 0 20u\nlinearize v(out) v(vin)\nwrdata {name}.txt v(out) v(vin)\n.endc"
     vin = f"dc {{vcm}} ac 1 sin({{vcm}} {vpp / 2:.6g} {F_TONE})"
-    gdc = run(setting, name, lambda nodeset: circuit(vin, nodeset=nodeset) + control)["gdc"]
+    gdc = run(setting, name, vin, control)["gdc"]
     data = np.loadtxt(setting.folder / f"{name}.txt")
     t, out, vin = data[:, 0], data[:, 1], data[:, 3]
     keep = t >= T_END - 6 / F_TONE

@@ -7,7 +7,7 @@ and zero frequencies, Q and e (design-review F4)."""
 import sys
 
 from notch import acfit
-from notch.fixture import circuit, run, start
+from notch.fixture import run, start
 from notch.spice import Setting, read_ac
 from notch.trim import sweep
 
@@ -19,7 +19,7 @@ def main():
     for code in dict.fromkeys(found.codes()):
         control = start(setting.vdd, code) + "ac dec 4 0.001 0.01\nlet gdc = vdb(out)[0]\nprint gdc\n"
         control += f"ac lin 2001 10 250\nwrdata trimmed_code{code}.txt v(out)\n.endc"
-        gdc = run(setting, f"trimmed_code{code}", lambda nodeset: circuit("dc {vcm} ac 1", nodeset=nodeset) + control)["gdc"]
+        gdc = run(setting, f"trimmed_code{code}", "dc {vcm} ac 1", control)["gdc"]
         f, h = read_ac(setting.folder / f"trimmed_code{code}.txt")
         results.append((gdc - acfit.gain_db(f, h, 60.0), acfit.gain_db(f, h, 20.0) - gdc, acfit.gain_db(f, h, 200.0) - gdc, code))
     for code, biquad in found.poles.items():

@@ -41,15 +41,15 @@ cadc out 0 2p
 NODESET = ".nodeset v(xdut.n1)=0.4 v(xdut.y)=0.4 v(out)=0.4\n"
 
 
-def run(setting, name, deck):
-    """Run the deck deck(nodeset) (its body, from circuit(..., nodeset) on) and return its values. The
-    operating point's search starts from the nodeset; where all of ngspice's methods fail from there, the
-    same deck runs once more from ngspice's own start, and a second failure stands (docs/failures.md,
-    entry 6). Both starts seek the same operating point; neither changes the circuit."""
+def run(setting, name, vin, control, tm="0"):
+    """Run circuit(vin, tm) followed by `control` and return its values. The operating point's search
+    starts from the nodeset; where all of ngspice's methods fail from there, the same deck runs once more
+    from ngspice's own start, and a second failure stands (docs/failures.md, entry 6). Both starts seek the
+    same operating point; neither changes the circuit."""
     try:
-        return setting.run(name, deck(True))
+        return setting.run(name, circuit(vin, tm, nodeset=True) + control)
     except OperatingPointError:
-        return setting.run(f"{name}_nonodeset", deck(False))
+        return setting.run(f"{name}_nonodeset", circuit(vin, tm, nodeset=False) + control)
 
 
 def set_code(code, vdd):
@@ -66,7 +66,7 @@ def start(vdd, code=None, save="v(out)"):
 
 T_SWITCH = 0.02   # s: settled normal mode before tm rises
 T_END = 0.32      # s: room for about 15 periods after the switch
-EDGE = 100e-6     # s: the tm edge and the input step, together; slow enough for the simulator at the switch
+EDGE = 100e-6     # s: the tm ramp and the input step, together; tm then passes the driver in circuit()
 TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
 
 
@@ -89,7 +89,7 @@ def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END):
     control += f"meas tran i3_test avg {TAIL3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
     name = f"testmode_code{code}_dc{1e6 * vin_dc:.0f}u_step{1e6 * step:.0f}u"
     control += f"wrdata {name}.txt v(out)\n.endc"
-    values = run(setting, name, lambda nodeset: circuit(vin, tm, nodeset) + control)
+    values = run(setting, name, vin, control, tm)
     for key in ("v_settled", "i3_normal", "i3_test"):
         if key not in values:
             raise RuntimeError(f"testmode at code {code}: the measure {key} found nothing")

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from notch import acfit
-from notch.fixture import circuit, run, start
+from notch.fixture import run, start
 from notch.spice import ROOT, Setting, read_ac
 from notch.trim import sweep
 
@@ -20,7 +20,7 @@ def response(setting, code):
     """(f, H) from 1 Hz to 1 kHz with extra points around 60 Hz, and the DC gain in dB, at one code."""
     control = start(setting.vdd, code) + "ac dec 4 0.001 0.01\nlet gdc = vdb(out)[0]\nprint gdc\n"
     control += f"ac dec 200 1 1000\nwrdata wide_code{code}.txt v(out)\nac lin 2001 30 120\nwrdata band_code{code}.txt v(out)\n.endc"
-    gdc = run(setting, f"response_code{code}", lambda nodeset: circuit("dc {vcm} ac 1", nodeset=nodeset) + control)["gdc"]
+    gdc = run(setting, f"response_code{code}", "dc {vcm} ac 1", control)["gdc"]
     f1, h1 = read_ac(setting.folder / f"wide_code{code}.txt")
     f2, h2 = read_ac(setting.folder / f"band_code{code}.txt")
     f = np.concatenate([f1, f2])

@@ -40,7 +40,7 @@ def sweep(setting, codes=range(32), points=451):
     except OperatingPointError:
         for code in codes:
             one = start(setting.vdd, code) + f"ac lin {points} 30 120\nwrdata trim_code{code}.txt v(out)\n.endc"
-            run(setting, f"trim_code{code}", lambda nodeset: circuit(vin="dc {vcm} ac 1", nodeset=nodeset) + one)
+            run(setting, f"trim_code{code}", "dc {vcm} ac 1", one)
     poles = {}
     for code in codes:
         f, h = read_ac(setting.folder / f"trim_code{code}.txt")
