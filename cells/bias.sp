@@ -1,84 +1,169 @@
-* bias: the PTAT input, the five-bit trim at the 20 nA level, g3's branch with its test-mode cut at the
-* 10 nA level (design-review.md F7), and the PMOS references that the OTAs and the buffer copy.
+* bias: the PTAT input, the five-bit trim, and the PMOS references that the OTAs and the buffer copy.
 *   I_t  = iptat (48 + code) / 64          (code = t4..t0, mid code 16 gives I_t = iptat)
-*   vbp  : diode of 51 tail units fed by I_t through two NMOS copies (gain about 1.17 each: their Vds is
-*          0.8 V above their diodes') -> each OTA tail unit carries about I_t / 37 (0.54 nA at tt, mid code)
-*   vbp3 : g3's branch, 16 tail units of vbp (8.7 nA), into a stack diode; its copy feeds a diode of 36
-*          ota_d tail units -> g3's tail is 4/9 of g1's (244 pA at tt); in test mode 14 of the 16 units are
-*          steered to vss, so the branch, and g3's tail, fall to 1/8
-*   vbpb : diode of 2 buffer units at iptat -> each buffer unit (w 4 um, l 2 um) carries iptat / 2
-* Devices drawn with m share one mismatch draw in simulation (known-traps.md, "ngspice"): for the trim
-* bits that overstates their mismatch, which the trim absorbs.
+*   vbp  : I_t into a diode of 34 ota tail units   -> g1's and g2's tails carry I_t / 34 (0.59 nA at tt, mid code:
+*          9 nS with the pairs' wells on their tails, where n is larger than with the wells on vdd)
+*   vbp3 : 8/9 I_t into a diode of 68 ota_d tail units -> g3's tail carries I_t / 76.5 = 4/9 of g1's (0.26 nA);
+*          in test mode 7 of the 8 NMOS units are steered to vdd, so vbp3's diode and g3's tail fall to 1/8
+*          (switched at the nA level, design-review F7)
+*   vbpb : iptat into a diode of 2 buffer units
+* Two rules set the sizes (design-review R1, R2):
+* - Matching. In weak inversion a copy's error is sigma(dVth) gm/I with gm/I near 30 /V, so every copy is
+*   a ratio of unit counts between arrays of separate unit instances (each its own mismatch draw, as drawn),
+*   and the NMOS units are long (W/L 1/200, 200 um2: gm/I near 20 /V at 2 to 5 nA, sigma(dVth) 0.28 mV).
+* - Supply. A copy whose Vds follows vdd while its diode's does not changes its gain with vdd: NMOS copies
+*   gained 15 %/V each at L 30 um and still 7 %/V at L 200 um (docs/failures.md, entry 11). Every NMOS copy
+*   is cascoded: its cascode's gate ibias sits one unit's Vgs plus one cascode's Vgs above vss (a replica
+*   branch), so each copy's Vds equals its diode's Vgs at any vdd. The PMOS copies (L 20 um and more) move
+*   under 0.5 %/V and are not cascoded.
 .subckt bias ibias t0 t1 t2 t3 t4 tm vbp vbp3 vbpb vdd vss
-* --- PTAT input: NMOS diode and its 1:1 copies (20 nA; long L keeps ff/70 C leakage under 1/30 of it)
-xmn0  ibias ibias vss vss sg13_lv_nmos w=1u l=30u   ; input diode: Vgs 0.19 V at 20 nA, tt; leakage 0.56 nA at ff/70 C
-xmn1  dref  ibias vss vss sg13_lv_nmos w=1u l=30u   ; copy into the trim reference
-xmn4  vbpb  ibias vss vss sg13_lv_nmos w=1u l=30u   ; copy into the buffer's reference
-* --- trim DAC: PMOS units (w 1 um, l 20 um: 20 um2 each, sigma dI/I 1.6%) from a 64-unit diode
-xmpr  dref  dref  vdd vdd sg13_lv_pmos w=1u l=20u m=64   ; reference diode: 64 units at iptat
-xmpf  df    dref  vdd vdd sg13_lv_pmos w=1u l=20u m=48   ; fixed part: 48/64 of iptat
-xmb0  d0    dref  vdd vdd sg13_lv_pmos w=1u l=20u m=1    ; bit 0: 1/64
-xmb1  d1    dref  vdd vdd sg13_lv_pmos w=1u l=20u m=2    ; bit 1: 2/64
-xmb2  d2    dref  vdd vdd sg13_lv_pmos w=1u l=20u m=4    ; bit 2: 4/64
-xmb3  d3    dref  vdd vdd sg13_lv_pmos w=1u l=20u m=8    ; bit 3: 8/64
-xmb4  d4    dref  vdd vdd sg13_lv_pmos w=1u l=20u m=16   ; bit 4: 16/64
-* NMOS switches into the sum node nt (about 0.2 V): off, their gate sits 0.2 V below their source.
+* --- PTAT input: a cascode over a diode of 4 NMOS units (5 nA each); the cascode's gate, ibias itself, is
+*     every cascode's gate, so no loop of copies can rest at zero current (all bias comes from ibias)
+xkin  ibias ibias ni  vss ncas w=4.5u   ; input cascode, diode-connected: ibias sits at Vgs(unit) + Vgs(cascode), 0.4 to 0.7 V
+xin   ni    ni    vss vss nunit4   ; input diode: 4 units at iptat / 4
+xcr   cr    ni    vss vss nunit4   ; 1:1 copy into the trim reference (4 units against 4: sigma 0.4 %)
+xkr   dref  ibias cr  vss ncas w=4.5u   ; its cascode, as the input's: cr sits at ni, at any vdd
+xcb   cb    ni    vss vss nunit4   ; 1:1 copy into the buffer's reference
+xkb   vbpb  ibias cb  vss ncas w=4.5u   ; its cascode
+* --- trim DAC: PMOS units (W 1 um, L 20 um, 20 um2: sigma(dI/I) 1.5 % a unit) from a 64-unit diode
+xpr1  dref dref vdd vdd punit8     ; reference diode, units 1-8 of 64 at iptat
+xpr2  dref dref vdd vdd punit8     ; reference diode, units 9-16
+xpr3  dref dref vdd vdd punit8     ; reference diode, units 17-24
+xpr4  dref dref vdd vdd punit8     ; reference diode, units 25-32
+xpr5  dref dref vdd vdd punit8     ; reference diode, units 33-40
+xpr6  dref dref vdd vdd punit8     ; reference diode, units 41-48
+xpr7  dref dref vdd vdd punit8     ; reference diode, units 49-56
+xpr8  dref dref vdd vdd punit8     ; reference diode, units 57-64
+xpf1  df   dref vdd vdd punit8     ; fixed part, units 1-8 of 48: 48/64 of iptat
+xpf2  df   dref vdd vdd punit8     ; fixed part, units 9-16
+xpf3  df   dref vdd vdd punit8     ; fixed part, units 17-24
+xpf4  df   dref vdd vdd punit8     ; fixed part, units 25-32
+xpf5  df   dref vdd vdd punit8     ; fixed part, units 33-40
+xpf6  df   dref vdd vdd punit8     ; fixed part, units 41-48
+xpb0  d0   dref vdd vdd sg13_lv_pmos w=1u l=20u  ; bit 0: 1 unit, 1/64
+xpb1a d1   dref vdd vdd sg13_lv_pmos w=1u l=20u  ; bit 1: unit 1 of 2
+xpb1b d1   dref vdd vdd sg13_lv_pmos w=1u l=20u  ; bit 1: unit 2 of 2
+xpb2  d2   dref vdd vdd punit4     ; bit 2: 4 units
+xpb3  d3   dref vdd vdd punit8     ; bit 3: 8 units
+xpb4a d4   dref vdd vdd punit8     ; bit 4: units 1-8 of 16
+xpb4b d4   dref vdd vdd punit8     ; bit 4: units 9-16
+* Current steering: each bit's units always conduct. An NMOS switch (gate on the pin) passes them into the sum
+* node nt (0.16 to 0.3 V) when the bit is 1; a PMOS switch (gate on the same pin) dumps them to vss when it
+* is 0, so no drain floats (a floating drain stalled the operating point's search, docs/failures.md, entry 11).
 xswf  df    vdd   nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; always on: gives the fixed part the same drop as the bits
 xsw0  d0    t0    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch: minimum size, Ron far below the diode's 1/gm
 xsw1  d1    t1    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
 xsw2  d2    t2    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
 xsw3  d3    t3    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
 xsw4  d4    t4    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
-* --- I_t into the tails' reference
-xmnt  nt    nt    vss vss sg13_lv_nmos w=1u l=30u   ; I_t diode (15 to 25 nA)
-xmn2  vbp   nt    vss vss sg13_lv_nmos w=1u l=30u   ; 1:1 copy of I_t into vbp
-xmpt  vbp   vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=51  ; vbp diode: 51 tail units; with the two NMOS copies' gain (1.17 each, Vds 0.2 V against 0.95 V) a tail unit carries 0.54 nA
-* --- g3's branch: 8 copies of 2 tail units (16/51 of vbp's diode current); in test mode 7 are steered to vss
-xmg0  n3    vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=2   ; always-on part: 2 tail units, straight into the n3 diode
-xmg1  gs    vbp   vdd vdd sg13_lv_pmos w=2u l=20u m=14  ; switched part: 14 tail units, 7.6 nA at tt
-xsg1  gs    tm    n3  vdd sg13_lv_pmos w=0.5u l=0.13u   ; normal: passes the switched part into n3; test: its gate at vdd sits 0.9 V above its source, so it is hard off
-xsd1  gs    tm    gd1 vss sg13_lv_nmos w=0.15u l=0.13u  ; test: dumps the switched part to vss, pulling gs low so xsg1 is hard off
-xsd2  gd1   tm    vss vss sg13_lv_nmos w=0.15u l=0.13u  ; two in series: normal-mode off current 10 pA or less at ff/70 C against 10 nA
-xmn3d n3    n3    vss vss nstk32   ; g3 reference diode: 8.7 nA normal, 1.1 nA test; a stack of minimum-L devices keeps Vgs above 5 U_T at both levels, even at ff/70 C
-xmn3o vbp3  n3    vss vss nstk32   ; 1:1 copy into vbp3: diode and copy both saturated, so the copy's gain is the same at both levels (F7)
-xmp3  vbp3  vbp3  vdd vdd sg13_lv_pmos w=0.15u l=100u m=36  ; vbp3 diode: 36 units of ota_d's tail device (W/L 1/667: 0.8 pA at Vgs = 0, ff/70 C), so at 30 pA a unit its Vsg stays 5 U_T
+xsx0  d0    t0    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump: on at 0, holds d0 near |Vtp| so the units stay saturated
+xsx1  d1    t1    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
+xsx2  d2    t2    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
+xsx3  d3    t3    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
+xsx4  d4    t4    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
+* --- I_t: a diode of 9 NMOS units (2.2 nA each at mid code) and its copies into the tails' references
+xnt   nt   nt  vss vss nunit9      ; I_t diode: 9 units
+xcp   cp   nt  vss vss nunit9      ; 1:1 copy into vbp (9 units against 9: sigma 0.35 %)
+xkp   vbp  ibias  cp  vss ncas w=4.5u   ; its cascode: 20 nA in 4.5 um, the replica's density
+xpt1  vbp  vbp vdd vdd ptail4      ; vbp diode, units 1-4 of 34 ota tail units: a tail carries I_t / 34
+xpt2  vbp  vbp vdd vdd ptail4      ; vbp diode, units 5-8
+xpt3  vbp  vbp vdd vdd ptail4      ; vbp diode, units 9-12
+xpt4  vbp  vbp vdd vdd ptail4      ; vbp diode, units 13-16
+xpt5  vbp  vbp vdd vdd ptail4      ; vbp diode, units 17-20
+xpt6  vbp  vbp vdd vdd ptail4      ; vbp diode, units 21-24
+xpt7  vbp  vbp vdd vdd ptail4      ; vbp diode, units 25-28
+xpt8  vbp  vbp vdd vdd ptail4      ; vbp diode, units 29-32
+xpt9  vbp  vbp vdd vdd sg13_lv_pmos w=2u l=20u  ; vbp diode, unit 33
+xpt10 vbp  vbp vdd vdd sg13_lv_pmos w=2u l=20u  ; vbp diode, unit 34
+* --- g3's branch: 8 units of I_t's array (8/9 I_t); one always into vbp3, seven steered
+xc3a  c3a  nt  vss vss nunit       ; the always-on unit: 1/8 of the branch, what g3 keeps in test mode
+xk3a  vbp3 ibias  c3a vss ncas w=0.5u   ; its cascode: one unit's current, the replica's density
+xc3b  c3b  nt  vss vss nunit7      ; the steered units: into vbp3 in normal mode, from vdd in test mode
+xk3b  gs   ibias  c3b vss ncas w=3.5u   ; their cascode: seven units' current
+xsg   vbp3 tm  gs  vdd sg13_lv_pmos w=0.5u l=0.13u    ; normal: passes the steered part from vbp3 (Vsg 0.5 V or more); test: its gate at vdd, off
+xsd1  gs   tmb gd  vdd sg13_lv_pmos w=0.15u l=1u      ; test: feeds the steered units from vdd, so their current, and nt, stay as they were
+xsd2  gd   tmb vdd vdd sg13_lv_pmos w=0.15u l=1u      ; two long, narrow devices in series: normal-mode leak into gs under 0.3 % of the branch at ff/70 C
+xinp  tmb  tm  vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; inverter for tm's complement: static pin, minimum size
+xinn  tmb  tm  vss vss sg13_lv_nmos w=0.15u l=0.13u   ; inverter, pull-down
+xp31  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 1-8 of 68 ota_d tail units
+xp32  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 9-16 of 68 ota_d tail units
+xp33  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 17-24 of 68 ota_d tail units
+xp34  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 25-32 of 68 ota_d tail units
+xp35  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 33-40 of 68 ota_d tail units
+xp36  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 41-48 of 68 ota_d tail units
+xp37  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 49-56 of 68 ota_d tail units
+xp38  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 57-64 of 68 ota_d tail units
+xp39  vbp3 vbp3 vdd vdd pg3u4      ; vbp3 diode, units 65-68
 * --- buffer reference
 xmpb  vbpb  vbpb  vdd vdd sg13_lv_pmos w=4u l=2u m=2    ; vbpb diode: 2 buffer units at iptat
 .ends bias
 
-* Series stack of 32 NMOS, W 1 um, L 0.13 um: W/L 1/4.2 with 12 pA at Vgs = 0 at ff/70 C (a single W 1 um,
-* L 30 um device passes 0.5 nA there), gate area 4.2 um2. Each element is its own instance.
-.subckt nstk32 d g s b
-xs1  d   g m1  b sg13_lv_nmos w=1u l=0.13u  ; stack element: minimum L for the highest threshold (least leakage)
-xs2  m1  g m2  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs3  m2  g m3  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs4  m3  g m4  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs5  m4  g m5  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs6  m5  g m6  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs7  m6  g m7  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs8  m7  g m8  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs9  m8  g m9  b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs10 m9  g m10 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs11 m10 g m11 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs12 m11 g m12 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs13 m12 g m13 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs14 m13 g m14 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs15 m14 g m15 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs16 m15 g m16 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs17 m16 g m17 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs18 m17 g m18 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs19 m18 g m19 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs20 m19 g m20 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs21 m20 g m21 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs22 m21 g m22 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs23 m22 g m23 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs24 m23 g m24 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs25 m24 g m25 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs26 m25 g m26 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs27 m26 g m27 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs28 m27 g m28 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs29 m28 g m29 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs30 m29 g m30 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs31 m30 g m31 b sg13_lv_nmos w=1u l=0.13u  ; stack element
-xs32 m31 g s   b sg13_lv_nmos w=1u l=0.13u  ; stack element
-.ends nstk32
+* NMOS unit of the bias arrays: two W 1 um, L 100 um devices in series, W/L 1/200. Long: 0.15 nA at
+* Vgs = 0 at ff/70 C against 2 to 5 nA a unit, so diodes stay above 4 U_T; gm/I about 20 /V; 200 um2.
+.subckt nunit d g s b
+xa d g m b sg13_lv_nmos w=1u l=100u  ; upper element
+xb m g s b sg13_lv_nmos w=1u l=100u  ; lower element
+.ends nunit
+* NMOS cascode: four minimum-length devices in series (the highest sg13_lv threshold: at 5 nA/um its Vgs
+* stays above 4 U_T at ff/70 C, so the replica's diode is saturated); w by the current it carries.
+.subckt ncas d g s b w=0.5u
+xa d  g m1 b sg13_lv_nmos w={w} l=0.13u  ; cascode element
+xb m1 g m2 b sg13_lv_nmos w={w} l=0.13u  ; cascode element
+xc m2 g m3 b sg13_lv_nmos w={w} l=0.13u  ; cascode element
+xd m3 g s  b sg13_lv_nmos w={w} l=0.13u  ; cascode element
+.ends ncas
+.subckt nunit4 d g s b
+x1 d g s b nunit
+x2 d g s b nunit
+x3 d g s b nunit
+x4 d g s b nunit
+.ends nunit4
+.subckt nunit7 d g s b
+x1 d g s b nunit4
+x2 d g s b nunit
+x3 d g s b nunit
+x4 d g s b nunit
+.ends nunit7
+.subckt nunit9 d g s b
+x1 d g s b nunit4
+x2 d g s b nunit4
+x3 d g s b nunit
+.ends nunit9
+
+* PMOS trim unit: W 1 um, L 20 um, one instance each (own mismatch draw).
+.subckt punit4 d g s b
+x1 d g s b sg13_lv_pmos w=1u l=20u  ; trim unit
+x2 d g s b sg13_lv_pmos w=1u l=20u  ; trim unit
+x3 d g s b sg13_lv_pmos w=1u l=20u  ; trim unit
+x4 d g s b sg13_lv_pmos w=1u l=20u  ; trim unit
+.ends punit4
+.subckt punit8 d g s b
+x1 d g s b punit4
+x2 d g s b punit4
+.ends punit8
+
+* ota tail unit: W 2 um, L 20 um (40 um2: a tail copies its diode to 1 %), as cells/ota.sp's xmt.
+.subckt ptail4 d g s b
+x1 d g s b sg13_lv_pmos w=2u l=20u  ; ota tail unit
+x2 d g s b sg13_lv_pmos w=2u l=20u  ; ota tail unit
+x3 d g s b sg13_lv_pmos w=2u l=20u  ; ota tail unit
+x4 d g s b sg13_lv_pmos w=2u l=20u  ; ota tail unit
+.ends ptail4
+
+* ota_d tail unit: W 0.3 um, L 200 um, W/L 1/667 as cells/ota_d.sp's xmt: at 31 pA a unit (test mode) its
+* Vsg stays above 5 U_T at ff/70 C (design-review F7); W 0.3 um halves the width error of W 0.15 um.
+.subckt pg3u4 d g s b
+x1 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x2 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x3 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x4 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+.ends pg3u4
+.subckt pg3u8 d g s b
+x1 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x2 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x3 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x4 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x5 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x6 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x7 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+x8 d g s b sg13_lv_pmos w=0.3u l=200u  ; ota_d tail unit
+.ends pg3u8

@@ -6,8 +6,8 @@
 * Tail: one PMOS tail unit, the same device as bias's vbp diode units, so the copy ratio is set by count.
 xmt  tail vbp  vdd  vdd sg13_lv_pmos w=2u l=20u   ; tail unit: W L = 40 um2 for a 1% copy; Vds >= 0.3 V at 0.4 V inputs
 * Input pair: large gate area for offset (2.2 mV um / sqrt(WL) each), long L for gain.
-xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 0.35 mV each; L 10 um for output resistance
-xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)
+xm1  d1   inp  tail tail sg13_lv_pmos w=2u l=40u ; pair: n-well on the tail (R6); W/L 1/20 keeps weak inversion and a Vsg, the output device's Vsd at 0.4 V, of 0.14 V at ff/70 C; 80 um2, sigma dVth 0.25 mV
+xm2  out  inn  tail tail sg13_lv_pmos w=2u l=40u ; matched to xm1, drawn as a separate instance (own mismatch draw), same well
 * Mirror: two stacks of 64 minimum-length NMOS in series. Pocket implants give L = 0.13 um the highest
 * threshold of sg13_lv NMOS; a single long device leaks 0.5 to 1.2 nA at ff/70 C, above the 0.27 nA branch.
 * 64 elements of W 0.5 um: 32 um of gate width on the mirror node (about 0.13 pF, budget 0.15 pF; its delay

@@ -4,10 +4,10 @@
 * Sizes come from sizing/size.py (architecture.md, "Blocks"; docs/failures.md, "NMOS leakage").
 .subckt ota_d inp inn out vbp vdd vss
 * Tail: one unit of bias's vbp3 diode device (port vbp here, vbp3 at the top), so the copy ratio is set by count.
-xmt  tail vbp  vdd  vdd sg13_lv_pmos w=0.15u l=100u ; tail unit, as bias's vbp3 diode units: W/L 1/667 passes 0.8 pA at Vgs = 0 (ff/70 C), 1/40 of the 31 pA test-mode tail (F7)
+xmt  tail vbp  vdd  vdd sg13_lv_pmos w=0.3u l=200u ; tail unit, as bias's vbp3 diode units: W/L 1/667 keeps Vsg above 5 U_T at the 31 pA test-mode tail, ff/70 C (F7); 60 um2 and W 0.3 um for a 1.6 % copy
 * Input pair: large gate area for offset (2.2 mV um / sqrt(WL) each), long L for gain.
-xm1  d1   inp  tail vdd sg13_lv_pmos w=4u l=10u   ; pair: WL 40 um2, sigma dVth 0.35 mV each; L 10 um for output resistance
-xm2  out  inn  tail vdd sg13_lv_pmos w=4u l=10u   ; matched to xm1, drawn as a separate instance (own mismatch draw)
+xm1  d1   inp  tail tail sg13_lv_pmos w=2u l=40u ; pair: n-well on the tail (R6); W/L 1/20 keeps weak inversion and a Vsg, the output device's Vsd at 0.4 V, of 0.14 V at ff/70 C; 80 um2, sigma dVth 0.25 mV
+xm2  out  inn  tail tail sg13_lv_pmos w=2u l=40u ; matched to xm1, drawn as a separate instance (own mismatch draw), same well
 * Mirror: two stacks of 48 minimum-length NMOS in series (see ota.sp for why stacks). Compact: the mirror
 * node's delay acts as -C_m/2 on y in normal mode and +C_m/2 in test mode (design-review F2), so C_m is kept
 * small: 14 um of gate width, about 23 fF (sizing/size.py; budget 20 fF). W/L 0.15/6.2 holds the diode at 0.17 V at ff/70 C (F10). The
