@@ -15,7 +15,7 @@ vt0    t0  0 0
 vtm    tm  0 0                   ; normal mode
 xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
 cadc out 0 2p
-.nodeset v(xdut.n1)=0.4 v(xdut.y)=0.4 v(out)=0.4 ; start of the operating point's search (docs/failures.md, entry 6)
+.include nodeset.sp                  ; the operating point's starting levels (docs/failures.md, entries 6 and 11)
 .control
 set num_threads=1
 save v(out) v(vdd) i(vdd) i(vbench)

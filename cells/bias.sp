@@ -49,17 +49,17 @@ xpb4b d4   dref vdd vdd punit8     ; bit 4: units 9-16
 * Current steering: each bit's units always conduct. An NMOS switch (gate on the pin) passes them into the sum
 * node nt (0.16 to 0.3 V) when the bit is 1; a PMOS switch (gate on the same pin) dumps them to vss when it
 * is 0, so no drain floats (a floating drain stalled the operating point's search, docs/failures.md, entry 11).
-xswf  df    vdd   nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; always on: gives the fixed part the same drop as the bits
-xsw0  d0    t0    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch: minimum size, Ron far below the diode's 1/gm
-xsw1  d1    t1    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
-xsw2  d2    t2    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
-xsw3  d3    t3    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
-xsw4  d4    t4    nt  vss sg13_lv_nmos w=0.5u l=0.13u  ; bit switch
-xsx0  d0    t0    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump: on at 0, holds d0 near |Vtp| so the units stay saturated
-xsx1  d1    t1    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
-xsx2  d2    t2    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
-xsx3  d3    t3    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
-xsx4  d4    t4    vss vdd sg13_lv_pmos w=0.5u l=0.13u  ; bit dump
+xswf  df    vdd   nt  vss sg13_lv_nmos w=7.2u l=0.13u  ; always on: gives the fixed part the same drop as the bits; W 48 x bit 0's
+xsw0  d0    t0    nt  vss sg13_lv_nmos w=0.15u l=0.13u  ; bit switch: W by the bit's weight, so its gate's tunnelling current into the channel (tens of pA at ff/70 C) scales with the bit and adds no DNL
+xsw1  d1    t1    nt  vss sg13_lv_nmos w=0.3u l=0.13u  ; bit switch, W 2 x bit 0's
+xsw2  d2    t2    nt  vss sg13_lv_nmos w=0.6u l=0.13u  ; bit switch, W 4 x bit 0's
+xsw3  d3    t3    nt  vss sg13_lv_nmos w=1.2u l=0.13u  ; bit switch, W 8 x bit 0's
+xsw4  d4    t4    nt  vss sg13_lv_nmos w=2.4u l=0.13u  ; bit switch, W 16 x bit 0's
+xsx0  d0    t0    vss vdd sg13_lv_pmos w=0.15u l=0.13u ; bit dump: on at 0, holds d0 near |Vtp| so the units stay saturated; W by the bit's weight, so its drain junction's leak from the n-well (2 % of the bit at ff/70 C) scales with the bit and adds no DNL
+xsx1  d1    t1    vss vdd sg13_lv_pmos w=0.3u l=0.13u  ; bit dump, W 2 x bit 0's
+xsx2  d2    t2    vss vdd sg13_lv_pmos w=0.6u l=0.13u  ; bit dump, W 4 x bit 0's
+xsx3  d3    t3    vss vdd sg13_lv_pmos w=1.2u l=0.13u  ; bit dump, W 8 x bit 0's
+xsx4  d4    t4    vss vdd sg13_lv_pmos w=2.4u l=0.13u  ; bit dump, W 16 x bit 0's
 * --- I_t: a diode of 9 NMOS units (2.2 nA each at mid code) and its copies into the tails' references
 xnt   nt   nt  vss vss nunit9      ; I_t diode: 9 units
 xcp   cp   nt  vss vss nunit9      ; 1:1 copy into vbp (9 units against 9: sigma 0.35 %)
@@ -79,9 +79,8 @@ xc3a  c3a  nt  vss vss nunit       ; the always-on unit: 1/8 of the branch, what
 xk3a  vbp3 ibias  c3a vss ncas w=0.5u   ; its cascode: one unit's current, the replica's density
 xc3b  c3b  nt  vss vss nunit7      ; the steered units: into vbp3 in normal mode, from vdd in test mode
 xk3b  gs   ibias  c3b vss ncas w=3.5u   ; their cascode: seven units' current
-xsg   vbp3 tm  gs  vdd sg13_lv_pmos w=0.5u l=0.13u    ; normal: passes the steered part from vbp3 (Vsg 0.5 V or more); test: its gate at vdd, off
-xsd1  gs   tmb gd  vdd sg13_lv_pmos w=0.15u l=1u      ; test: feeds the steered units from vdd, so their current, and nt, stay as they were
-xsd2  gd   tmb vdd vdd sg13_lv_pmos w=0.15u l=1u      ; two long, narrow devices in series: normal-mode leak into gs under 0.3 % of the branch at ff/70 C
+xsg   vbp3 tm  gs  vdd sg13_lv_pmos w=0.15u l=2u     ; normal: passes the steered part from vbp3 (Vsg 0.5 V or more); test: its gate at vdd and gs near vdd, off; long and narrow, so at Vgs = 0 it leaks little into vbp3 (a minimum-size switch leaked 0.5 nA at ff/70 C)
+xsd   gs   tmb vdd vdd sg13_lv_pmos w=0.15u l=2u     ; test: feeds the steered units from vdd, so their current, and nt, stay as they were; normal: off, long and narrow (no stack: a stack's middle node floats when both are off)
 xinp  tmb  tm  vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; inverter for tm's complement: static pin, minimum size
 xinn  tmb  tm  vss vss sg13_lv_nmos w=0.15u l=0.13u   ; inverter, pull-down
 xp31  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 1-8 of 68 ota_d tail units

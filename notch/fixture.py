@@ -1,6 +1,8 @@
 """The circuit around the IP that the command benches and the tester share: supplies, the PTAT input,
 the trim pins, test mode, vcm, vin and the ADC's 2 pF (architecture.md, "Ports")."""
 
+from pathlib import Path
+
 from notch.spice import OperatingPointError
 
 VCM = 0.4
@@ -17,8 +19,8 @@ def circuit(vin="dc {vcm}", tm="0", nodeset=True):
     """The IP in its bench. Pins t0..t4 start at code 16 (parameters b0..b4); set_code alters their
     sources. tm and vin take source specifications; tm reaches its pin through the tester's driver, 1 Mohm
     into 20 pF (a 20 us time constant: a smooth edge, docs/failures.md, entry 9); vdd and iptat come from
-    the corner. With nodeset, the operating point's search starts at the settled levels of n1, y and out
-    (docs/failures.md, entry 6)."""
+    the corner. With nodeset, the operating point's search starts at the settled levels of n1, y, out and the
+    bias chain's nodes (benches/nodeset.sp; docs/failures.md, entries 6 and 11)."""
     return f"""\
 .param vcm={VCM} b0=0 b1=0 b2=0 b3=0 b4=1
 vdd  vdd 0 {{vdd}}
@@ -38,7 +40,7 @@ cadc out 0 2p
 """ + (NODESET if nodeset else "")
 
 
-NODESET = ".nodeset v(xdut.n1)=0.4 v(xdut.y)=0.4 v(out)=0.4\n"
+NODESET = (Path(__file__).resolve().parent.parent / "benches/nodeset.sp").read_text()  # shared with the decks
 
 
 def run(setting, name, vin, control, tm="0"):
