@@ -1,6 +1,7 @@
 """Command bench noise: the code from the AC pole frequency (notch.trim), then .noise at out from 0.5 to 500 Hz
 for each code a tester could choose; prints the worse as vn_out_uvrms, and the largest contributors by block
-(design-review F9) as the share of each block in the sum of squares of ngspice's per-device integrated noise."""
+(design-review F9) as the share of each block in the sum of squares of ngspice's per-device integrated noise,
+and op_retries (design-review R7)."""
 
 import collections
 import re
@@ -35,6 +36,7 @@ def main():
     for block, share in sorted(shares.items(), key=lambda item: -item[1])[:4]:
         print(f"share_{block}_pct = {100 * share / total:.3g}")
     print(f"vn_out_uvrms = {vn:.5g}")
+    print(f"op_retries = {setting.op_retries}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from the first swing above 5 mV pk-pk.
 Prints f_err_pct (counted against the AC pole frequency, %), vpp_end_mv (swing over the last counted
 period), both frequencies compared (F2), g3's tail current in normal and test mode with their ratio (F7),
 and the null: vin - vcm at the count, the swing with tm alone before the null (kick_unnulled_pp_mv) and
-after it (kick_pp_mv), and the entries it took."""
+after it (kick_pp_mv), the entries it took, and op_retries (design-review R7)."""
 
 import argparse
 
@@ -45,6 +45,7 @@ def main():
     print(f"null_entries = {len(null.tried)}")
     print(f"vpp_end_mv = {1e3 * count.vpp_end:.4g}")
     print(f"f_err_pct = {100 * (count.f_hz - f_pole) / f_pole:.4g}")
+    print(f"op_retries = {setting.op_retries}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ The codes come from the AC pole frequency as in trim_ac (notch.trim: nearest 60 
 At each of the two codes, vin carries 60 Hz at 50 mV pk-pk about vcm; the 60 Hz part of v(out) is taken
 by a least-squares fit over the last six whole periods of a 300 ms run (the biquad settles in about
 8 ms a time constant). Prints atten_50mv_db, the worse code's gain at DC minus its gain at 60 Hz for the
-tone, and, recorded at that code, the same for 5 and 20 mV pk-pk (F8)."""
+tone, and, recorded at that code, the same for 5 and 20 mV pk-pk (F8), and op_retries (design-review R7)."""
 
 import numpy as np
 
@@ -54,6 +54,7 @@ def main():
         gdc, g60 = tone_gain_db(setting, code, vpp)
         print(f"atten_{1e3 * vpp:.0f}mv_db = {gdc - g60:.5g}")
     print(f"atten_50mv_db = {atten:.5g}")
+    print(f"op_retries = {setting.op_retries}")
 
 
 if __name__ == "__main__":

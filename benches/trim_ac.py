@@ -2,7 +2,9 @@
 
 Prints, for the worse of the two codes a tester could choose (notch.trim): atten_60_db (gain at DC minus gain
 at 60 Hz), gain_20_rel_db and gain_200_rel_db (relative to DC gain), and beside them the codes, their pole
-and zero frequencies, Q and e (design-review F4)."""
+and zero frequencies, Q and e (design-review F4); code_margin, the two codes' least distance in codes from the
+ends of the range 0..31 (design-review R1); op_retries, the runs made again because an operating point fell
+back (design-review R7). The codes evaluated by the search (notch.trim.sweep) are printed as comments."""
 
 import sys
 
@@ -29,6 +31,7 @@ def main():
     print(f"code_high = {high}")
     print(f"code_low = {low}")
     print(f"code_worst = {code}")
+    print(f"code_margin = {min(min(c, 31 - c) for c in (high, low))}")
     print(f"f_pole_hz = {found.poles[code].f_pole:.6g}")
     print(f"f_zero_hz = {found.poles[code].f_zero:.6g}")
     print(f"q = {found.poles[code].q:.5g}")
@@ -36,6 +39,7 @@ def main():
     print(f"atten_60_db = {atten:.5g}")
     print(f"gain_20_rel_db = {max((r[1] for r in results), key=abs):.5g}")
     print(f"gain_200_rel_db = {max((r[2] for r in results), key=abs):.5g}")
+    print(f"op_retries = {setting.op_retries}")
 
 
 if __name__ == "__main__":

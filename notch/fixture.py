@@ -45,10 +45,11 @@ def run(setting, name, vin, control, tm="0"):
     """Run circuit(vin, tm) followed by `control` and return its values. The operating point's search
     starts from the nodeset; where all of ngspice's methods fail from there, the same deck runs once more
     from ngspice's own start, and a second failure stands (docs/failures.md, entry 6). Both starts seek the
-    same operating point; neither changes the circuit."""
+    same operating point; neither changes the circuit. A second start adds one to setting.op_retries."""
     try:
         return setting.run(name, circuit(vin, tm, nodeset=True) + control)
     except OperatingPointError:
+        setting.op_retries += 1
         return setting.run(f"{name}_nonodeset", circuit(vin, tm, nodeset=False) + control)
 
 

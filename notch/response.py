@@ -1,5 +1,5 @@
-"""The main job: the filter at the typical corner. Finds the trimmed code from the AC pole frequencies of
-all 32 codes (notch.trim), then the response from 1 Hz to 1 kHz at mid code 16 and at the trimmed code,
+"""The main job: the filter at the typical corner. Finds the trimmed code from the AC pole frequencies
+(notch.trim's search), then the response from 1 Hz to 1 kHz at mid code 16 and at the trimmed code,
 prints their figures and plots both (build/response_tt.png unless another path is given).
 
     python3 -m notch.response [PNG]
@@ -37,7 +37,8 @@ def main(png=None):
     for label, code in (("mid code 16", 16), (f"trimmed, code {trimmed}", trimmed)):
         f, h, gdc = response(setting, code)
         f_min, g_min = acfit.minimum(*[a[(f >= 30) & (f <= 120)] for a in (f, h)])
-        print(f"{label}: f_pole {found.poles[code].f_pole:.3f} Hz, Q {found.poles[code].q:.3f}, "
+        biquad = acfit.fit(f, h)  # mid code 16 need not be among the codes that the search evaluated
+        print(f"{label}: f_pole {biquad.f_pole:.3f} Hz, Q {biquad.q:.3f}, "
               f"notch {f_min:.3f} Hz, depth {gdc - g_min:.2f} dB, at 60 Hz {gdc - acfit.gain_db(f, h, 60.0):.2f} dB, "
               f"at 20 Hz {acfit.gain_db(f, h, 20.0) - gdc:+.3f} dB, at 200 Hz {acfit.gain_db(f, h, 200.0) - gdc:+.3f} dB")
         curves[label] = (f, 20 * np.log10(np.abs(h)))

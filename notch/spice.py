@@ -80,13 +80,16 @@ def netlist_lines():
 
 @dataclass
 class Setting:
-    """Where a script's runs go and what they include: from signoff's environment, or made here."""
+    """Where a script's runs go and what they include: from signoff's environment, or made here.
+    op_retries counts the runs made again because an operating point fell back (notch.fixture.run's second
+    starts, notch.trim.sweep_all's codes run on their own); the command benches print it."""
 
     folder: Path
     header: str
     netlist: str
     corner: str
     vdd: float
+    op_retries: int = 0
 
     @classmethod
     def from_environment(cls, corner="tt", folder=None, seed=None):

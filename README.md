@@ -71,7 +71,7 @@ findings and review cases with their runs; docs/datasheet.md the datasheet.
 
 ## Commands
 
-The main job, the filter at the typical corner: the trimmed code from the 32 codes' AC pole frequencies,
+The main job, the filter at the typical corner: the trimmed code from a bisection search on the AC pole frequency,
 then the response from 1 Hz to 1 kHz at mid code and at the trimmed code, with its plot in
 build/response_tt.png:
 
