@@ -68,19 +68,25 @@ def start(vdd, code=None, save="v(out)"):
 T_SWITCH = 0.02   # s: settled normal mode before tm rises
 T_END = 0.32      # s: room for about 15 periods after the switch
 EDGE = 100e-6     # s: the tm ramp and the input step, together; tm then passes the driver in circuit()
+FALL = 10e-6      # s: tm's fall ramp when the tester leaves test mode, then the same driver (the pin falls with its
+                  # 20 us time constant). The step control stalled where the pin passed about 0.45 to 0.55 V with a
+                  # 100 us ramp (tt, slow_cold) and a 1 ms ramp (slow_cold); 10 us ran through at both (hand runs)
 TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
 
 
-def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END):
+def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END, t_fall=None):
     """One test-mode entry at a code, as the tester makes it (design-review.md F3): settled normal mode with
     vin at vcm + vin_dc, then tm rises and vin steps by `step` at the same instant (step 0: tm alone, as the
-    tester's kick null uses it), simulated to t_end. Returns (time, v(out) after the switch, v_settled, values) with values
-    holding g3's tail current before (i3_normal) and after (i3_test)."""
+    tester's kick null uses it), simulated to t_end. With t_fall (s), tm's source falls again over FALL from
+    t_fall, through the same driver, and vin keeps its step: the tester leaving test mode. Returns (time,
+    v(out) after the switch, v_settled, values) with values holding g3's tail current before (i3_normal) and
+    after (i3_test) the switch, and with t_fall over the run's last 5 ms (i3_back)."""
     import numpy as np
 
     t0, t1 = T_SWITCH, T_SWITCH + EDGE
     before, after = f"{{vcm+{vin_dc:.6g}}}", f"{{vcm+{vin_dc + step:.6g}}}"
-    vin, tm = f"pwl(0 {before} {t0} {before} {t1} {after})", f"pwl(0 0 {t0} 0 {t1} {{vdd}})"
+    vin, tm = f"pwl(0 {before} {t0} {before} {t1} {after})", f"pwl(0 0 {t0} 0 {t1} {{vdd}}"
+    tm += f" {t_fall:.9g} {{vdd}} {t_fall + FALL:.9g} 0)" if t_fall is not None else ")"
     # abstol 1e-14 A for this transient only: the test-mode branches carry 30 pA, and with the default 1 pA
     # the step control stalled at the tm edge (docs/failures.md, entry 7).
     control = ".option abstol=1e-14\n" + start(setting.vdd, code, f"v(out) {TAIL3}")
@@ -88,13 +94,17 @@ def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END):
     control += f"meas tran v_settled avg v(out) from={t0 - 5e-3} to={t0}\n"
     control += f"meas tran i3_normal avg {TAIL3} from={t0 - 5e-3} to={t0}\n"
     control += f"meas tran i3_test avg {TAIL3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
+    keys = ["v_settled", "i3_normal", "i3_test"]
     name = f"testmode_code{code}_dc{1e6 * vin_dc:.0f}u_step{1e6 * step:.0f}u"
+    if t_fall is not None:
+        control += f"meas tran i3_back avg {TAIL3} from={t_end - 5e-3} to={t_end}\n"
+        keys.append("i3_back")
+        name += f"_fall{1e6 * t_fall:.0f}u"
     control += f"wrdata {name}.txt v(out)\n.endc"
     values = run(setting, name, vin, control, tm)
-    for key in ("v_settled", "i3_normal", "i3_test"):
+    for key in keys:
         if key not in values:
             raise RuntimeError(f"testmode at code {code}: the measure {key} found nothing")
     data = np.loadtxt(setting.folder / f"{name}.txt")
     keep = data[:, 0] >= T_SWITCH
     return data[keep, 0], data[keep, 1], values["v_settled"], values
-

@@ -6,7 +6,11 @@ same instant. The biquad, now negatively damped, oscillates at its pole frequenc
 grows about 1.3 times a period, centred near v_settled + 1 mV.
 
 count_frequency() counts that oscillation: five periods from the first swing above 5 mV pk-pk, on
-crossings of v_settled + 1 mV, rising and falling edges counted apart and averaged.
+crossings of v_settled + 1 mV, rising and falling edges counted apart and averaged. Right after each count's
+window ends (and after each entry of the kick null), the tester lowers tm through the same driver and the
+filter returns to normal mode, so every entry starts from a settled normal mode and the part leaves the tester
+in normal mode (benches/testmode_exit.py simulates the exit: how long the output takes to come back and how far
+from its normal-mode level it ends).
 trim_search() picks the 5-bit code (t4 = MSB, I_t = iptat (48 + code)/64, so the frequency rises with
 code) whose counted frequency is nearest 60 Hz: a binary search from the MSB, then the nearer of the
 final code and its upper neighbour.
@@ -331,7 +335,11 @@ def trim_procedure(enter: Callable[[int, float, float], tuple], target_hz: float
     """The tester's whole trim: the kick null at mid code, then the binary search on counted frequencies.
 
     enter(code, vin_dc, step) makes one test-mode entry at a code (tm rises and vin steps by `step` at the
-    same instant, from vin's start + vin_dc) and returns (t, v, v_settled) from that instant."""
+    same instant, from vin's start + vin_dc) and returns (t, v, v_settled) from that instant. On the tester the
+    record runs on through tm's fall right after the count's window (the kick null's entries: after their
+    three periods); the count and the kick read only their windows before it. A record that ends before tm's
+    fall, as the simulated entries of benches/testmode.py and tests/test_trim_integration.py do, gives the
+    same count: benches/testmode_exit.py counts one entry both ways and prints the difference."""
     null = null_kick(lambda dc: enter(mid_code, dc, 0.0))
     found = trim_search(lambda code: count_frequency(*enter(code, null.vin_dc, step)).f_hz, target_hz)
     return found, null
