@@ -3,8 +3,8 @@
 *   vbp  : I_t into a diode of 34 ota tail units   -> g1's and g2's tails carry I_t / 34 (0.59 nA at tt, mid code:
 *          9 nS with the pairs' wells on their tails, where n is larger than with the wells on vdd)
 *   vbp3 : 8/9 I_t into a diode of 68 ota_d tail units -> g3's tail carries I_t / 76.5 = 4/9 of g1's (0.26 nA);
-*          in test mode 7 of the 8 NMOS units are steered to vdd, so vbp3's diode and g3's tail fall to 1/8
-*          (switched at the nA level, design-review F7)
+*          in test mode 7 of the 8 NMOS units are steered to vdd by their cascodes, so vbp3's diode and g3's
+*          tail fall to 1/8 (switched at the nA level, design-review F7)
 *   vbpb : iptat into a diode of 2 buffer units
 * Two rules set the sizes (design-review R1, R2):
 * - Matching. In weak inversion a copy's error is sigma(dVth) gm/I with gm/I near 30 /V, so every copy is
@@ -12,9 +12,10 @@
 *   and the NMOS units are long (W/L 1/200, 200 um2: gm/I near 20 /V at 2 to 5 nA, sigma(dVth) 0.28 mV).
 * - Supply. A copy whose Vds follows vdd while its diode's does not changes its gain with vdd: NMOS copies
 *   gained 15 %/V each at L 30 um and still 7 %/V at L 200 um (docs/failures.md, entry 11). Every NMOS copy
-*   is cascoded: its cascode's gate ibias sits one unit's Vgs plus one cascode's Vgs above vss (a replica
-*   branch), so each copy's Vds equals its diode's Vgs at any vdd. The PMOS copies (L 20 um and more) move
-*   under 0.5 %/V and are not cascoded.
+*   is cascoded from the input's cascode (gate on ibias), so each copy's Vds equals a unit's Vgs at any vdd
+*   (the I_t array's units run at 2.2 nA against the input's 5 nA: their copies' Vds sit 30 mV above their
+*   diode's, a fixed 0.4 % that the trim absorbs). The PMOS copies (L 20 um and more) move under 0.5 %/V at
+*   tt and are not cascoded.
 .subckt bias ibias t0 t1 t2 t3 t4 tm vbp vbp3 vbpb vdd vss
 * --- PTAT input: a cascode over a diode of 4 NMOS units (5 nA each); the cascode's gate, ibias itself, is
 *     every cascode's gate, so no loop of copies can rest at zero current (all bias comes from ibias)
@@ -77,12 +78,9 @@ xpt10 vbp  vbp vdd vdd sg13_lv_pmos w=2u l=20u  ; vbp diode, unit 34
 * --- g3's branch: 8 units of I_t's array (8/9 I_t); one always into vbp3, seven steered
 xc3a  c3a  nt  vss vss nunit       ; the always-on unit: 1/8 of the branch, what g3 keeps in test mode
 xk3a  vbp3 ibias  c3a vss ncas w=0.5u   ; its cascode: one unit's current, the replica's density
-xc3b  c3b  nt  vss vss nunit7      ; the steered units: into vbp3 in normal mode, from vdd in test mode
-xk3b  gs   ibias  c3b vss ncas w=3.5u   ; their cascode: seven units' current
-xsg   vbp3 tm  gs  vdd sg13_lv_pmos w=0.15u l=2u     ; normal: passes the steered part from vbp3 (Vsg 0.5 V or more); test: its gate at vdd and gs near vdd, off; long and narrow, so at Vgs = 0 it leaks little into vbp3 (a minimum-size switch leaked 0.5 nA at ff/70 C)
-xsd   gs   tmb vdd vdd sg13_lv_pmos w=0.15u l=2u     ; test: feeds the steered units from vdd, so their current, and nt, stay as they were; normal: off, long and narrow (no stack: a stack's middle node floats when both are off)
-xinp  tmb  tm  vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; inverter for tm's complement: static pin, minimum size
-xinn  tmb  tm  vss vss sg13_lv_nmos w=0.15u l=0.13u   ; inverter, pull-down
+xc3b  c3b  nt  vss vss nunit7      ; the steered units: into vbp3 in normal mode, to vdd in test mode
+xk3b  vbp3 ibias c3b vss ncas w=3.5u   ; their cascode into vbp3 (normal mode): seven units' current
+xk3t  vdd  tm   c3b vss ncas w=3.5u   ; their cascode to vdd, gate on tm: in test mode its gate sits vdd - ibias (0.4 V or more) above xk3b's and takes the seven units' current (weak inversion: all but exp(-0.4 / n U_T)); in normal mode it is off. A steering pair: c3b never floats, so no break-before-make
 xp31  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 1-8 of 68 ota_d tail units
 xp32  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 9-16 of 68 ota_d tail units
 xp33  vbp3 vbp3 vdd vdd pg3u8      ; vbp3 diode, units 17-24 of 68 ota_d tail units
