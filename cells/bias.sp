@@ -34,12 +34,12 @@ xpr5  dref dref vdd vdd punit8     ; reference diode, units 33-40
 xpr6  dref dref vdd vdd punit8     ; reference diode, units 41-48
 xpr7  dref dref vdd vdd punit8     ; reference diode, units 49-56
 xpr8  dref dref vdd vdd punit8     ; reference diode, units 57-64
-xpf1  df   dref vdd vdd punit8     ; fixed part, units 1-8 of 48: 48/64 of iptat
-xpf2  df   dref vdd vdd punit8     ; fixed part, units 9-16
-xpf3  df   dref vdd vdd punit8     ; fixed part, units 17-24
-xpf4  df   dref vdd vdd punit8     ; fixed part, units 25-32
-xpf5  df   dref vdd vdd punit8     ; fixed part, units 33-40
-xpf6  df   dref vdd vdd punit8     ; fixed part, units 41-48
+xpf1  nt   dref vdd vdd punit8     ; fixed part, units 1-8 of 48: 48/64 of iptat
+xpf2  nt   dref vdd vdd punit8     ; fixed part, units 9-16
+xpf3  nt   dref vdd vdd punit8     ; fixed part, units 17-24
+xpf4  nt   dref vdd vdd punit8     ; fixed part, units 25-32
+xpf5  nt   dref vdd vdd punit8     ; fixed part, units 33-40
+xpf6  nt   dref vdd vdd punit8     ; fixed part, units 41-48
 xpb0  d0   dref vdd vdd sg13_lv_pmos w=1u l=20u  ; bit 0: 1 unit, 1/64
 xpb1a d1   dref vdd vdd sg13_lv_pmos w=1u l=20u  ; bit 1: unit 1 of 2
 xpb1b d1   dref vdd vdd sg13_lv_pmos w=1u l=20u  ; bit 1: unit 2 of 2
@@ -47,20 +47,22 @@ xpb2  d2   dref vdd vdd punit4     ; bit 2: 4 units
 xpb3  d3   dref vdd vdd punit8     ; bit 3: 8 units
 xpb4a d4   dref vdd vdd punit8     ; bit 4: units 1-8 of 16
 xpb4b d4   dref vdd vdd punit8     ; bit 4: units 9-16
-* Current steering: each bit's units always conduct. An NMOS switch (gate on the pin) passes them into the sum
-* node nt (0.16 to 0.3 V) when the bit is 1; a PMOS switch (gate on the same pin) dumps them to vss when it
-* is 0, so no drain floats (a floating drain stalled the operating point's search, docs/failures.md, entry 11).
-xswf  df    vdd   nt  vss sg13_lv_nmos w=7.2u l=0.13u  ; always on: gives the fixed part the same drop as the bits; W 48 x bit 0's
-xsw0  d0    t0    nt  vss sg13_lv_nmos w=0.15u l=0.13u  ; bit switch: W by the bit's weight, so its gate's tunnelling current into the channel (tens of pA at ff/70 C) scales with the bit and adds no DNL
-xsw1  d1    t1    nt  vss sg13_lv_nmos w=0.3u l=0.13u  ; bit switch, W 2 x bit 0's
-xsw2  d2    t2    nt  vss sg13_lv_nmos w=0.6u l=0.13u  ; bit switch, W 4 x bit 0's
-xsw3  d3    t3    nt  vss sg13_lv_nmos w=1.2u l=0.13u  ; bit switch, W 8 x bit 0's
-xsw4  d4    t4    nt  vss sg13_lv_nmos w=2.4u l=0.13u  ; bit switch, W 16 x bit 0's
-xsx0  d0    t0    vss vdd sg13_lv_pmos w=0.15u l=0.13u ; bit dump: on at 0, holds d0 near |Vtp| so the units stay saturated; W by the bit's weight, so its drain junction's leak from the n-well (2 % of the bit at ff/70 C) scales with the bit and adds no DNL
-xsx1  d1    t1    vss vdd sg13_lv_pmos w=0.3u l=0.13u  ; bit dump, W 2 x bit 0's
-xsx2  d2    t2    vss vdd sg13_lv_pmos w=0.6u l=0.13u  ; bit dump, W 4 x bit 0's
-xsx3  d3    t3    vss vdd sg13_lv_pmos w=1.2u l=0.13u  ; bit dump, W 8 x bit 0's
-xsx4  d4    t4    vss vdd sg13_lv_pmos w=2.4u l=0.13u  ; bit dump, W 16 x bit 0's
+* Current steering: each bit's units always conduct. NMOS switches (gate on the pin) pass them into the sum
+* node nt (0.13 to 0.3 V) when the bit is 1; PMOS dumps (gate on the same pin) take them to vss when it is 0,
+* so no drain floats (a floating drain stalled the operating point's search, docs/failures.md, entry 11).
+* Switches and dumps are 2^k parallel minimum devices for bit k: an on switch's gate tunnelling current (its
+* gate at vdd over a channel at nt, 2 % of the bit's current at ff/70 C) and a dump's drain junction leak
+* then scale exactly with the bit and add no DNL. The fixed part goes straight into nt (no switch, no leak).
+xsw0  d0  t0  nt  vss sg13_lv_nmos w=0.15u l=0.13u m=1   ; bit 0 switch: one minimum device
+xsw1  d1  t1  nt  vss sg13_lv_nmos w=0.15u l=0.13u m=2   ; bit 1 switch: 2 devices
+xsw2  d2  t2  nt  vss sg13_lv_nmos w=0.15u l=0.13u m=4   ; bit 2 switch: 4 devices
+xsw3  d3  t3  nt  vss sg13_lv_nmos w=0.15u l=0.13u m=8   ; bit 3 switch: 8 devices
+xsw4  d4  t4  nt  vss sg13_lv_nmos w=0.15u l=0.13u m=16  ; bit 4 switch: 16 devices
+xsx0  d0  t0  vss vdd sg13_lv_pmos w=0.15u l=0.13u m=1   ; bit 0 dump: on at 0, holds d0 near |Vtp| so the units stay saturated
+xsx1  d1  t1  vss vdd sg13_lv_pmos w=0.15u l=0.13u m=2   ; bit 1 dump: 2 devices
+xsx2  d2  t2  vss vdd sg13_lv_pmos w=0.15u l=0.13u m=4   ; bit 2 dump: 4 devices
+xsx3  d3  t3  vss vdd sg13_lv_pmos w=0.15u l=0.13u m=8   ; bit 3 dump: 8 devices
+xsx4  d4  t4  vss vdd sg13_lv_pmos w=0.15u l=0.13u m=16  ; bit 4 dump: 16 devices
 * --- I_t: a diode of 9 NMOS units (2.2 nA each at mid code) and its copies into the tails' references
 xnt   nt   nt  vss vss nunit9      ; I_t diode: 9 units
 xcp   cp   nt  vss vss nunit9      ; 1:1 copy into vbp (9 units against 9: sigma 0.35 %)
