@@ -1,10 +1,12 @@
 * powerup: the IP comes up from zero with its supply (architecture.md, "Benches": recorded, not a row).
 * No block is self-biased: all bias comes from ibias, so there is no second stable state to rule out;
 * the run shows it. vdd, the PTAT input and t4 ramp from 0 in 1 ms from the operating point at zero
-* supply; mid code, normal mode. Prints out's level at 300 ms against vin (vout_err_mv: the part's offset
+* supply; mid code, normal mode. Prints out's level at 150 ms against vin (vout_err_mv: the part's offset
 * at that corner), the time after which out stays within 1 mV of its final level, and g1's tail current
 * at the end. abstol 1e-14 A: with the default 1 pA the step stalled during the ramp at slow_cold, as at
-* the test-mode edge (docs/failures.md, entries 7 and 10).
+* the test-mode edge (docs/failures.md, entries 7 and 10). Steps of 10 us at most: with the default, the
+* step stalled at ibias 0.2 ms after the ramp at slow_cold, where vbp3 settles within 15 mV of ibias, the
+* gate of g3's copies' cascodes (docs/failures.md, entry 12).
 .include ../cells/notch.sp
 * vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 pwl(0 0 1m {vdd})
@@ -23,13 +25,13 @@ cadc out 0 2p
 .control
 set num_threads=1
 save v(out) @n.xdut.xg1.xmt.nsg13_lv_pmos[ids]
-tran 100u 300m 0 200u
-meas tran vout_end avg v(out) from=290m to=300m
+tran 100u 150m 0 10u
+meas tran vout_end avg v(out) from=140m to=150m
 let err = abs(v(out) - vout_end)
 meas tran t_last_out when err=1m fall=last
 let vout_err_mv = 1e3 * (vout_end - 0.4)
 let t_settle_ms = 1e3 * t_last_out
-meas tran itail_g1 avg @n.xdut.xg1.xmt.nsg13_lv_pmos[ids] from=290m to=300m
+meas tran itail_g1 avg @n.xdut.xg1.xmt.nsg13_lv_pmos[ids] from=140m to=150m
 let itail_g1_pa = 1e12 * abs(itail_g1)
 print vout_err_mv t_settle_ms itail_g1_pa
 .endc
