@@ -2,11 +2,13 @@
 
 Each table holds, on a grid of |Vgs| x |Vds| x |Vsb|, a device's drain current and the small-signal figures the
 sizing needs: gm, gmb, gds, the gate capacitance (PSP's cgg plus both overlaps), the gate-drain overlap, the
-drain junction capacitance and the drain current noise (thermal sid and flicker sfl at 1 Hz, both A^2/Hz).
+drain junction capacitance, the drain current noise (thermal sid and flicker sfl at 1 Hz, both A^2/Hz) and the
+gate's tunnelling current ig (PSP's igs + igd + igb: the bias's large NMOS arrays lose about 1% of their current
+to it, which the channel current alone would not show).
 The Vds axis lets sizing/size.py read each device at the Vds its circuit leaves it (a mirror diode near 0.2 V,
-its copy at 0.4 V, a bias copy near 0.95 V). Single devices are swept at W = 1 um, narrow ones as drawn; the
-NMOS stacks are swept as the cells draw them (series chains of L = 0.13 um elements) and reduced here to one
-device (`reduce_stack`).
+its copy at 0.4 V, a bias copy near 0.3 V). Single devices are swept at W = 1 um, narrow ones as drawn; the
+NMOS stacks are swept as the cells draw them (series chains of L = 0.13 um elements, and bias's unit of two
+L = 100 um elements) and reduced here to one device (`reduce_stack`).
 
     python3 -m sizing.gmid      writes build/tables/<corner>/<key>.npz; runs under build/tables/runs/<corner>
 """
@@ -21,21 +23,31 @@ import numpy as np
 from notch.spice import ROOT, Setting, corners
 
 TABLES = ROOT / "build/tables"
-LENGTHS = (0.13, 2, 4, 10, 20, 30)  # um, at W = 1 um: the lengths the cells draw (0.13 um for the switches and stacks)
-NARROW = {"pmos": ((0.15, 100),)}  # (W, L) um swept as drawn, not scaled from W = 1 um: bias's vbp3 diode units
-                                   # and ota_d's tail, where narrow-width effects would go unseen
-STACKS = {  # key: (elements in series, element W in um), all elements L = 0.13 um, bulk on the bottom source
-    "nstk64_w0.5": (64, 0.5),    # ota's mirror
-    "nstk48_w0.15": (48, 0.15),  # ota_d's mirror (nstackd)
-    "nstk32_w1": (32, 1.0),      # bias's n3 diode and its copy (nstk32)
-    "nstk32_w4": (32, 4.0),      # buf's mirror: four bufstk8 in series
-    "nstk8_w4": (8, 4.0),        # buf's stage-2 device: one bufstk8 (the cell puts two in parallel)
+LENGTHS = (0.13, 2, 4, 20, 40)  # um, at W = 1 um: the lengths the cells draw (0.13 um for the switches, stacks and
+                                 # cascodes; 2 and 4 um the buffer's; 20 um the trim and ota tail units; 40 um the pairs)
+NARROW = {"pmos": ((0.3, 200),)}  # (W, L) um swept as drawn, not scaled from W = 1 um: bias's vbp3 diode units
+                                  # and ota_d's tail, where narrow-width effects would go unseen
+STACKS = {  # key: (elements in series, element W um, element L um, the Vsb axis); bulk at a fixed Vsb below the
+            # bottom source
+    "nstk64_w0.5": (64, 0.5, 0.13, (0.0,)),   # ota's mirror
+    "nstk48_w0.15": (48, 0.15, 0.13, (0.0,)),  # ota_d's mirror (nstackd)
+    "nstk32_w4": (32, 4.0, 0.13, (0.0,)),     # buf's mirror: four bufstk8 in series
+    "nstk8_w4": (8, 4.0, 0.13, (0.0,)),       # buf's stage-2 device: one bufstk8 (the cell puts two in parallel)
+    "nstk2_w1_l100": (2, 1.0, 100, (0.0,)),   # bias's NMOS unit (nunit): two W 1 um L 100 um in series, bulk on vss
+    "nstk4_w1": (4, 1.0, 0.13, None),         # bias's cascode (ncas) per um of W; its source sits above vss (VSB)
 }
+
+
+def stack_key(k, w, l=0.13):
+    return f"nstk{k}_w{w:g}" + ("" if l == 0.13 else f"_l{l:g}")
+
+
 VGS = np.round(np.arange(0, 1.2 + 1e-9, 0.005), 3)
 VDS = (0.005, 0.0125, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8,
        0.9, 1.0, 1.1, 1.2, 1.3)  # fine below 0.15 V, where the current still rises with Vds in weak inversion
-VSB = (0.0, 0.2, 0.4, 0.6)  # reverse body bias: ota's PMOS pair has its n-well on vdd, 0.2 to 0.6 V above its source
-OP = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "sid", "sfl")
+VSB = (0.0, 0.2, 0.4, 0.6)  # reverse body bias: bias's cascodes sit 0.2 to 0.6 V above vss (the pairs' wells are on
+                            # their tails now, Vsb = 0)
+OP = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "sid", "sfl", "igs", "igd", "igb")
 
 
 def single_key(kind, w, l):
@@ -72,10 +84,14 @@ def single_deck(kind):
                       *[saves(f"x{i}", kind) for i in range(len(devices))], ".control", *control, ".endc"])
 
 
+def stack_vsb(key):
+    return STACKS[key][3] or VSB
+
+
 def stack_instances(key):
-    k, w = STACKS[key]
+    k, w, l, _ = STACKS[key]
     nodes = ["0"] + [f"{key}_{j}" for j in range(1, k)] + ["d"]
-    return [(f"x{key}_e{j}", f"x{key}_e{j} {nodes[j + 1]} g {nodes[j]} 0 sg13_lv_nmos w={w}u l=0.13u")
+    return [(f"x{key}_e{j}", f"x{key}_e{j} {nodes[j + 1]} g {nodes[j]} b sg13_lv_nmos w={w}u l={l}u")
             for j in range(k)]  # element 0 at the source, element k-1 at the drain
 
 
@@ -83,7 +99,7 @@ def stack_deck(key):
     lines = ["vg g 0 0", "vd d 0 0", "vb b 0 0"]
     for inst, line in stack_instances(key):
         lines += [line, saves(inst, "nmos")]
-    control = sweeps(1, [(vds, 0.0) for vds in VDS])
+    control = sweeps(1, [(vds, vsb) for vsb in stack_vsb(key) for vds in VDS])
     return "\n".join([*lines, ".control", *control, ".endc"])
 
 
@@ -110,7 +126,7 @@ def grid(plots, name, shape):
 def reduce_stack(el):
     """A series chain of k elements as one device: small-signal solve of the chain at every grid point.
 
-    Element j (source node v_j, drain node v_j+1, gate v_g, bulk grounded) carries
+    Element j (source node v_j, drain node v_j+1, gate v_g, bulk held) carries
         i = gm_j (v_g - v_j) - gmb_j v_j + gds_j (v_j+1 - v_j) + n_j,
     the same i in every element, v_0 = 0 (source). Unknowns i, v_1 .. v_k-1. The right-hand sides give gm
     (v_g = 1), gds (v_k = 1) and, one for each element, the weight a_j by which its noise current n_j reaches
@@ -136,7 +152,7 @@ def reduce_stack(el):
         - ((el["cgd"] + el["cgdol"]) * v_follow[:, 1:]).sum(1)
     return {"id": el["ids"][:, -1], "gm": x[:, 0, 0], "gds": x[:, 0, 1], "gmb": np.zeros(npts), "cg": cg,
             "cgdo": el["cgdol"][:, -1], "cjd": el["cjd"][:, -1], "sid": (weight ** 2 * el["sid"]).sum(1),
-            "sfl": (weight ** 2 * el["sfl"]).sum(1)}
+            "sfl": (weight ** 2 * el["sfl"]).sum(1), "ig": (el["igs"] + el["igd"] + el["igb"]).sum(1)}
 
 
 def save(corner, key, fields, w, l, count, vsb):
@@ -160,16 +176,16 @@ def build(corner):
             # cgg excludes the overlaps (an AC run of the gate current at one bias matched cgg + cgsol + cgdol)
             fields = {"id": op["ids"], "gm": op["gm"], "gmb": op["gmb"], "gds": op["gds"],
                       "cg": op["cgg"] + op["cgsol"] + op["cgdol"], "cgdo": op["cgdol"], "cjd": op["cjd"],
-                      "sid": op["sid"], "sfl": op["sfl"]}
+                      "sid": op["sid"], "sfl": op["sfl"], "ig": op["igs"] + op["igd"] + op["igb"]}
             save(corner, single_key(kind, w, l), fields, w, l, 1, VSB)
-    for key, (k, w) in STACKS.items():  # one run a stack keeps each run to a few seconds
+    for key, (k, w, l, _) in STACKS.items():  # one run a stack keeps each run to a few seconds
         raw.unlink(missing_ok=True)
         setting.run(key, stack_deck(key))
         plots = read_raw(raw)
         names = [inst for inst, _ in stack_instances(key)]
         el = {f: np.stack([np.concatenate([p[vector(n, "nmos", f)] for p in plots]) for n in names], axis=1)
               for f in OP}
-        save(corner, key, reduce_stack(el), w, 0.13 * k, k, (0.0,))
+        save(corner, key, reduce_stack(el), w, l * k, k, stack_vsb(key))
     raw.unlink()  # the sweeps (up to 20 MB a run) are all in the tables now
 
 

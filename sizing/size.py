@@ -18,15 +18,19 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from notch.spice import corners
-from sizing.gmid import NARROW, STACKS, TABLES, single_key
+from sizing.gmid import NARROW, STACKS, TABLES, single_key, stack_key
 
 Q_E = 1.602176634e-19
 K_B = 1.380649e-23
 
 # Mismatch: the kit's own figures, from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib,
-# where delvto and factuo are drawn with sigma = *_mm / sqrt(m l w) (l, w in um): A_VT in V um, A_beta in um.
+# where delvto and factuo are drawn with sigma = *_mm / sqrt(m l w) (l, w in um): A_VT in V um, A_beta in um;
+# and W and L of every instance with an absolute sigma of dw_mm and dl_mm (sg13g2_moslv_mod_mismatch.lib:
+# w = agauss(w, sg13g2_lv_*_dw_mm, 1)), so a narrow device's current has a width error of dw / W.
 A_VT = {"nmos": 3.9e-3, "pmos": 2.2e-3}     # sg13g2_lv_{nmos,pmos}_delvto_mm
 A_BETA = {"nmos": 0.005, "pmos": 0.0033}    # sg13g2_lv_{nmos,pmos}_factuo_mm
+DW = {"nmos": 4e-3, "pmos": 4e-3}           # um, sg13g2_lv_{nmos,pmos}_dw_mm (4 nm)
+DL = {"nmos": 2e-3, "pmos": 2e-3}           # um, sg13g2_lv_{nmos,pmos}_dl_mm (2 nm)
 
 # --- the biquad (architecture.md, "The circuit's equations")
 F0 = 60.0                     # Hz, the notch
@@ -68,8 +72,8 @@ class Dev:
     kind: str        # "nmos" or "pmos"
     w: float         # um, one element
     l: float         # um, one element
-    m: int = 1       # parallel units (m=, or stacks in parallel)
-    series: int = 1  # elements in series (a stack of L = 0.13 um elements)
+    m: float = 1     # parallel units (separate instances, m=, or a cascode's W in um over the table's 1 um)
+    series: int = 1  # elements in series (a stack)
 
     @property
     def drawn(self):
@@ -79,7 +83,7 @@ class Dev:
     @property
     def key(self):
         if self.series > 1:
-            return f"nstk{self.series}_w{self.w:g}"
+            return stack_key(self.series, self.w, self.l)
         return single_key(self.kind, self.w, self.l) if self.drawn else single_key(self.kind, 1, self.l)
 
     @property
@@ -95,39 +99,59 @@ class Dev:
         return replace(self, m=m)
 
 
-def stack(elements, w):
-    assert f"nstk{elements}_w{w:g}" in STACKS
-    return Dev("nmos", w, 0.13, 1, elements)
+def stack(elements, w, l=0.13):
+    assert stack_key(elements, w, l) in STACKS
+    return Dev("nmos", w, l, 1, elements)
+
+
+def shape(dev, m=None):
+    """(W um, L um, parallel units, elements in series) as tests/test_sizing.py reads a cell."""
+    return (dev.w, dev.l, dev.m if m is None else m, dev.series)
 
 
 # ota (g1, g2): cells/ota.sp
 TAIL = Dev("pmos", 2, 20)            # one unit of vbp's diode: the copy ratio is a count; 40 um2 for about 1% copy
-PAIR = Dev("pmos", 4, 10)            # 40 um2 for offset; L 10 um for output resistance; n-well on vdd
+PAIR = Dev("pmos", 2, 40)            # 80 um2 for offset (sigma dVth 0.25 mV); L 40 um for gain; W/L 1/20 keeps weak
+                                     # inversion; n-well on the tail (R6), so Vsb = 0
 MIRROR = stack(64, 0.5)              # 64 x (0.5/0.13): minimum-L elements leak least at ff/70 C (W 1 um L 30 um passes
                                      # 0.64 nA at Vgs = 0 against the 0.27 nA branch); W/L 0.5/8.3 holds the diode
                                      # near 0.2 V at ff/70 C (F10); 32 um of gate width keeps the node under 0.15 pF
                                      # (docs/failures.md, 1 and 4)
 # ota_d (g3): cells/ota_d.sp, the same pair, a compact mirror for the test-mode error (F2)
-TAIL_D = Dev("pmos", 0.15, 100)      # W/L 1/667: under 1 pA at Vgs = 0, ff/70 C, against the 31 pA test-mode tail (F7)
+TAIL_D = Dev("pmos", 0.3, 200)       # W/L 1/667: Vsg above 5 U_T at the 31 pA test-mode tail, ff/70 C (F7); W 0.3 um
+                                     # halves W 0.15 um's width error (4 nm / W); 60 um2
 MIRROR_D = stack(48, 0.15)           # 7.2 um of gate width for a small node (F2); W/L 0.15/6.2 holds the diode near
                                      # 0.17 V at ff/70 C (F10); its larger offset only moves n1
 
-# bias: cells/bias.sp
-IN_DIODE = Dev("nmos", 1, 30)        # ibias's diode and its 1:1 copies: long L keeps ff/70 C leakage under 1/30
-TRIM_UNIT = Dev("pmos", 1, 20)       # trim unit: 20 um2, sigma(dI/I) about 1.6% a unit
+# bias: cells/bias.sp. Every NMOS copy is cascoded (R2); every array is separate unit instances (R1).
+NUNIT = stack(2, 1, 100)             # NMOS unit: two W 1 um L 100 um in series, W/L 1/200, 200 um2: 0.15 nA at Vgs = 0
+                                     # at ff/70 C against 2 to 5 nA a unit; gm/I near 20 /V
+IN_UNITS = 4                         # input diode and its 1:1 copies (trim reference, vbpb): 5 nA a unit at iptat
+NT_UNITS = 9                         # I_t's diode and its 1:1 copy into vbp: 2.2 nA a unit at mid code, the same
+                                     # array that g3's branch counts from (8 of 9 units: 8/9 I_t)
+CAS = stack(4, 1)                    # NMOS cascode: four minimum-L elements in series (the highest sg13_lv threshold:
+                                     # its Vgs stays above 4 U_T at ff/70 C); tables per um of W
+CAS_W = 4.5                          # um, the cascode of an iptat-sized branch (20 nA in 4.5 um); every other cascode
+                                     # is drawn at the same density, W by the current it carries (cascode_w)
+TRIM_UNIT = Dev("pmos", 1, 20)       # trim unit: 20 um2, sigma(dI/I) about 1.5% a unit
 TRIM_REF = 64                        # units in the reference diode: I_t = iptat (48 + code) / 64
 TRIM_FIXED = 48                      # fixed units: mid code 16 gives I_t = iptat; codes 0..31 span -25% to +23%
 TRIM_BITS = (1, 2, 4, 8, 16)         # binary-weighted bits t0..t4
-SWITCH = Dev("nmos", 0.5, 0.13)      # trim and fixed-part switches: minimum L, Ron far below the diode's 1/gm
-VBP_UNITS = 51                       # vbp's diode, in tail units: derived in vbp_units(), checked in main()
-G3_UNITS = (2, 14)                   # g3's branch from vbp, in tail units: always-on and switched; 2/16 = 1/8 in test
-G3_TEST = Dev("pmos", 0.5, 0.13)     # the switched part's series switch (xsg1)
-G3_DUMP = Dev("nmos", 0.15, 0.13)    # the test-mode dump, two in series: off leakage 10 pA or less at ff/70 C
-N3 = stack(32, 1)                    # n3's diode and its 1:1 copy into vbp3: minimum-L elements keep Vgs above 5 U_T
-                                     # at 1.1 nA (test mode) even at ff/70 C, so diode and copy are both saturated
-VBP3_UNITS = 36                      # vbp3's diode, in ota_d tail units: derived in vbp3_units(), checked in main()
+SWITCH = Dev("nmos", 0.5, 0.13)      # steering switches into nt: minimum size, Ron far below the diode's 1/gm
+DUMP = Dev("pmos", 0.5, 0.13)        # steering dumps to vss: hold an off bit's drain near |Vtp|, its units saturated
+VBP_UNITS = 34                       # vbp's diode, in ota tail units: a tail carries I_t / 34 (0.59 nA at tt) for
+                                     # g = 9 nS with the wells on the tails; derived in vbp_units(), checked in main()
+G3_UNITS = (1, 7)                    # g3's branch, in units of I_t's array: always on, and steered to vdd in test
+                                     # mode, so g3 keeps 1/8 of its bias there (F2, F7)
+G3_SWITCH = Dev("pmos", 0.5, 0.13)   # xsg: passes the steered part from vbp3 in normal mode (Vsg 0.5 V or more)
+G3_FEED = Dev("pmos", 0.15, 1)       # xsd1, xsd2 in series: feed the steered units from vdd in test mode; long and
+                                     # narrow so their normal-mode leak into gs stays under 0.3% of the branch
+INV_P = Dev("pmos", 0.3, 0.13)       # tm's inverter: a static pin, minimum size
+INV_N = Dev("nmos", 0.15, 0.13)      # tm's inverter, pull-down
+VBP3_UNITS = 68                      # vbp3's diode, in ota_d tail units: 8/9 I_t over 68 = I_t / 76.5 a tail, 4/9 of
+                                     # g1's; derived in vbp3_units(), checked in main()
 BUF_UNIT = Dev("pmos", 4, 2)         # buffer unit: W/L 2 for the buffer's larger currents at small Vsg
-VBPB_UNITS = 2                       # vbpb's diode: 2 units at iptat (xmn4's copy)
+VBPB_UNITS = 2                       # vbpb's diode: 2 units at iptat (the cascoded copy xcb)
 
 # buf: cells/buf.sp, two-stage Miller
 BUF_TAIL_UNITS = 2                   # stage-1 tail: as many units as vbpb's diode, so I1 = its current by count
@@ -139,33 +163,59 @@ CC_SIDE = 35.0                       # um, cells/cc.sp: cap_cmim w = l, 1.84 pF:
 CMIM = (1.5e-15, 40e-18)             # F/um2, F/um edge (known-traps.md, "IHP SG13G2")
 
 CODE_MID = 16
-ITER = 8                             # fixed-point passes of the operating points (4 settle them to 1e-5 at fast_hot)
+ITER = 12                            # fixed-point passes of the operating points (8 settle them to 1e-5 at fast_hot)
+
+# Tolerances of the derived counts (main()): beyond them the tables no longer give the cells' values.
+VBP_TOL = 1.0                        # units: one unit of 34 moves g by 2.9%, under two trim codes (3.1%)
+VBP3_TOL = 0.02                      # relative: 2% on g3 moves Q from 1.5 to 1.53, inside the 1.6 of Budgets
 
 
 def cc_value():
     return CMIM[0] * CC_SIDE ** 2 + CMIM[1] * 4 * CC_SIDE
 
 
+def cascode_w(units, array=NT_UNITS):
+    """A cascode's W by its current: units of an array whose `array` units carry iptat at mid code."""
+    return round(CAS_W * units / array, 6)
+
+
+def cascode(units, array=NT_UNITS):
+    return CAS.units(cascode_w(units, array))
+
+
+def bias_arrays():
+    """{(drain, gate, source): (Dev of one unit, count)} of every device group of cells/bias.sp."""
+    a = {("ibias", "ibias", "ni"): (cascode(IN_UNITS, IN_UNITS), 1),  # input cascode, diode-connected
+         ("ni", "ni", "vss"): (NUNIT, IN_UNITS), ("cr", "ni", "vss"): (NUNIT, IN_UNITS),
+         ("dref", "ibias", "cr"): (cascode(IN_UNITS, IN_UNITS), 1),
+         ("cb", "ni", "vss"): (NUNIT, IN_UNITS), ("vbpb", "ibias", "cb"): (cascode(IN_UNITS, IN_UNITS), 1),
+         ("dref", "dref", "vdd"): (TRIM_UNIT, TRIM_REF), ("df", "dref", "vdd"): (TRIM_UNIT, TRIM_FIXED),
+         ("df", "vdd", "nt"): (SWITCH, 1),
+         ("nt", "nt", "vss"): (NUNIT, NT_UNITS), ("cp", "nt", "vss"): (NUNIT, NT_UNITS),
+         ("vbp", "ibias", "cp"): (cascode(NT_UNITS), 1), ("vbp", "vbp", "vdd"): (TAIL, VBP_UNITS),
+         ("c3a", "nt", "vss"): (NUNIT, G3_UNITS[0]), ("vbp3", "ibias", "c3a"): (cascode(G3_UNITS[0]), 1),
+         ("c3b", "nt", "vss"): (NUNIT, G3_UNITS[1]), ("gs", "ibias", "c3b"): (cascode(G3_UNITS[1]), 1),
+         ("vbp3", "tm", "gs"): (G3_SWITCH, 1), ("gs", "tmb", "gd"): (G3_FEED, 1), ("gd", "tmb", "vdd"): (G3_FEED, 1),
+         ("tmb", "tm", "vdd"): (INV_P, 1), ("tmb", "tm", "vss"): (INV_N, 1),
+         ("vbp3", "vbp3", "vdd"): (TAIL_D, VBP3_UNITS), ("vbpb", "vbpb", "vdd"): (BUF_UNIT, VBPB_UNITS)}
+    for b, m in enumerate(TRIM_BITS):
+        a[(f"d{b}", "dref", "vdd")] = (TRIM_UNIT, m)
+        a[(f"d{b}", f"t{b}", "nt")] = (SWITCH, 1)
+        a[(f"d{b}", f"t{b}", "vss")] = (DUMP, 1)
+    return a
+
+
 def chosen():
-    """{cell: {instance: (w_um, l_um, m or elements in series)}} of the cells' main devices."""
-    ota = {"xmt": (TAIL.w, TAIL.l, 1), "xm1": (PAIR.w, PAIR.l, 1), "xm2": (PAIR.w, PAIR.l, 1),
-           "xm3": (MIRROR.w, MIRROR.l, MIRROR.series), "xm4": (MIRROR.w, MIRROR.l, MIRROR.series)}
-    ota_d = {**ota, "xmt": (TAIL_D.w, TAIL_D.l, 1), "xm3": (MIRROR_D.w, MIRROR_D.l, MIRROR_D.series),
-             "xm4": (MIRROR_D.w, MIRROR_D.l, MIRROR_D.series)}
-    bias = {name: (IN_DIODE.w, IN_DIODE.l, 1) for name in ("xmn0", "xmn1", "xmn4", "xmnt", "xmn2")}
-    bias.update({"xmpr": (TRIM_UNIT.w, TRIM_UNIT.l, TRIM_REF), "xmpf": (TRIM_UNIT.w, TRIM_UNIT.l, TRIM_FIXED)})
-    bias.update({f"xmb{b}": (TRIM_UNIT.w, TRIM_UNIT.l, m) for b, m in enumerate(TRIM_BITS)})
-    bias.update({name: (SWITCH.w, SWITCH.l, 1) for name in ("xswf", "xsw0", "xsw1", "xsw2", "xsw3", "xsw4")})
-    bias.update({"xmpt": (TAIL.w, TAIL.l, VBP_UNITS), "xmg0": (TAIL.w, TAIL.l, G3_UNITS[0]),
-                 "xmg1": (TAIL.w, TAIL.l, G3_UNITS[1]), "xsg1": (G3_TEST.w, G3_TEST.l, 1),
-                 "xsd1": (G3_DUMP.w, G3_DUMP.l, 1), "xsd2": (G3_DUMP.w, G3_DUMP.l, 1),
-                 "xmn3d": (N3.w, N3.l, N3.series), "xmn3o": (N3.w, N3.l, N3.series),
-                 "xmp3": (TAIL_D.w, TAIL_D.l, VBP3_UNITS), "xmpb": (BUF_UNIT.w, BUF_UNIT.l, VBPB_UNITS)})
+    """{cell: {instance, or (drain, gate, source) in bias: (W um, L um, parallel units, elements in series)}}."""
+    ota = {"xmt": shape(TAIL), "xm1": shape(PAIR), "xm2": shape(PAIR), "xm3": shape(MIRROR), "xm4": shape(MIRROR)}
+    ota_d = {**ota, "xmt": shape(TAIL_D), "xm3": shape(MIRROR_D), "xm4": shape(MIRROR_D)}
+    bias = {nodes: (dev.w * dev.m, dev.l, count, dev.series) if dev.key == CAS.key else shape(dev, dev.m * count)
+            for nodes, (dev, count) in bias_arrays().items()}  # a cascode: one device, its W the table's times m
     per_side = BUF_MIRROR.series // 8
-    buf = {"xmt": (BUF_UNIT.w, BUF_UNIT.l, BUF_TAIL_UNITS), "xm7": (BUF_UNIT.w, BUF_UNIT.l, BUF_LOAD_UNITS)}
-    buf.update({f"xm{s}{u}": (BUF_PAIR.w, BUF_PAIR.l, 1) for s in (1, 2) for u in "ab"})
-    buf.update({f"xm{s}{u}": (BUF_MIRROR.w, BUF_MIRROR.l, 8) for s in (3, 4) for u in "abcd"[:per_side]})
-    buf.update({f"xm6{u}": (BUF_CS.w, BUF_CS.l, BUF_CS.series) for u in "ab"[:BUF_CS.m]})
+    buf = {"xmt": shape(BUF_UNIT, BUF_TAIL_UNITS), "xm7": shape(BUF_UNIT, BUF_LOAD_UNITS)}
+    buf.update({f"xm{s}{u}": shape(BUF_PAIR) for s in (1, 2) for u in "ab"})
+    buf.update({f"xm{s}{u}": (BUF_MIRROR.w, BUF_MIRROR.l, 1, 8) for s in (3, 4) for u in "abcd"[:per_side]})
+    buf.update({f"xm6{u}": (BUF_CS.w, BUF_CS.l, 1, BUF_CS.series) for u in "ab"[:BUF_CS.m]})
     return {"ota": ota, "ota_d": ota_d, "bias": bias, "buf": buf}
 
 
@@ -185,7 +235,9 @@ def table(corner, key):
     if len(axes[0]) == 1:  # stacks: one Vsb; give the axis a second, equal plane for the interpolator
         axes = (np.array([0.0, 1.0]), axes[1], axes[2])
     fields = {}
-    for f in ("id", "gm", "gmb", "gds", "cg", "cgdo", "cjd", "sid", "sfl"):
+    for f in ("id", "gm", "gmb", "gds", "cg", "cgdo", "cjd", "sid", "sfl", "ig"):
+        if f not in data:
+            continue
         v = np.broadcast_to(data[f], (len(axes[0]),) + data[f].shape[1:])
         fields[f] = RegularGridInterpolator(axes, np.log(np.maximum(np.abs(v), 1e-40)), bounds_error=False,
                                             fill_value=None)  # log: the fields are exponential in Vgs
@@ -219,6 +271,16 @@ def diode(dev, corner, i, vsb=0.0):
     return brentq(lambda v: math.log(current(dev, corner, v, v, vsb) / i), 0.005, 1.2, xtol=1e-6)
 
 
+def diode_loaded(dev, corner, i, gates):
+    """A diode fed with i whose node also carries the gates in `gates`, (Dev, its Vds or None for the diode's own
+    Vds), its own among them: (|Vgs|, the diode's channel current), the gates' tunnelling current taken off i."""
+    v = diode(dev, corner, i)
+    for _ in range(4):
+        leak = sum(float(at(g, corner, "ig", v, v if vds is None else vds)[0]) for g, vds in gates)
+        v = diode(dev, corner, i - leak)
+    return v, i - leak
+
+
 def op(dev, corner, i, vds, vsb=0.0):
     """The small-signal figures of dev carrying i at |Vds|, |Vsb|."""
     vgs = vgs_for(dev, corner, i, vds, vsb)
@@ -241,56 +303,151 @@ def sigma_vt(dev):
 
 
 def sigma_beta(dev):
-    return A_BETA[dev.kind] / math.sqrt(dev.area)
+    """dbeta / beta of the device: the kit's factuo over the area, and its elements' own W and L draws (4 and 2 nm
+    each), averaged over the elements (parallel units and series elements, each its own instance)."""
+    count = dev.m * dev.series
+    return math.sqrt(A_BETA[dev.kind] ** 2 / dev.area + ((DW[dev.kind] / dev.w) ** 2 + (DL[dev.kind] / dev.l) ** 2)
+                     / count)
+
+
+def sigma_width(dev):
+    """The part of sigma_beta from the drawn width alone: dw / W over sqrt(elements)."""
+    return DW[dev.kind] / dev.w / math.sqrt(dev.m * dev.series)
 
 
 def sigma_vos(pair, mirror, gm_pair, gm_mirror, i_side):
     """sigma(Vos) of a pair on a mirror, each side its own draw: the pair's dVth, the mirror's through
-    gm_mirror / gm_pair, and both dbeta / beta as a current error i_side dbeta / beta over gm_pair."""
+    gm_mirror / gm_pair, and both dbeta / beta (with W and L) as a current error i_side dbeta / beta over gm_pair."""
     return math.sqrt(2 * sigma_vt(pair) ** 2 + 2 * (sigma_vt(mirror) * gm_mirror / gm_pair) ** 2
                      + 2 * (i_side / gm_pair) ** 2 * (sigma_beta(pair) ** 2 + sigma_beta(mirror) ** 2))
 
 
+def sigma_current(dev, n, c):
+    """sigma(dI/I) of one device (or array) at a fixed gate voltage, weak inversion: dVth / (n U_T) and dbeta / beta."""
+    return math.hypot(sigma_vt(dev) / (n * ut(c)), sigma_beta(dev))
+
+
 def sigma_copy(dev_a, dev_b, n, c):
-    """sigma(dI/I) of two devices at the same gate voltage, weak inversion: dVth / (n U_T) and dbeta / beta."""
-    return math.hypot(math.hypot(sigma_vt(dev_a), sigma_vt(dev_b)) / (n * ut(c)),
-                      math.hypot(sigma_beta(dev_a), sigma_beta(dev_b)))
+    """sigma(dI/I) of a copy: two devices (or arrays) at the same gate voltage, each its own draws."""
+    return math.hypot(sigma_current(dev_a, n, c), sigma_current(dev_b, n, c))
 
 
 # --- bias: the currents into the tails (cells/bias.sp)
+def cascoded_copy(c, unit, v_gate, k, v_ibias, v_drain, i):
+    """A copy (unit at v_gate) under a cascode k whose gate is ibias, its drain at v_drain(i): (i, Vds of the copy)."""
+    v_c = v_gate
+    for _ in range(ITER):
+        v_c = v_ibias - vgs_for(k, c, i, max(v_drain(i) - v_c, 0.005), v_c)
+        i = current(unit, c, v_gate, v_c)
+    return i, v_c
+
+
 def bias_point(c, code=CODE_MID, test=False):
-    """Voltages and currents of bias at one corner; tails are returned as the Vsg of their references."""
+    """Voltages (Vgs of the NMOS nodes, Vsg of the PMOS diodes) and currents of bias at one corner.
+
+    The steering switches' drops are left out (0.5 um switches at 0.9 V of Vgs pass nA), and so are xsg's drop
+    (gs is taken at vbp3) and xsd1's and xsd2's normal-mode leak. Each diode's node loses its gates' tunnelling
+    current (the tables' ig, all of igs, igd and igb, every element): against an ngspice operating point of the
+    notch at mid code this brings g1's tail to within 0.4% at tt (0.583 against 0.584 nA) and 3% at fast_hot
+    (0.642 against 0.660 nA; without it the tables gave 0.595 and 0.694 nA): a diode's igd returns to its own
+    node and a stack's inner elements' to its inner nodes, so ig overstates the loss, most at fast_hot."""
     ip, vdd = c.iptat, c.vdd
-    p = {"v_in": diode(IN_DIODE, c, ip)}
-    i_ref = ip
-    for _ in range(ITER):  # xmn1 copies iptat into the 64-unit reference diode
-        p["v_ref"] = diode(TRIM_UNIT.units(TRIM_REF), c, i_ref)
-        i_ref = current(IN_DIODE, c, p["v_in"], vdd - p["v_ref"])
-    on = TRIM_UNIT.units(TRIM_FIXED + code)
-    i_t = i_ref * (TRIM_FIXED + code) / TRIM_REF
-    for _ in range(ITER):  # the trim units at v_ref into nt's diode
-        p["v_nt"] = diode(IN_DIODE, c, i_t)
-        i_t = current(on, c, p["v_ref"], vdd - p["v_nt"])
-    i_vbp = i_t
-    for _ in range(ITER):  # xmn2 copies I_t into vbp's diode
-        p["v_bp"] = diode(TAIL.units(VBP_UNITS), c, i_vbp)
-        i_vbp = current(IN_DIODE, c, p["v_nt"], vdd - p["v_bp"])
-    g3 = TAIL.units(G3_UNITS[0] if test else sum(G3_UNITS))
-    i_n3 = i_vbp * g3.m / VBP_UNITS
-    for _ in range(ITER):  # g3's branch at vbp into the n3 diode
-        p["v_n3"] = diode(N3, c, i_n3)
-        i_n3 = current(g3, c, p["v_bp"], vdd - p["v_n3"])
-    i_vbp3 = i_n3
-    for _ in range(ITER):  # n3's copy into vbp3's diode
-        p["v_bp3"] = diode(TAIL_D.units(VBP3_UNITS), c, i_vbp3)
-        i_vbp3 = current(N3, c, p["v_n3"], vdd - p["v_bp3"])
-    i_b = ip
-    for _ in range(ITER):  # xmn4 copies iptat into vbpb's diode
-        p["v_bpb"] = diode(BUF_UNIT.units(VBPB_UNITS), c, i_b)
-        i_b = current(IN_DIODE, c, p["v_in"], vdd - p["v_bpb"])
-    p.update(i_ref=i_ref, i_t=i_t, i_vbp=i_vbp, i_n3=i_n3, i_vbp3=i_vbp3, i_b=i_b)
-    p["supply"] = i_ref + i_t + i_vbp + i_n3 + i_vbp3 + i_b  # the copies' branches; iptat itself comes from the pin
+    unit_in, k_in = NUNIT.units(IN_UNITS), cascode(IN_UNITS, IN_UNITS)
+    # the gates on each diode's node, its own among them: their tunnelling current is taken off what feeds it
+    # The NMOS copies' Vds is taken as ni's: their cascodes' gate ibias sits one unit's and one cascode's Vgs up.
+    v_copy = diode(unit_in, c, ip)
+    on_ni = [(unit_in, None), (NUNIT.units(2 * IN_UNITS), v_copy)]            # xin; xcr, xcb
+    on_dref = [(TRIM_UNIT.units(TRIM_REF), None),                                # the diode and every trim unit
+               (TRIM_UNIT.units(TRIM_FIXED + sum(TRIM_BITS)), vdd / 2)]
+    on_nt = [(NUNIT.units(NT_UNITS), None), (NUNIT.units(NT_UNITS + sum(G3_UNITS)), v_copy)]  # xnt; xcp, xc3a, xc3b
+    on_vbp = [(TAIL.units(VBP_UNITS + 2), None)]                                 # the diode, g1's and g2's tails
+    on_vbp3 = [(TAIL_D.units(VBP3_UNITS + 1), None)]                             # the diode, g3's tail
+    on_vbpb = [(BUF_UNIT.units(VBPB_UNITS + BUF_TAIL_UNITS + BUF_LOAD_UNITS), None)]  # the diode, buf's tail and load
+    p = {}
+    p["v_ni"], p["i_ni"] = diode_loaded(unit_in, c, ip, on_ni)
+    p["v_ibias"] = p["v_ni"] + diode(k_in, c, p["i_ni"], p["v_ni"])  # the cascodes' gates on ibias left out (11 um2)
+    ref = TRIM_UNIT.units(TRIM_REF)
+    p["i_ref"], p["v_cr"] = cascoded_copy(c, unit_in, p["v_ni"], k_in, p["v_ibias"],
+                                          lambda i: vdd - diode_loaded(ref, c, i, on_dref)[0], p["i_ni"])
+    p["v_ref"], p["i_ref_ch"] = diode_loaded(ref, c, p["i_ref"], on_dref)
+    on = TRIM_FIXED + code
+    off = sum(TRIM_BITS) - code
+    i_t = p["i_ref_ch"] * on / TRIM_REF
+    for _ in range(ITER):  # the on units at v_ref into nt's diode
+        p["v_nt"], p["i_nt"] = diode_loaded(NUNIT.units(NT_UNITS), c, i_t, on_nt)
+        i_t = current(TRIM_UNIT.units(on), c, p["v_ref"], vdd - p["v_nt"])
+    p["i_t"] = i_t
+    i_off = p["i_ref_ch"] * off / TRIM_REF
+    for _ in range(ITER):  # the off bits' units into their dumps (source at d, gate and drain at 0: a diode)
+        p["v_dump"] = diode(DUMP.units(4), c, i_off) if off else 0.0  # four dumps in parallel, one a bit that is off
+        i_off = current(TRIM_UNIT.units(off), c, p["v_ref"], vdd - p["v_dump"]) if off else 0.0
+    p["i_off"] = i_off
+    nt = NUNIT.units(NT_UNITS)
+    vbp = TAIL.units(VBP_UNITS)
+    p["i_vbp"], p["v_cp"] = cascoded_copy(c, nt, p["v_nt"], cascode(NT_UNITS), p["v_ibias"],
+                                          lambda i: vdd - diode_loaded(vbp, c, i, on_vbp)[0], p["i_nt"])
+    p["v_bp"], p["i_vbp_ch"] = diode_loaded(vbp, c, p["i_vbp"], on_vbp)
+    # g3's branch: c3a (always on) into vbp3; c3b into vbp3 through xsg (normal) or from vdd (test)
+    vbp3 = TAIL_D.units(VBP3_UNITS)
+    a, b = NUNIT.units(G3_UNITS[0]), NUNIT.units(G3_UNITS[1])
+    i_a = p["i_nt"] * G3_UNITS[0] / NT_UNITS
+    i_b = p["i_nt"] * G3_UNITS[1] / NT_UNITS
+    for _ in range(ITER):
+        p["v_bp3"], p["i_vbp3_ch"] = diode_loaded(vbp3, c, i_a + (0 if test else i_b), on_vbp3)
+        i_a, p["v_c3a"] = cascoded_copy(c, a, p["v_nt"], cascode(G3_UNITS[0]), p["v_ibias"],
+                                        lambda i: vdd - p["v_bp3"], i_a)
+        gs = vdd if test else vdd - p["v_bp3"]  # test: xsd1 and xsd2 pull gs to vdd (their nA drop left out)
+        i_b, p["v_c3b"] = cascoded_copy(c, b, p["v_nt"], cascode(G3_UNITS[1]), p["v_ibias"], lambda i: gs, i_b)
+    p["v_gs"] = gs
+    p.update(i_c3a=i_a, i_c3b=i_b, i_vbp3=i_a + (0 if test else i_b))
+    buf = BUF_UNIT.units(VBPB_UNITS)
+    p["i_b"], p["v_cb"] = cascoded_copy(c, unit_in, p["v_ni"], k_in, p["v_ibias"],
+                                        lambda i: vdd - diode_loaded(buf, c, i, on_vbpb)[0], p["i_ni"])
+    p["v_bpb"] = diode_loaded(buf, c, p["i_b"], on_vbpb)[0]
+    # from vdd: the trim reference, every trim unit (on into nt, off into the dumps), vbp's, g3's and vbpb's branches;
+    # iptat itself comes from the pin
+    p["supply"] = p["i_ref"] + i_t + i_off + p["i_vbp"] + i_a + i_b + p["i_b"]
+    p["vds"] = {  # Vds of the copies and their cascodes, the trim units, the diodes' least
+        "xcr": p["v_cr"], "xkr": vdd - p["v_ref"] - p["v_cr"], "xcb": p["v_cb"], "xkb": vdd - p["v_bpb"] - p["v_cb"],
+        "xcp": p["v_cp"], "xkp": vdd - p["v_bp"] - p["v_cp"], "xc3a": p["v_c3a"], "xk3a": vdd - p["v_bp3"] - p["v_c3a"],
+        "xc3b": p["v_c3b"], "xk3b": gs - p["v_c3b"], "trim": vdd - p["v_nt"], "xnt": p["v_nt"], "xin": p["v_ni"]}
     return p
+
+
+def bias_sigmas(c, p):
+    """sigma(dI/I) of every copy of bias at its operating point, and the pole frequency's and Q's at mid code."""
+    n_in = slope(op(NUNIT.units(IN_UNITS), c, c.iptat, p["v_ni"]), c)
+    n_nt = slope(op(NUNIT.units(NT_UNITS), c, p["i_t"], p["v_nt"]), c)
+    n_trim = slope(op(TRIM_UNIT.units(TRIM_REF), c, p["i_ref"], p["v_ref"]), c)
+    n_tail = slope(op(TAIL.units(VBP_UNITS), c, p["i_vbp"], p["v_bp"]), c)
+    n_tail_d = slope(op(TAIL_D.units(VBP3_UNITS), c, p["i_vbp3"], p["v_bp3"]), c)
+    n_buf = slope(op(BUF_UNIT.units(VBPB_UNITS), c, p["i_b"], p["v_bpb"]), c)
+    on = TRIM_FIXED + CODE_MID
+    s = {"input copy (xcr, 4 units : 4)": sigma_copy(NUNIT.units(IN_UNITS), NUNIT.units(IN_UNITS), n_in, c),
+         "vbpb copy (xcb, 4 : 4)": sigma_copy(NUNIT.units(IN_UNITS), NUNIT.units(IN_UNITS), n_in, c),
+         "DAC at mid code (64 : 64)": sigma_copy(TRIM_UNIT.units(TRIM_REF), TRIM_UNIT.units(on), n_trim, c),
+         "I_t copy (xcp, 9 : 9)": sigma_copy(NUNIT.units(NT_UNITS), NUNIT.units(NT_UNITS), n_nt, c),
+         "g3 branch (8 : 9)": sigma_copy(NUNIT.units(NT_UNITS), NUNIT.units(sum(G3_UNITS)), n_nt, c),
+         "ota tail (1 : 34)": sigma_copy(TAIL.units(VBP_UNITS), TAIL, n_tail, c),
+         "ota_d tail (1 : 68)": sigma_copy(TAIL_D.units(VBP3_UNITS), TAIL_D, n_tail_d, c),
+         "buf tail (2 : 2)": sigma_copy(BUF_UNIT.units(VBPB_UNITS), BUF_UNIT.units(BUF_TAIL_UNITS), n_buf, c)}
+    unit = sigma_current(TRIM_UNIT, n_trim, c)
+    s_vbp_diode = sigma_current(TAIL.units(VBP_UNITS), n_tail, c)
+    s_tail = sigma_current(TAIL, n_tail, c)
+    # w0 = sqrt(g1 g2 / (C1 C2)): the chain to vbp's diode moves both tails; each tail's own draw moves w0 by half
+    chain = [s["input copy (xcr, 4 units : 4)"], s["DAC at mid code (64 : 64)"], s["I_t copy (xcp, 9 : 9)"],
+             s_vbp_diode]
+    pole = math.sqrt(sum(x ** 2 for x in chain) + 2 * (s_tail / 2) ** 2)
+    # Q = sqrt(g1 g2 C2 / C1) / g3: the input copy and the DAC cancel; g3's chain against g1's and g2's remains
+    s_vbp3_diode = sigma_current(TAIL_D.units(VBP3_UNITS), n_tail_d, c)
+    s_tail_d = sigma_current(TAIL_D, n_tail_d, c)
+    g3_branch = math.hypot(sigma_current(NUNIT.units(sum(G3_UNITS)), n_nt, c),
+                           sigma_current(NUNIT.units(NT_UNITS), n_nt, c))
+    q = math.sqrt(s["I_t copy (xcp, 9 : 9)"] ** 2 + s_vbp_diode ** 2 + 2 * (s_tail / 2) ** 2 + g3_branch ** 2
+                  + s_vbp3_diode ** 2 + s_tail_d ** 2)
+    dnl = unit * math.sqrt(sum(TRIM_BITS)) / TRIM_REF  # bit 4's 16 units against the 15 below it, over iptat
+    return {"copies": s, "pole": pole, "q": q, "dnl": dnl, "unit": unit, "tail_width": sigma_width(TAIL),
+            "tail_d_width": sigma_width(TAIL_D)}
 
 
 # --- the 5T OTA (cells/ota.sp, ota_d.sp)
@@ -307,11 +464,11 @@ def otas():
             "ota_d": Ota(TAIL_D, TAIL_D.units(VBP3_UNITS), MIRROR_D, 20e-15)}
 
 
-def pair_point(c, i, mirror, pair=PAIR, well_on_vdd=True):
+def pair_point(c, i, mirror, pair=PAIR, well_on_vdd=False):
     """Tail and mirror-diode voltages of a PMOS pair carrying i, both inputs at VCM (each side takes i / 2)."""
     d1, tail = diode(mirror, c, i / 2), VCM + 0.4
     for _ in range(ITER):
-        vsb = c.vdd - tail if well_on_vdd else 0.0  # ota's n-well is on vdd, the buffer's on its tail
+        vsb = c.vdd - tail if well_on_vdd else 0.0  # every pair's n-well is on its tail now (R6)
         tail = VCM + vgs_for(pair, c, i / 2, tail - d1, vsb)
     return tail, d1
 
@@ -329,7 +486,7 @@ def ota_figures(c, v_bias, ota):
     """The OTA in the notch: out held at VCM by the loop (n1 and y sit at vcm), inputs at VCM."""
     pt = ota_point(c, v_bias, ota)
     i, tail, d1, vdd, mirror = pt["i"], pt["tail"], pt["d1"], c.vdd, ota.mirror
-    p1, p2 = op(PAIR, c, i / 2, tail - d1, vdd - tail), op(PAIR, c, i / 2, tail - VCM, vdd - tail)
+    p1, p2 = op(PAIR, c, i / 2, tail - d1), op(PAIR, c, i / 2, tail - VCM)
     m3, m4 = op(mirror, c, i / 2, d1), op(mirror, c, i / 2, VCM)
     gm = p1["gm"]
     c_m = m3["cg"] + m4["cg"] + m3["cjd"] + p1["cjd"] + p1["cgdo"]  # both stacks' gates, d1's drains, xm1's overlap
@@ -349,7 +506,7 @@ def ota_systematic(c, i, tail, d1, mirror):
     pair must split i as 1 : k; the offset is the difference of the two sides' Vsg at those currents."""
     k = current(mirror, c, d1, VCM) / current(mirror, c, d1, d1)
     i1, i2 = i / (1 + k), k * i / (1 + k)
-    return vgs_for(PAIR, c, i2, tail - VCM, c.vdd - tail) - vgs_for(PAIR, c, i1, tail - d1, c.vdd - tail)
+    return vgs_for(PAIR, c, i2, tail - VCM) - vgs_for(PAIR, c, i1, tail - d1)
 
 
 def band_rms(s_th, s_fl_1hz, band=BAND):
@@ -358,19 +515,19 @@ def band_rms(s_th, s_fl_1hz, band=BAND):
 
 
 def vbp_units(c):
-    """vbp's diode count for g: the tail current scales as 1 / count, and g needs I = 2 n U_T g (n at the pair)."""
-    i = ota_point(c, bias_point(c)["v_bp"], otas()["ota"])
-    n = slope(op(PAIR, c, i["i"] / 2, i["tail"] - i["d1"], c.vdd - i["tail"]), c)
-    target = tail_for(g_target(), n, ut(c))
-    return VBP_UNITS * i["i"] / target, target
+    """vbp's diode count for g: the tail current scales as 1 / count, and g needs I = 2 n U_T g (n at the pair,
+    its well on its tail)."""
+    f = ota_figures(c, bias_point(c)["v_bp"], otas()["ota"])
+    target = tail_for(g_target(), f["n"], ut(c))
+    return VBP_UNITS * f["i"] / target, target
 
 
 def vbp3_units(c):
-    """vbp3's diode count for g3 = 4 g / 9: g3's tail over g1's is the same ratio (both pairs at one n)."""
+    """vbp3's diode count for g3 = 4 g / 9: g3 scales as 1 / count, against g1's gm from the same tables."""
     p = bias_point(c)
-    i1 = ota_point(c, p["v_bp"], otas()["ota"])["i"]
-    i3 = ota_point(c, p["v_bp3"], otas()["ota_d"])["i"]
-    return VBP3_UNITS * i3 / (i1 * g3_target() / g_target())
+    g1 = ota_figures(c, p["v_bp"], otas()["ota"])["gm"]
+    g3 = ota_figures(c, p["v_bp3"], otas()["ota_d"])["gm"]
+    return VBP3_UNITS * g3 / (g1 * g3_target() / g_target())
 
 
 # --- buf (cells/buf.sp)
@@ -411,9 +568,10 @@ def flag(ok):
 
 
 def show_sizes(cell):
-    print("  sizes (W um, L um, m or elements in series):")
-    for name, (w, l, m) in chosen()[cell].items():
-        print(f"    {name:6s} W {w:g}  L {l:g}  x{m}")
+    print("  sizes (W um, L um, x parallel units, elements in series):")
+    for name, (w, l, m, series) in chosen()[cell].items():
+        name = " ".join(name) if isinstance(name, tuple) else name
+        print(f"    {name:18s} W {w:g}  L {l:g}  x{m:g}" + (f"  series {series}" if series > 1 else ""))
 
 
 def margins(vds, c):
@@ -441,9 +599,13 @@ def report_ota(name, points, test_points=None):
         if name == "ota":
             print(f"      f0 = g / (2 pi sqrt(C1 C2)) = {f['gm'] / (2 * math.pi * math.sqrt(C1 * C2)):.2f} Hz at mid "
                   f"code; the code for 60 Hz about {(TRIM_FIXED + CODE_MID) * g_target() / f['gm'] - TRIM_FIXED:.1f}")
+        else:
+            g1 = ota_figures(c, p["v_bp"], otas()["ota"])["gm"]
+            print(f"      g3 / g1 {f['gm'] / g1:.4f} (4/9 = {4 / 9:.4f}): Q {Q_POLE * (4 / 9) / (f['gm'] / g1):.3f}")
         if test_points:
             ft = ota_figures(c, test_points[cname]["v_bp3"], ota)
-            print(f"      test mode: I_tail {ft['i'] * 1e12:.1f} pA, {ft['i'] / f['i']:.4f} of normal (1/8 = 0.125)")
+            print(f"      test mode: I_tail {ft['i'] * 1e12:.1f} pA, {ft['i'] / f['i']:.4f} of normal (1/8 = 0.125); "
+                  f"gm {ft['gm'] / f['gm']:.4f} of normal")
         checks = [("gain >= 56 dB", f["gain_db"] >= 56),
                   (f"mirror node <= {budget_cm * 1e15:.0f} fF", f["c_m"] <= budget_cm)]
         if name == "ota":
@@ -458,23 +620,38 @@ def report_bias(points, tests):
     show_sizes("bias")
     for cname, (c, p) in points.items():
         t = tests[cname]
-        n_trim = slope(op(TRIM_UNIT.units(TRIM_REF), c, p["i_ref"], p["v_ref"]), c)
-        n_tail = slope(op(TAIL.units(VBP_UNITS), c, p["i_vbp"], p["v_bp"]), c)
-        print(f"  {cname}: iptat {c.iptat * 1e9:.2f} nA  ref {p['i_ref'] * 1e9:.2f}  I_t {p['i_t'] * 1e9:.2f}  "
-              f"vbp {p['i_vbp'] * 1e9:.2f}  n3 {p['i_n3'] * 1e9:.2f} (test {t['i_n3'] * 1e9:.2f})  "
-              f"vbp3 {p['i_vbp3'] * 1e9:.2f} (test {t['i_vbp3'] * 1e9:.2f})  vbpb {p['i_b'] * 1e9:.2f} nA")
-        print(f"      copy gains: xmn1 {p['i_ref'] / c.iptat:.3f}  trim {p['i_t'] / p['i_ref']:.3f}  "
-              f"xmn2 {p['i_vbp'] / p['i_t']:.3f}  n3 copy {p['i_vbp3'] / p['i_n3']:.3f}  xmn4 {p['i_b'] / c.iptat:.3f}")
-        print(f"      nodes: ibias {p['v_in']:.3f}  dref {c.vdd - p['v_ref']:.3f}  nt {p['v_nt']:.3f}  "
-              f"vbp {c.vdd - p['v_bp']:.3f}  n3 {p['v_n3']:.3f} (test {t['v_n3']:.3f}, 5 U_T {5 * ut(c):.3f})  "
-              f"vbp3 {c.vdd - p['v_bp3']:.3f}  vbpb {c.vdd - p['v_bpb']:.3f} V;  supply {p['supply'] * 1e9:.1f} nA")
-        unit = sigma_copy(TRIM_UNIT, TRIM_UNIT.units(TRIM_REF), n_trim, c)
-        msb = unit * math.sqrt(sum(TRIM_BITS)) / TRIM_REF  # bit 4's 16 units against the 15 below it, over iptat
-        tail = sigma_copy(TAIL, TAIL.units(VBP_UNITS), n_tail, c)
-        print(f"      trim unit sigma(dI/I) {unit * 100:.2f}%; code 15 to 16 step error sigma {msb * 100:.3f}% of I_t; "
-              f"tail unit copy sigma(dI/I) {tail * 100:.2f}%")
+        print(f"  {cname}: iptat {c.iptat * 1e9:.2f} nA  ref {p['i_ref'] * 1e9:.3f}  I_t {p['i_t'] * 1e9:.3f}  "
+              f"vbp {p['i_vbp'] * 1e9:.3f}  vbp3 {p['i_vbp3'] * 1e9:.3f} (test {t['i_vbp3'] * 1e9:.3f})  "
+              f"vbpb {p['i_b'] * 1e9:.3f} nA")
+        print(f"      unit currents: vbp's diode unit {p['i_vbp_ch'] / VBP_UNITS * 1e9:.3f} nA, vbp3's "
+              f"{p['i_vbp3_ch'] / VBP3_UNITS * 1e12:.1f} pA (test {t['i_vbp3_ch'] / VBP3_UNITS * 1e12:.1f} pA, "
+              f"{t['i_vbp3_ch'] / p['i_vbp3_ch']:.4f} of normal; 1/8 = 0.125)")
+        print(f"      copy gains (of the diodes' channel currents): xcr {p['i_ref'] / p['i_ni']:.4f}  "
+              f"DAC {p['i_t'] / p['i_ref_ch']:.4f} "
+              f"(counts {(TRIM_FIXED + CODE_MID) / TRIM_REF:.4f})  xcp {p['i_vbp'] / p['i_nt']:.4f}  "
+              f"g3 branch {p['i_vbp3'] / p['i_nt']:.4f} (8/9 = {8 / 9:.4f}; test {t['i_vbp3'] / t['i_nt']:.4f}, "
+              f"1/9 = {1 / 9:.4f})  xcb {p['i_b'] / p['i_ni']:.4f}")
+        print(f"      gate tunnelling takes {1 - p['i_ni'] / c.iptat:.2%} of iptat at ni, {1 - p['i_nt'] / p['i_t']:.2%} "
+              f"of I_t at nt, {1 - p['i_ref_ch'] / p['i_ref']:.2%} at dref, {1 - p['i_vbp_ch'] / p['i_vbp']:.2%} at vbp, "
+              f"{1 - p['i_vbp3_ch'] / p['i_vbp3']:.2%} at vbp3")
+        print(f"      nodes: ibias {p['v_ibias']:.3f}  ni {p['v_ni']:.3f}  dref {c.vdd - p['v_ref']:.3f}  "
+              f"nt {p['v_nt']:.3f}  vbp {c.vdd - p['v_bp']:.3f}  vbp3 {c.vdd - p['v_bp3']:.3f} "
+              f"(test {c.vdd - t['v_bp3']:.3f})  vbpb {c.vdd - p['v_bpb']:.3f} V")
+        text, least = margins(p["vds"], c)
+        print(f"      Vds (margin over 4 U_T + 50 mV): {text}")
+        s = bias_sigmas(c, p)
+        print("      sigma(dI/I): " + "  ".join(f"{k} {v * 100:.2f}%" for k, v in s["copies"].items()))
+        print(f"      width error dw / W alone: ota tail unit {s['tail_width'] * 100:.2f}%, ota_d tail unit "
+              f"{s['tail_d_width'] * 100:.2f}%; trim unit {s['unit'] * 100:.2f}%, code 15 to 16 step {s['dnl'] * 100:.3f}% "
+              f"of I_t")
+        print(f"      pole frequency at mid code from the copy chain (xcr, DAC, xcp, vbp's diode, g1's and g2's tails): "
+              f"sigma {s['pole'] * 100:.2f}%;  Q from g3's chain against g1's and g2's: sigma {s['q'] * 100:.2f}%")
+        print(f"      supply {p['supply'] * 1e9:.1f} nA normal, {t['supply'] * 1e9:.1f} nA test (iptat itself from the pin)")
+        budgeted = {k: v for k, v in s["copies"].items() if not k.startswith("buf")}  # buf's tail sets no filter figure
+        worst = max(budgeted, key=budgeted.get)
         print(f"      budget: supply <= 40 nA {flag(p['supply'] <= 40e-9)}; copies' sigma(dI/I) <= 0.8% "
-              f"{flag(tail <= 0.008)}; DNL <= 0.1% {flag(msb <= 0.001)}")
+              f"{flag(s['copies'][worst] <= 0.008)} (worst {worst} {s['copies'][worst] * 100:.2f}%); "
+              f"DNL <= 0.1% {flag(s['dnl'] <= 0.001)}; sigma(f_pole) <= 1.5% at mid code {flag(s['pole'] <= 0.015)}")
 
 
 def report_buf(points):
@@ -500,17 +677,30 @@ def report_buf(points):
 
 
 def derivations(c):
-    """What the budgets imply, from the tables at c, beside the cells' values: (what, derived, chosen, a count)."""
+    """What the budgets imply, from the tables at c, beside the cells' values: (what, derived, chosen, allowed
+    distance, how the distance is read: "units", "relative" or "exact")."""
     units, i_target = vbp_units(c)
     stage2 = (BUF_CS.w * BUF_CS.m / (BUF_CS.l * BUF_CS.series)) / (BUF_MIRROR.w / (BUF_MIRROR.l * BUF_MIRROR.series))
-    return [("C1 / C2 (n1 swings 2/3 of vin; g3 = 4 g / 9)", 2.25, C1 / C2, False),
-            (f"vbp's diode units (tail for g: 2 n U_T g = {i_target * 1e9:.3f} nA)", units, VBP_UNITS, True),
-            ("vbp3's diode units (g3's tail 4/9 of g1's)", vbp3_units(c), VBP3_UNITS, True),
-            ("mid code's units over the reference's (I_t = iptat)", 1.0, (TRIM_FIXED + CODE_MID) / TRIM_REF, False),
-            ("g3's test-mode part of its branch (1/8, F2)", 0.125, G3_UNITS[0] / sum(G3_UNITS), False),
-            ("buffer tail units over vbpb's (I1 = vbpb's current)", 1.0, BUF_TAIL_UNITS / VBPB_UNITS, False),
+    tails = (sum(G3_UNITS) / NT_UNITS / VBP3_UNITS) / (1 / VBP_UNITS)
+    return [("C1 / C2 (n1 swings 2/3 of vin; g3 = 4 g / 9)", 2.25, C1 / C2, 0, "exact"),
+            (f"vbp's diode units (tail for g with the wells on the tails: 2 n U_T g = {i_target * 1e9:.3f} nA)",
+             units, VBP_UNITS, VBP_TOL, "units"),
+            ("vbp3's diode units (g3 = 4/9 of g1 from the tables)", vbp3_units(c), VBP3_UNITS, VBP3_TOL, "relative"),
+            ("g3's tail over g1's by count: (8/9) / 68 against 1 / 34", 4 / 9, tails, 0, "exact"),
+            ("mid code's units over the reference's (I_t = iptat)", 1.0, (TRIM_FIXED + CODE_MID) / TRIM_REF, 0, "exact"),
+            ("g3's test-mode part of its branch (1/8, F2)", 0.125, G3_UNITS[0] / sum(G3_UNITS), 0, "exact"),
+            ("cascode W of one I_t unit's branch (xk3a), um", CAS_W / NT_UNITS, cascode_w(G3_UNITS[0]), 1e-6, "units"),
+            ("buffer tail units over vbpb's (I1 = vbpb's current)", 1.0, BUF_TAIL_UNITS / VBPB_UNITS, 0, "exact"),
             ("stage-2 W/L over a mirror side's (their currents' ratio, so cc = x)", 2 * BUF_LOAD_UNITS / BUF_TAIL_UNITS,
-             stage2, False)]
+             stage2, 0, "exact")]
+
+
+def agrees(derived, value, allowed, how):
+    if how == "units":
+        return abs(derived - value) <= allowed
+    if how == "relative":
+        return abs(derived / value - 1) <= allowed
+    return math.isclose(derived, value, rel_tol=1e-9)
 
 
 def main():
@@ -522,11 +712,13 @@ def main():
         return 1
     print(f"g = 2 pi F0 sqrt(C1 C2) = {g_target() * 1e9:.3f} nS; g3 = 4 g / 9 = {g3_target() * 1e9:.3f} nS; "
           f"C1 {C1 * 1e12:g} pF, C2 {C2 * 1e12:g} pF")
-    print("derived at tt -> chosen:")
+    print("derived at tt -> chosen (allowed distance):")
     wrong = []
-    for what, derived, value, count in derivations(corners()["tt"]):
-        print(f"  {what}: {derived:.3f} -> {value:g}")
-        if not math.isclose(round(derived) if count else derived, value, rel_tol=1e-9):
+    for what, derived, value, allowed, how in derivations(corners()["tt"]):
+        ok = agrees(derived, value, allowed, how)
+        within = {"units": f"+-{allowed:g}", "relative": f"+-{allowed * 100:g}%", "exact": "exact"}[how]
+        print(f"  {what}: {derived:.3f} -> {value:g} ({within}){'' if ok else '  DISAGREES'}")
+        if not ok:
             wrong.append(what)
     if wrong:
         print(f"error: the tables or budgets no longer give the cells' values: {'; '.join(wrong)}", file=sys.stderr)

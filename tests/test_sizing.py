@@ -20,7 +20,7 @@ UT_27C = size.K_B * 300.15 / size.Q_E
 # --- the cells' sizes -------------------------------------------------------------------------------
 
 def subckts():
-    """{name: [(instance, model, {param: text})]} of every .subckt in cells/*.sp."""
+    """{name: (ports, {param: default}, [(instance, nodes, model, {param: text})])} of every .subckt in cells/*.sp."""
     found, body = {}, None
     for path in sorted(CELLS.glob("*.sp")):
         for line in path.read_text().splitlines():
@@ -28,12 +28,14 @@ def subckts():
             if not words or words[0].startswith("*"):
                 continue
             if words[0].lower() == ".subckt":
-                body = found.setdefault(words[1], [])
+                body = []
+                found[words[1]] = ([w for w in words[2:] if "=" not in w],
+                                   dict(w.split("=", 1) for w in words[2:] if "=" in w), body)
             elif words[0].lower() == ".ends":
                 body = None
             elif body is not None and words[0][0].lower() == "x":
                 nodes = [w for w in words[1:] if "=" not in w]
-                body.append((words[0], nodes[-1], dict(w.split("=", 1) for w in words[1:] if "=" in w)))
+                body.append((words[0], nodes[:-1], nodes[-1], dict(w.split("=", 1) for w in words[1:] if "=" in w)))
     return found
 
 
@@ -43,34 +45,98 @@ def um(text):
     return float(text[:-1])
 
 
-def elements(cells, model):
-    """The sg13_lv devices inside one instance of model, flattened: [(w, l)]."""
-    out = []
-    for _, sub, params in cells[model]:
-        if sub.startswith("sg13_lv_"):
-            assert "m" not in params, f"{model}: a stack element with m"
-            out.append((um(params["w"]), um(params["l"])))
-        else:
-            out += elements(cells, sub)
-    return out
+def shape(cells, model, params, nodes):
+    """(w, l, parallel units, elements in series) of one instance of model, its terminals d g s b = nodes.
+
+    A subcircuit's devices are either all between its d and s (parallel units, counted) or a chain from s to d
+    (series elements, counted); every element has one W and L."""
+    if model.startswith("sg13_lv_"):
+        return um(params["w"]), um(params["l"]), int(params.get("m", 1)), 1
+    ports, defaults, body = cells[model]
+    inner = {**defaults, **params}
+    d, s = ports[0], ports[2]
+    parts = [(shape(cells, sub, {k: inner[v[1:-1]] if v.startswith("{") else v for k, v in p.items()}, n), n)
+             for _, n, sub, p in body]
+    assert len({(w, l) for (w, l, _, _), _ in parts}) == 1, f"{model}: elements of different sizes"
+    w, l = parts[0][0][:2]
+    if all(n[0] == d and n[2] == s for _, n in parts):
+        assert len({series for (_, _, _, series), _ in parts}) == 1, f"{model}: parallel parts of different stacks"
+        return w, l, sum(m for (_, _, m, _), _ in parts), parts[0][0][3]
+    chain, node = [], s  # series: follow the chain from s up to d
+    while node != d:
+        step = [(sh, n) for sh, n in parts if n[2] == node]
+        assert len(step) == 1, f"{model}: not a chain at {node}"
+        chain.append(step[0][0])
+        node = step[0][1][0]
+    assert len(chain) == len(parts) and len({m for _, _, m, _ in chain}) == 1, f"{model}: not one chain"
+    return w, l, chain[0][2], sum(series for _, _, _, series in chain)
 
 
 def drawn(cells, cell, instance):
-    """(w, l, m) of a device, or (w, l, elements in series) of a stack."""
-    model, params = {name: (model, params) for name, model, params in cells[cell]}[instance]
-    if model.startswith("sg13_lv_"):
-        return um(params["w"]), um(params["l"]), int(params.get("m", 1))
-    parts = elements(cells, model)
-    assert len(set(parts)) == 1, f"{cell}.{instance}: elements of different sizes"
-    return (*parts[0], len(parts))
+    """(w, l, parallel units, elements in series) of one instance of a cell."""
+    _, nodes, model, params = {row[0]: row for row in cells[cell][2]}[instance]
+    return shape(cells, model, params, nodes)
 
 
-@pytest.mark.parametrize("cell", ["ota", "ota_d", "bias", "buf"])
+def groups(cells, cell):
+    """{(drain, gate, source): (w, l, parallel units summed, elements in series)}: a cell's devices grouped by
+    their terminals, so that an array drawn as several instances is counted as one."""
+    out = {}
+    for name, nodes, model, params in cells[cell][2]:
+        w, l, m, series = shape(cells, model, params, nodes)
+        key = tuple(nodes[:3])
+        if key in out:
+            assert out[key][:2] == (w, l) and out[key][3] == series, f"{cell}: {name} differs from its group {key}"
+            m += out[key][2]
+        out[key] = (w, l, m, series)
+    return out
+
+
+@pytest.mark.parametrize("cell", ["ota", "ota_d", "buf"])
 def test_chosen_sizes_are_the_cells(cell):
     cells = subckts()
     chosen = size.chosen()[cell]
-    assert set(chosen) == {name for name, _, _ in cells[cell]}, "every device of the cell, no other"
+    assert set(chosen) == {row[0] for row in cells[cell][2]}, "every device of the cell, no other"
     assert {name: drawn(cells, cell, name) for name in chosen} == chosen
+
+
+def test_bias_arrays_are_the_cells():
+    """bias: every group of devices on the same drain, gate and source, with its units counted (nunit, ncas,
+    punit4/8, ptail4, pg3u4/8 read through), against the script's counts."""
+    chosen, found = size.chosen()["bias"], groups(subckts(), "bias")
+    assert set(found) == set(chosen), "every device group of the cell, no other"
+    for nodes, value in chosen.items():
+        assert found[nodes] == approx(value), nodes
+
+
+def test_bias_counts():
+    """The counts that set the ratios, read from the cell: mid code gives I_t = iptat, g3's branch 8 of I_t's 9 units
+    with 1 always on, and the tails' units the same devices as the diodes'."""
+    found = groups(subckts(), "bias")
+    assert found[("dref", "dref", "vdd")][2] == size.TRIM_REF == 64
+    assert found[("df", "dref", "vdd")][2] + found[("d4", "dref", "vdd")][2] == size.TRIM_REF
+    assert [found[(f"d{b}", "dref", "vdd")][2] for b in range(5)] == list(size.TRIM_BITS)
+    assert found[("nt", "nt", "vss")][2] == found[("cp", "nt", "vss")][2] == size.NT_UNITS
+    assert (found[("c3a", "nt", "vss")][2], found[("c3b", "nt", "vss")][2]) == size.G3_UNITS
+    assert found[("vbp", "vbp", "vdd")] == (size.TAIL.w, size.TAIL.l, size.VBP_UNITS, 1)
+    assert found[("vbp3", "vbp3", "vdd")] == (size.TAIL_D.w, size.TAIL_D.l, size.VBP3_UNITS, 1)
+    cells = subckts()
+    assert drawn(cells, "ota", "xmt")[:2] == (size.TAIL.w, size.TAIL.l)
+    assert drawn(cells, "ota_d", "xmt")[:2] == (size.TAIL_D.w, size.TAIL_D.l)
+    # cascodes at one density: W in proportion to the units under them
+    for drain, gate, source in (("vbp", "ibias", "cp"), ("vbp3", "ibias", "c3a"), ("gs", "ibias", "c3b")):
+        units = found[(source, "nt", "vss")][2]
+        assert found[(drain, gate, source)][0] == approx(size.CAS_W * units / size.NT_UNITS)
+
+
+def test_shape_reads_chains_and_arrays():
+    cells = subckts()
+    assert shape(cells, "nunit", {}, ["d", "g", "s", "b"]) == (1, 100, 1, 2)
+    assert shape(cells, "nunit9", {}, ["d", "g", "s", "b"]) == (1, 100, 9, 2)
+    assert shape(cells, "ncas", {"w": "3.5u"}, ["d", "g", "s", "b"]) == (3.5, 0.13, 1, 4)
+    assert shape(cells, "ncas", {}, ["d", "g", "s", "b"]) == (0.5, 0.13, 1, 4)  # the subcircuit's default
+    assert shape(cells, "pg3u8", {}, ["d", "g", "s", "b"]) == (0.3, 200, 8, 1)
+    assert shape(cells, "nstack64", {}, ["d", "g", "s"]) == (0.5, 0.13, 1, 64)
 
 
 def test_miller_capacitor_is_the_cells():
@@ -97,8 +163,18 @@ def test_biquad_targets():
 
 def test_vds_floor_and_pelgrom():
     assert size.vds_floor(size.K_B * 273.15 / size.Q_E) == approx(0.1441, abs=1e-4)  # slow_cold, 0 C
-    assert size.sigma_vt(size.PAIR) == approx(2.2e-3 / math.sqrt(40))
-    assert size.sigma_vt(size.MIRROR) == approx(3.9e-3 / math.sqrt(16 * 2 * 0.13))  # elements' over sqrt(16)
+    assert size.sigma_vt(size.PAIR) == approx(2.2e-3 / math.sqrt(80))
+    assert size.sigma_vt(size.MIRROR) == approx(3.9e-3 / math.sqrt(64 * 0.5 * 0.13))  # elements' over sqrt(64)
+    assert size.sigma_vt(size.NUNIT.units(4)) == approx(3.9e-3 / math.sqrt(4 * 200))
+
+
+def test_width_error():
+    """The kit draws W with sigma 4 nm an instance: dw / W, averaged over the separate elements."""
+    assert size.sigma_width(size.TAIL_D) == approx(4e-3 / 0.3)
+    assert size.sigma_width(size.TAIL.units(34)) == approx(4e-3 / 2 / math.sqrt(34))
+    assert size.sigma_width(size.NUNIT) == approx(4e-3 / math.sqrt(2))
+    beta = size.sigma_beta(size.TAIL_D)
+    assert beta == approx(math.sqrt(0.0033 ** 2 / 60 + (4e-3 / 0.3) ** 2 + (2e-3 / 200) ** 2))
 
 
 def test_cc_value():
@@ -109,7 +185,7 @@ def test_cc_value():
 
 def chain(k, gm, gmb, gds, sid=1.0, sfl=2.0, cap=1e-15):
     one = {"gm": gm, "gmb": gmb, "gds": gds, "ids": 1e-9, "sid": sid, "sfl": sfl, "cgg": cap, "cgs": 0.0,
-           "cgd": 0.0, "cgsol": 0.0, "cgdol": 0.0, "cjd": 0.0}
+           "cgd": 0.0, "cgsol": 0.0, "cgdol": 0.0, "cjd": 0.0, "igs": 0.0, "igd": 0.0, "igb": 0.0}
     return {f: np.full((1, k), v) for f, v in one.items()}
 
 
