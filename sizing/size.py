@@ -137,17 +137,13 @@ TRIM_UNIT = Dev("pmos", 1, 20)       # trim unit: 20 um2, sigma(dI/I) about 1.5%
 TRIM_REF = 64                        # units in the reference diode: I_t = iptat (48 + code) / 64
 TRIM_FIXED = 48                      # fixed units: mid code 16 gives I_t = iptat; codes 0..31 span -25% to +23%
 TRIM_BITS = (1, 2, 4, 8, 16)         # binary-weighted bits t0..t4
-SWITCH = Dev("nmos", 0.5, 0.13)      # steering switches into nt: minimum size, Ron far below the diode's 1/gm
-DUMP = Dev("pmos", 0.5, 0.13)        # steering dumps to vss: hold an off bit's drain near |Vtp|, its units saturated
+SWITCH = Dev("nmos", 0.15, 0.13)     # steering switch into nt, per unit of a bit: 2^k minimum devices for bit k, so an on
+                                     # switch's gate tunnelling current (2% of the bit at ff/70 C) scales with the bit
+DUMP = Dev("pmos", 0.15, 0.13)       # steering dump to vss, per unit of a bit: holds an off bit's drain near |Vtp|
 VBP_UNITS = 34                       # vbp's diode, in ota tail units: a tail carries I_t / 34 (0.59 nA at tt) for
                                      # g = 9 nS with the wells on the tails; derived in vbp_units(), checked in main()
 G3_UNITS = (1, 7)                    # g3's branch, in units of I_t's array: always on, and steered to vdd in test
                                      # mode, so g3 keeps 1/8 of its bias there (F2, F7)
-G3_SWITCH = Dev("pmos", 0.5, 0.13)   # xsg: passes the steered part from vbp3 in normal mode (Vsg 0.5 V or more)
-G3_FEED = Dev("pmos", 0.15, 1)       # xsd1, xsd2 in series: feed the steered units from vdd in test mode; long and
-                                     # narrow so their normal-mode leak into gs stays under 0.3% of the branch
-INV_P = Dev("pmos", 0.3, 0.13)       # tm's inverter: a static pin, minimum size
-INV_N = Dev("nmos", 0.15, 0.13)      # tm's inverter, pull-down
 VBP3_UNITS = 68                      # vbp3's diode, in ota_d tail units: 8/9 I_t over 68 = I_t / 76.5 a tail, 4/9 of
                                      # g1's; derived in vbp3_units(), checked in main()
 BUF_UNIT = Dev("pmos", 4, 2)         # buffer unit: W/L 2 for the buffer's larger currents at small Vsg
@@ -189,19 +185,17 @@ def bias_arrays():
          ("ni", "ni", "vss"): (NUNIT, IN_UNITS), ("cr", "ni", "vss"): (NUNIT, IN_UNITS),
          ("dref", "ibias", "cr"): (cascode(IN_UNITS, IN_UNITS), 1),
          ("cb", "ni", "vss"): (NUNIT, IN_UNITS), ("vbpb", "ibias", "cb"): (cascode(IN_UNITS, IN_UNITS), 1),
-         ("dref", "dref", "vdd"): (TRIM_UNIT, TRIM_REF), ("df", "dref", "vdd"): (TRIM_UNIT, TRIM_FIXED),
-         ("df", "vdd", "nt"): (SWITCH, 1),
+         ("dref", "dref", "vdd"): (TRIM_UNIT, TRIM_REF), ("nt", "dref", "vdd"): (TRIM_UNIT, TRIM_FIXED),
          ("nt", "nt", "vss"): (NUNIT, NT_UNITS), ("cp", "nt", "vss"): (NUNIT, NT_UNITS),
          ("vbp", "ibias", "cp"): (cascode(NT_UNITS), 1), ("vbp", "vbp", "vdd"): (TAIL, VBP_UNITS),
          ("c3a", "nt", "vss"): (NUNIT, G3_UNITS[0]), ("vbp3", "ibias", "c3a"): (cascode(G3_UNITS[0]), 1),
-         ("c3b", "nt", "vss"): (NUNIT, G3_UNITS[1]), ("gs", "ibias", "c3b"): (cascode(G3_UNITS[1]), 1),
-         ("vbp3", "tm", "gs"): (G3_SWITCH, 1), ("gs", "tmb", "gd"): (G3_FEED, 1), ("gd", "tmb", "vdd"): (G3_FEED, 1),
-         ("tmb", "tm", "vdd"): (INV_P, 1), ("tmb", "tm", "vss"): (INV_N, 1),
+         ("c3b", "nt", "vss"): (NUNIT, G3_UNITS[1]), ("vbp3", "ibias", "c3b"): (cascode(G3_UNITS[1]), 1),
+         ("vdd", "tm", "c3b"): (cascode(G3_UNITS[1]), 1),  # the steering cascode: takes c3b's units in test mode
          ("vbp3", "vbp3", "vdd"): (TAIL_D, VBP3_UNITS), ("vbpb", "vbpb", "vdd"): (BUF_UNIT, VBPB_UNITS)}
     for b, m in enumerate(TRIM_BITS):
         a[(f"d{b}", "dref", "vdd")] = (TRIM_UNIT, m)
-        a[(f"d{b}", f"t{b}", "nt")] = (SWITCH, 1)
-        a[(f"d{b}", f"t{b}", "vss")] = (DUMP, 1)
+        a[(f"d{b}", f"t{b}", "nt")] = (SWITCH, m)
+        a[(f"d{b}", f"t{b}", "vss")] = (DUMP, m)
     return a
 
 
@@ -345,8 +339,8 @@ def cascoded_copy(c, unit, v_gate, k, v_ibias, v_drain, i):
 def bias_point(c, code=CODE_MID, test=False):
     """Voltages (Vgs of the NMOS nodes, Vsg of the PMOS diodes) and currents of bias at one corner.
 
-    The steering switches' drops are left out (0.5 um switches at 0.9 V of Vgs pass nA), and so are xsg's drop
-    (gs is taken at vbp3) and xsd1's and xsd2's normal-mode leak. Each diode's node loses its gates' tunnelling
+    The steering switches' drops are left out (their Vgs is 0.8 V or more and they pass nA), and so are the
+    switches' tunnelling currents. In test mode c3b's units are steered to vdd by their cascode on tm. Each diode's node loses its gates' tunnelling
     current (the tables' ig, all of igs, igd and igb, every element): against an ngspice operating point of the
     notch at mid code this brings g1's tail to within 0.4% at tt (0.583 against 0.584 nA) and 3% at fast_hot
     (0.642 against 0.660 nA; without it the tables gave 0.595 and 0.694 nA): a diode's igd returns to its own
@@ -387,7 +381,7 @@ def bias_point(c, code=CODE_MID, test=False):
     p["i_vbp"], p["v_cp"] = cascoded_copy(c, nt, p["v_nt"], cascode(NT_UNITS), p["v_ibias"],
                                           lambda i: vdd - diode_loaded(vbp, c, i, on_vbp)[0], p["i_nt"])
     p["v_bp"], p["i_vbp_ch"] = diode_loaded(vbp, c, p["i_vbp"], on_vbp)
-    # g3's branch: c3a (always on) into vbp3; c3b into vbp3 through xsg (normal) or from vdd (test)
+    # g3's branch: c3a (always on) into vbp3; c3b into vbp3 (normal) or to vdd through its cascode on tm (test)
     vbp3 = TAIL_D.units(VBP3_UNITS)
     a, b = NUNIT.units(G3_UNITS[0]), NUNIT.units(G3_UNITS[1])
     i_a = p["i_nt"] * G3_UNITS[0] / NT_UNITS
@@ -396,9 +390,9 @@ def bias_point(c, code=CODE_MID, test=False):
         p["v_bp3"], p["i_vbp3_ch"] = diode_loaded(vbp3, c, i_a + (0 if test else i_b), on_vbp3)
         i_a, p["v_c3a"] = cascoded_copy(c, a, p["v_nt"], cascode(G3_UNITS[0]), p["v_ibias"],
                                         lambda i: vdd - p["v_bp3"], i_a)
-        gs = vdd if test else vdd - p["v_bp3"]  # test: xsd1 and xsd2 pull gs to vdd (their nA drop left out)
-        i_b, p["v_c3b"] = cascoded_copy(c, b, p["v_nt"], cascode(G3_UNITS[1]), p["v_ibias"], lambda i: gs, i_b)
-    p["v_gs"] = gs
+        gs = vdd if test else vdd - p["v_bp3"]  # the steered cascode's drain: vdd in test mode, vbp3 in normal mode
+        v_gate = vdd if test else p["v_ibias"]  # test: the cascode on tm, its gate at vdd
+        i_b, p["v_c3b"] = cascoded_copy(c, b, p["v_nt"], cascode(G3_UNITS[1]), v_gate, lambda i: gs, i_b)
     p.update(i_c3a=i_a, i_c3b=i_b, i_vbp3=i_a + (0 if test else i_b))
     buf = BUF_UNIT.units(VBPB_UNITS)
     p["i_b"], p["v_cb"] = cascoded_copy(c, unit_in, p["v_ni"], k_in, p["v_ibias"],
@@ -437,14 +431,20 @@ def bias_sigmas(c, p):
     # w0 = sqrt(g1 g2 / (C1 C2)): the chain to vbp's diode moves both tails; each tail's own draw moves w0 by half
     chain = [s["input copy (xcr, 4 units : 4)"], s["DAC at mid code (64 : 64)"], s["I_t copy (xcp, 9 : 9)"],
              s_vbp_diode]
-    pole = math.sqrt(sum(x ** 2 for x in chain) + 2 * (s_tail / 2) ** 2)
+    # Each OTA's own mirror: at DC its output current is zero, so a mirror ratio error eps unbalances the pair to
+    # I2 = (1 + eps) I1, and gm = I_tail (1 + eps) / ((2 + eps) n U_T), eps / 2 high (docs/failures.md, entry 13)
+    i_side, i_side_d = p["i_vbp"] / VBP_UNITS / 2, p["i_vbp3"] / VBP3_UNITS / 2
+    s["ota mirror (gm: half of it)"] = sigma_copy(MIRROR, MIRROR, slope(op(MIRROR, c, i_side, 0.3), c), c)
+    s["ota_d mirror (gm: half of it)"] = sigma_copy(MIRROR_D, MIRROR_D, slope(op(MIRROR_D, c, i_side_d, 0.3), c), c)
+    s_gm, s_gm_d = s["ota mirror (gm: half of it)"] / 2, s["ota_d mirror (gm: half of it)"] / 2
+    pole = math.sqrt(sum(x ** 2 for x in chain) + 2 * (s_tail / 2) ** 2 + 2 * (s_gm / 2) ** 2)
     # Q = sqrt(g1 g2 C2 / C1) / g3: the input copy and the DAC cancel; g3's chain against g1's and g2's remains
     s_vbp3_diode = sigma_current(TAIL_D.units(VBP3_UNITS), n_tail_d, c)
     s_tail_d = sigma_current(TAIL_D, n_tail_d, c)
     g3_branch = math.hypot(sigma_current(NUNIT.units(sum(G3_UNITS)), n_nt, c),
                            sigma_current(NUNIT.units(NT_UNITS), n_nt, c))
     q = math.sqrt(s["I_t copy (xcp, 9 : 9)"] ** 2 + s_vbp_diode ** 2 + 2 * (s_tail / 2) ** 2 + g3_branch ** 2
-                  + s_vbp3_diode ** 2 + s_tail_d ** 2)
+                  + s_vbp3_diode ** 2 + s_tail_d ** 2 + 2 * (s_gm / 2) ** 2 + s_gm_d ** 2)
     dnl = unit * math.sqrt(sum(TRIM_BITS)) / TRIM_REF  # bit 4's 16 units against the 15 below it, over iptat
     return {"copies": s, "pole": pole, "q": q, "dnl": dnl, "unit": unit, "tail_width": sigma_width(TAIL),
             "tail_d_width": sigma_width(TAIL_D)}
@@ -647,7 +647,7 @@ def report_bias(points, tests):
         print(f"      pole frequency at mid code from the copy chain (xcr, DAC, xcp, vbp's diode, g1's and g2's tails): "
               f"sigma {s['pole'] * 100:.2f}%;  Q from g3's chain against g1's and g2's: sigma {s['q'] * 100:.2f}%")
         print(f"      supply {p['supply'] * 1e9:.1f} nA normal, {t['supply'] * 1e9:.1f} nA test (iptat itself from the pin)")
-        budgeted = {k: v for k, v in s["copies"].items() if not k.startswith("buf")}  # buf's tail sets no filter figure
+        budgeted = {k: v for k, v in s["copies"].items() if not k.startswith(("buf", "ota mirror", "ota_d mirror"))}  # bias's copies only: buf's tail sets no filter figure, the mirrors are the OTAs'
         worst = max(budgeted, key=budgeted.get)
         print(f"      budget: supply <= 40 nA {flag(p['supply'] <= 40e-9)}; copies' sigma(dI/I) <= 0.8% "
               f"{flag(s['copies'][worst] <= 0.008)} (worst {worst} {s['copies'][worst] * 100:.2f}%); "

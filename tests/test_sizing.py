@@ -114,7 +114,7 @@ def test_bias_counts():
     with 1 always on, and the tails' units the same devices as the diodes'."""
     found = groups(subckts(), "bias")
     assert found[("dref", "dref", "vdd")][2] == size.TRIM_REF == 64
-    assert found[("df", "dref", "vdd")][2] + found[("d4", "dref", "vdd")][2] == size.TRIM_REF
+    assert found[("nt", "dref", "vdd")][2] + found[("d4", "dref", "vdd")][2] == size.TRIM_REF
     assert [found[(f"d{b}", "dref", "vdd")][2] for b in range(5)] == list(size.TRIM_BITS)
     assert found[("nt", "nt", "vss")][2] == found[("cp", "nt", "vss")][2] == size.NT_UNITS
     assert (found[("c3a", "nt", "vss")][2], found[("c3b", "nt", "vss")][2]) == size.G3_UNITS
@@ -124,8 +124,8 @@ def test_bias_counts():
     assert drawn(cells, "ota", "xmt")[:2] == (size.TAIL.w, size.TAIL.l)
     assert drawn(cells, "ota_d", "xmt")[:2] == (size.TAIL_D.w, size.TAIL_D.l)
     # cascodes at one density: W in proportion to the units under them
-    for drain, gate, source in (("vbp", "ibias", "cp"), ("vbp3", "ibias", "c3a"), ("gs", "ibias", "c3b")):
-        units = found[(source, "nt", "vss")][2]
+    for drain, gate, source in (("vbp", "ibias", "cp"), ("vbp3", "ibias", "c3a"), ("vbp3", "ibias", "c3b"), ("vdd", "tm", "c3b")):
+        units = found[(source, "nt", "vss")][2]  # the steering pair's two cascodes at c3b alike
         assert found[(drain, gate, source)][0] == approx(size.CAS_W * units / size.NT_UNITS)
 
 
