@@ -6,11 +6,12 @@
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
 # make records    the recorded benches (vcm_ac, F5; headroom, F10; powerup; buf_noise) at every corner
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
+# make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode_vin20) at every corner
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all response test tables size signoff records plots clean
+.PHONY: all response test tables size signoff records mismatch plots clean
 
 all: response
 
@@ -34,6 +35,9 @@ signoff:
 
 records:
 	signoff sim signoff/notch.toml vcm_ac headroom powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
+
+mismatch:
+	signoff sim signoff/notch.toml trim_ac offset testmode_vin20 --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch
 
 plots: response
 	mkdir -p docs/plots
