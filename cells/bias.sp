@@ -11,7 +11,7 @@
 *   a ratio of unit counts between arrays of separate unit instances (each its own mismatch draw, as drawn),
 *   and the NMOS units are long (W/L 1/200, 200 um2: gm/I near 20 /V at 2 to 5 nA, sigma(dVth) 0.28 mV).
 * - Supply. A copy whose Vds follows vdd while its diode's does not changes its gain with vdd: NMOS copies
-*   gained 15 %/V each at L 30 um and still 7 %/V at L 200 um (docs/failures.md, entry 11). Every NMOS copy
+*   gained 15 %/V each at L 30 um and still 7 %/V at L 200 um (docs/failures.md, entry 14). Every NMOS copy
 *   is cascoded from the input's cascode (gate on ibias), so each copy's Vds equals a unit's Vgs at any vdd
 *   (the I_t array's units run at 2.2 nA against the input's 5 nA: their copies' Vds sit 30 mV above their
 *   diode's, a fixed 0.4 % that the trim absorbs). The PMOS copies (L 20 um and more) move under 0.5 %/V at

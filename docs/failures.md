@@ -122,3 +122,120 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   that state (every node's voltage as a nodeset) went back to 400.04 mV, so the end state is not a DC
   solution of the same netlist. A transient from all nodes at 0 V (uic, default abstol, before this fix)
   had ended at 0.04 mV at tt. Its cause is not found; it stands in signoff/pending.
+
+## 11. The operating point's search failed after the bias redesign (design-review R7)
+- **Failed:** with the redesigned bias (issue 6), ngspice's operating point fell back to a transient one in
+  the bias alone at tt, in notch_ac and headroom at slow_cold, and in test mode in the tails bench at tt and
+  slow_cold (`signoff sim signoff/notch.toml notch_ac headroom --corner slow_cold`, hand runs of the bias
+  with one OTA as a load). The fallback's 10 us cannot settle the bias's arrays (about 36 pF of gate at nt), so
+  the runs that followed read a wrong state.
+- **Causes, four, found one at a time:** (a) the trim DAC's off bits left their units' drains floating
+  between an off PMOS unit and an off switch, with no DC path but rshunt; (b) a replica branch that made the
+  cascodes' gate from the trim reference, which itself flowed through a cascode on that gate: a loop of copies
+  that can rest at zero current; (c) gmin at ngspice's default 1e-12 S, as large as the pA branches it shunts
+  (with 1e-15 the bias with ota_d converged at tt, where it had not); (d) the start: the nodeset held n1, y
+  and out only, and every bias node started at 0 V. A start with the bias chain's main nodes at a diode's drop
+  from their rail converged where the same deck had failed; `.option noopiter` also converged there but makes
+  every later operating point (after alter) start again from zero, so it was dropped.
+- **Fix:** steering DAC (each bit dumped to vss by a PMOS when off, so no drain floats); every cascode's gate
+  on ibias, the input's own cascode (no loop); gmin 1e-15 in every run ([spice] options, notch/spice.py);
+  benches/nodeset.sp, one nodeset of n1, y, out and the bias chain, included by every deck of the whole IP and
+  read by notch/fixture.py. Test mode's operating point (an unstable equilibrium) was still not found from
+  normal mode's in the tails bench at tt and slow_cold; that bench keeps to normal mode, and test mode's 1/8 is
+  read from the testmode bench's transient (F7). After the fixes, the sign-off decks and the trim searches of
+  the mismatch runs reported below ran without a fallback (each command bench prints op_retries).
+
+## 12. The power-up transient stalled at ibias at slow_cold
+- **Failed:** powerup at slow_cold, after the redesign: "timestep too small" at node ibias 0.2 ms after the
+  1 ms ramp (`signoff sim signoff/notch.toml powerup --corner tt,slow_cold,fast_hot`); tt and fast_hot ran.
+  abstol 1e-13 and 1e-15, chgtol, itl4, trap, ramps of 0.1 and 10 ms and a start from uic all stalled.
+- **Cause, in part:** at the stall vbp3 had risen to within 0.5 mV of ibias, the gate of g3's copies'
+  cascodes, whose drains sit on vbp3; at slow_cold vbp3 settles about 15 mV below ibias, so the cascodes' top
+  elements spend the settling near Vgd = 0. Why the step control stalls there was not found.
+- **Fix:** steps of at most 10 us (the deck ran through in 630 s; 20 and 50 us stalled), over 150 ms instead
+  of 300 ms (out settles in 68 to 79 ms). Not a circuit fix; the end level now matches the operating point's
+  (0.078 mV at tt against 0.075 mV from the offset deck), which closes entry 10's open point at tt.
+
+## 13. The OTAs' own mirrors set the pole's and Q's spread (design-review R1, R3)
+- **Failed:** after the bias redesign (copy chain predicted at 1.0 %), `signoff sim signoff/notch.toml trim_ac
+  --corner tt --samples 30` (commit 85e62f8) gave the pole at code 16 from 56.2 to 64.0 Hz (sigma about 2.7 %)
+  and Q from 1.28 to 1.84, against the targets of 1.5 % and 1.3 to 1.7.
+- **Cause:** at DC each OTA's output current is zero (g1 into C1 alone; g2 and g3 against each other), so a
+  mirror ratio error eps unbalances the pair to I2 = (1 + eps) I1, and Gm = I_tail (1 + eps) / ((2 + eps) n U_T):
+  eps / 2 high. In weak inversion eps = dVth / (n U_T): ota's 64 x (0.5 / 0.13) stacks (4.2 um2) give
+  sigma(eps) 7.3 %, ota_d's compact 48 x (0.15 / 0.13) (0.94 um2) 16 %. sizing/size.py now carries this term
+  and predicts sigma(pole) 2.8 % and sigma(Q) 8.6 % at tt, as measured.
+- **Not fixed:** the mirror's area is bounded by its node: the ota mirror node budget (0.15 pF, a pole at
+  10 kHz for the excess phase of g1 and g2) and ota_d's (20 fF, the test-mode error, F2). ota_d at ota's mirror
+  size predicts sigma(Q) about 5 % but adds about 66 fF to g3's mirror node; the test-mode error, -0.42 % at
+  slow_cold with 21 fF, would pass -0.5 %. Long NMOS leak too much at ff/70 C (entry 1), so the area must come
+  from minimum-length elements. Both targets stay open (docs/review.md, R1 and R3; signoff/pending). What the
+  targets protect holds in every sample run: the trim reaches every sample with 3 or more codes to spare, and
+  the trimmed attenuation is 25 dB or more (docs/review.md).
+
+## 14. The bias copies followed the supply (design-review R2)
+- **Failed:** at a fixed code the first cut's tails moved 30 %/V with vdd (a hand run of the whole IP, ops at
+  1.08, 1.2 and 1.32 V, tt): each NMOS copy from a diode at 0.2 V into a PMOS diode at vdd - 0.35 V gained
+  15 %/V; the PMOS copies (L 20 um) 0.2 to 0.4 %/V. Long NMOS units alone (W/L 1/200) still gave 7 %/V a copy.
+- **Cause:** DIBL and channel-length modulation in weak inversion, where a threshold shift scales the current
+  by exp(dVth / (n U_T)).
+- **Fix:** every NMOS copy cascoded (four minimum-length devices in series), gates on the input's cascode.
+  The same runs: 1.4 %/V at tt and 0.8 %/V at slow_cold; 5.6 %/V at fast_hot, where the PMOS trim units and
+  the gates' tunnelling current at dref carry most of it. trim_pvt at tt (trimmed once, then 1.08 and 1.32 V):
+  the notch moves -0.16 % and +0.13 %.
+
+## 15. Pair wells on their tails at fast_hot (design-review R6)
+- **Failed:** with the pairs' n-wells moved from vdd to their tails (W 4 um L 10 um pairs), notch_ac at
+  fast_hot gave a DC gain of +0.36 dB and a depth of 23 dB.
+- **Cause:** without the body effect the pair's Vsg at 0.28 nA fell to about 0.07 V at ff/70 C; the output
+  device's Vsd, the tail's level above the output at 0.4 V, is that Vsg, so it left saturation. Junction leaks
+  were ruled out (zero junction areas gave the same). W 0.5 um L 100 um (W/L 1/200) raised Vsg but took the
+  pair into moderate inversion (gm 19 % low, the notch at 48.6 Hz at tt).
+- **Fix:** pairs of W 2 um L 40 um (W/L 1/20, still weak inversion): notch_ac 60.4 / 55.7 / 65.8 Hz at
+  tt / slow_cold / fast_hot, depth 48 to 52 dB; psrr at tt 73.3 dB at 60 Hz (from 37 dB). The wells on the
+  tails raise n, so vbp's diode went from 36 to 34 units to keep 9 nS. The least Vds margin at fast_hot is
+  negative (-14 mV on g1's and g2's output devices, headroom bench); the F10 line holds at slow_cold.
+
+## 16. Trim DAC steps at fast_hot (architecture.md, bias DNL)
+- **Failed:** the tails bench's major-carry step (code 15 to 16, 1/63 = 1.587 % by count) was 0.79 % at
+  fast_hot with minimum switches and dumps, 0.86 % with dumps sized by bit, 1.85 % with single switches sized by
+  bit (the fixed part's 7.2 um switch); tt and slow_cold were within 0.1 % of I_t.
+- **Cause:** currents that do not scale with the bit enter its drain at ff/70 C: the dumps' drain junctions
+  (about 30 pA each) and, most, the on switches' gate tunnelling, their gates at vdd over a channel at nt:
+  2.3 % of a bit's current for a minimum device and 5 % for a wide one (hand operating points at fast_hot,
+  codes 15, 16 and 17, each switch's current against its units').
+- **Fix:** bit k's switch and dump are 2^k parallel minimum devices, and the fixed part goes straight into nt:
+  the extra current is then 2.3 % of every bit alike, a gain on the code's part. Steps 1.59 / 1.58 / 1.52 % at
+  tt / slow_cold / fast_hot (tails bench).
+
+## 17. The test-mode edge stalled the step control at ibias after the redesign
+- **Failed:** testmode at tt and slow_cold: "timestep too small" at node ibias as tm rose (20.045 ms, tm at
+  0.32 V); fast_hot ran. abstol, trap, reltol, vntol, itl4 and gmin did not help; a 1 us edge did.
+- **Cause:** g3's test-mode cut steered seven units' drain node gs between vbp3 (a PMOS switch on tm) and vdd
+  (a PMOS switch on tm's complement): as tm rose the first switch turned off before the second turned on (its
+  source sits at vbp3, 0.6 to 0.9 V), and gs was left to the units. With both switches held, the deck ran.
+- **Fix:** a steering pair of cascodes on the seven units: one into vbp3 with its gate on ibias, one to vdd with
+  its gate on tm. In test mode tm's gate sits vdd - ibias (0.4 V or more) above the other and takes all the
+  current; in between the two share it, so no node floats. The inverter and both switches went. testmode ran at
+  every corner: f_err -0.37 / -0.42 / -0.05 %, g3's test-mode ratio 0.1247.
+- **Also (the test-mode exit, issue 6 item 8):** with the first steering, tm's fall through a 100 us ramp
+  stalled 84 us in at tt and 69 us in at slow_cold; notch/fixture.py lowers tm's source over 10 us (FALL), then
+  through the driver's 20 us. Kept: it is the tester's edge.
+
+## 18. The 32-code trim sweep fell back at single codes
+- **Failed:** the one-run 32-code sweep's operating point fell back at one code in 3 of 30 tt samples (codes
+  31, 3 and 7) on the first cut, and at code 2 at tt nominal; each code then ran alone, slowly.
+- **Cause:** as entry 6.
+- **Fix:** the trim search bisects on the fitted pole frequency, one code a run (5 to 7 AC analyses a search),
+  and where the 32-code sweep is still used (sweep_all, trim_check) only the failing code reruns. `signoff sim
+  signoff/notch.toml trim_check --corner tt --samples 30` (first cut, 05:17 to 05:45 UTC): the search's codes
+  equal the sweep's in all 30 samples; a code run alone gives the same fitted pole as in the 32-code run to all
+  digits written.
+
+## 19. Gate tunnelling current in the sizing tables
+- **Failed:** `make size` derived 35.2 units for vbp's diode against the cell's 34.
+- **Cause:** the tables held channel current only; the gates of the long NMOS arrays leak about 1 % of the
+  current at ni and nt at tt and 3.7 % at fast_hot (an operating point of the IP showed 19.82 nA in the input
+  diode for 20 nA).
+- **Fix:** the tables hold igs + igd + igb, and size.py takes each node's gate current off its diode: g1's
+  tail 0.583 nA predicted against 0.584 nA simulated at tt.
