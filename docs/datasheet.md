@@ -107,6 +107,15 @@ of its normal-mode current. The tm edge as simulated: a 100 us ramp through 1 Mo
   compression, which moves the notch); 50 mV pk-pk is the rated limit.
 - Not yet run: the AC response with vin 20 mV from vcm (design-review F8; signoff/pending).
 
+## Output into the ADC
+
+Acquisition window supported: 50 us into the ADC's 2 pF, reset to vss before each window and connected
+through 1 kohm once every 1 ms. At the window's end the sample is within 1.6 uV (tt), 2.4 uV (slow_cold)
+and 2.3 uV (fast_hot) of the output into a fixed 2 pF, worst of 10 windows over one period of a 10 Hz,
+50 mV pk-pk signal at mid code, against 293 uV (1 LSB of 12 bits over 1.2 V) (adc_load bench,
+`signoff sim signoff/notch.toml adc_load buf_loop buf_noise offset power --corner C -j 2` for C = tt,
+slow_cold, fast_hot, 2026-12-25, schematic). Shorter windows were not run.
+
 ## Power-up
 
 All bias comes from ibias; no block is self-biased. With vdd, ibias and the trim pins ramping from 0 in
