@@ -150,11 +150,12 @@ BUF_UNIT = Dev("pmos", 4, 2)         # buffer unit: W/L 2 for the buffer's large
 VBPB_UNITS = 2                       # vbpb's diode: 2 units at iptat (the cascoded copy xcb)
 
 # buf: cells/buf.sp, two-stage Miller
-BUF_TAIL_UNITS = 2                   # stage-1 tail: as many units as vbpb's diode, so I1 = its current by count
+BUF_TAIL_UNITS = 4                   # stage-1 tail: twice vbpb's diode, I1 = 2 iptat: the UGF and internal slew that the
+                                     # ADC's switched 2 pF needs (design-review R8)
 BUF_PAIR = Dev("pmos", 4, 4)         # each side 2 units (ABBA): 32 um2 a side sets flicker and sigma(Vos); body on tail
 BUF_MIRROR = stack(32, 4)            # each side four 8-stacks of (4/0.13) in series: W/L 4/4.16, 16.6 um2
-BUF_CS = stack(8, 4).units(2)        # stage 2: two 8-stacks in parallel, W/L 8/1.04
-BUF_LOAD_UNITS = 8                   # stage-2 load: 8 units = 4 x I1, so p2 sits near 6 x the UGF into 2 pF
+BUF_CS = stack(8, 4).units(3)        # stage 2: three 8-stacks in parallel, W/L 12/1.04, 12 x the mirror at 12 x its current
+BUF_LOAD_UNITS = 24                  # stage-2 load: 24 units = 12 iptat: pulls the ADC's reset 2 pF up at 120 mV/us (R8)
 CC_SIDE = 35.0                       # um, cells/cc.sp: cap_cmim w = l, 1.84 pF: UGF near 30 kHz, 1/7 of the RHP zero
 CMIM = (1.5e-15, 40e-18)             # F/um2, F/um edge (known-traps.md, "IHP SG13G2")
 
@@ -209,7 +210,7 @@ def chosen():
     buf = {"xmt": shape(BUF_UNIT, BUF_TAIL_UNITS), "xm7": shape(BUF_UNIT, BUF_LOAD_UNITS)}
     buf.update({f"xm{s}{u}": shape(BUF_PAIR) for s in (1, 2) for u in "ab"})
     buf.update({f"xm{s}{u}": (BUF_MIRROR.w, BUF_MIRROR.l, 1, 8) for s in (3, 4) for u in "abcd"[:per_side]})
-    buf.update({f"xm6{u}": (BUF_CS.w, BUF_CS.l, 1, BUF_CS.series) for u in "ab"[:BUF_CS.m]})
+    buf.update({f"xm6{u}": (BUF_CS.w, BUF_CS.l, 1, BUF_CS.series) for u in "abc"[:BUF_CS.m]})
     return {"ota": ota, "ota_d": ota_d, "bias": bias, "buf": buf}
 
 
@@ -690,7 +691,7 @@ def derivations(c):
             ("mid code's units over the reference's (I_t = iptat)", 1.0, (TRIM_FIXED + CODE_MID) / TRIM_REF, 0, "exact"),
             ("g3's test-mode part of its branch (1/8, F2)", 0.125, G3_UNITS[0] / sum(G3_UNITS), 0, "exact"),
             ("cascode W of one I_t unit's branch (xk3a), um", CAS_W / NT_UNITS, cascode_w(G3_UNITS[0]), 1e-6, "units"),
-            ("buffer tail units over vbpb's (I1 = vbpb's current)", 1.0, BUF_TAIL_UNITS / VBPB_UNITS, 0, "exact"),
+            ("buffer tail units over vbpb's (I1 = 2 x vbpb's current, R8)", 2.0, BUF_TAIL_UNITS / VBPB_UNITS, 0, "exact"),
             ("stage-2 W/L over a mirror side's (their currents' ratio, so cc = x)", 2 * BUF_LOAD_UNITS / BUF_TAIL_UNITS,
              stage2, 0, "exact")]
 
