@@ -7,11 +7,14 @@
 # make records    the recorded benches (vcm_ac, F5; headroom, F10; powerup; buf_noise) at every corner
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
 # make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode_vin20) at every corner
+# make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_ota.png (KLayout)
 
 PYTHON ?= python3
+# the Python with KLayout's module (the machine's $PYTHON_EXE), for the layout's picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all response test tables size signoff records mismatch plots clean
+.PHONY: all response test tables size signoff records mismatch plots layout gds clean
 
 all: response
 
@@ -27,11 +30,18 @@ tables:
 size: tables
 	$(PYTHON) -m sizing.size
 
-signoff:
+signoff: gds
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
 	done
+
+gds:
+	$(PYTHON) layout/draw.py build/gds/ota.gds
+
+layout: gds
+	mkdir -p docs/plots
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota.gds docs/plots/layout_ota.png
 
 records:
 	signoff sim signoff/notch.toml vcm_ac headroom powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""The drawn cells of daymark-notch on IHP SG13G2: one function a cell, plain gdstk rectangles.
+
+Layers, rules and port labels follow /work/shared/known-traps.md ("Drawing on IHP SG13G2 with gdstk").
+Usage: python3 layout/draw.py [OUT.gds]   (default build/gds/ota.gds; make layout)
+Units are um; every coordinate is a multiple of 5 nm.
+"""
+import pathlib
+import sys
+
+import gdstk
+
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
+GRID = 0.005
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size=0.16, space=0.18):
+    """Square cuts (Cont 0.16 at 0.18; Via1 0.19 at 0.22) centred in the box where their edges may lie."""
+    pitch = size + space
+    nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
+    ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
+    sx = snap((x0 + x1 - nx * pitch + space) / 2)
+    sy = snap((y0 + y1 - ny * pitch + space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(cell, layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+
+def via1(cell, x, y):
+    """One Via1 at (x, y); the metals around it are drawn by the caller with 0.05 um to spare."""
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def port(cell, name, layer, x, y):
+    """A port text on the metal's datatype 25, in the top cell (the metal under it is the caller's)."""
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=25))
+
+
+def ota(lib):
+    """cells/ota.sp: PMOS pair xm1/xm2 (W 2 L 40 each, as two fingers of W 1), PMOS tail xmt (W 2 L 20),
+    NMOS mirror xm3/xm4 (64 series elements of W 0.5 L 0.13 each)."""
+    c = lib.new_cell("ota")
+
+    # ---- input pair, in the n-well on tail ------------------------------------------------------------------
+    # Cross-coupled quad, common centroid in x and y: row T is xm1 | xm2, row B is xm2 | xm1, each finger W 1 L 40.
+    # Each row is two islands, tail | gate | drain  and  drain | gate | tail: the drains d1 and out meet in the
+    # middle, the sources (tail) sit at the ends beside a dummy gate on a tail diffusion (every terminal on tail,
+    # so LVS drops it). All four fingers see the same surroundings, mirrored: a dummy beyond the source, a 0.6 um
+    # diffusion break beyond the drain. The dummies are L 2 um: they set the edges' surroundings; 40 um ones
+    # would add 80 um to each row.
+    # x of the row's parts: outer | dummy | tail | gate | drain || drain | gate | tail | dummy | outer
+    xo0, xd0, xt0, xg0, xr0, xr1, xg1, xt1, xd1, xo1 = 0.0, 0.6, 2.6, 3.2, 43.2, 44.4, 45.0, 85.0, 85.6, 87.6
+    xend = 88.2
+    rows = {"B": 0.0, "T": 3.4}                 # each row's active from y to y + 1 (finger W 1 um)
+    for y in rows.values():
+        box(c, ACTIV, xo0, y, xr0 + 0.6, y + 1.0)           # left island
+        box(c, ACTIV, xr1, y, xend, y + 1.0)                # right island (0.6 um break between the drains)
+        for xc in (xo0 + 0.3, xt0 + 0.3, xr0 + 0.3, xr1 + 0.3, xt1 + 0.3, xo1 + 0.3):
+            cuts(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + 0.93)
+    # gates L 40 um: row T's contacted above it, row B's below it
+    for x0 in (xg0, xg1):
+        box(c, GATPOLY, x0, 3.2, x0 + 40.0, 5.0)
+        box(c, GATPOLY, x0, -0.6, x0 + 40.0, 1.2)
+    for xc, yc in ((23.0, 4.75), (65.0, 4.75), (23.0, -0.35), (65.0, -0.35)):
+        cuts(c, CONT, xc - 0.42, yc - 0.08, xc + 0.42, yc + 0.08)
+        box(c, METAL1, xc - 0.47, yc - 0.13, xc + 0.47, yc + 0.13)
+    # dummies: one poly line through both rows at each end, contacted in the gap between the rows
+    for x0 in (xd0, xd1):
+        box(c, GATPOLY, x0, -0.2, x0 + 2.0, 4.6)
+        cuts(c, CONT, x0 + 0.07, 2.12, x0 + 1.93, 2.28)
+    # n-well ties (tail): n+ columns at both ends and a strip along the top, 0.24+ inside the well
+    for x0 in (-1.2, 88.9):
+        box(c, ACTIV, x0, 0.0, x0 + 0.5, 7.7)
+        cuts(c, CONT, x0 + 0.17, 0.25, x0 + 0.33, 7.1)
+    box(c, ACTIV, -1.2, 7.2, 89.4, 7.7)
+    cuts(c, CONT, -1.13, 7.37, 89.33, 7.53)
+    box(c, PSD, -0.3, -0.4, 88.5, 5.1)
+    box(c, NWELL, -1.5, -0.5, 89.7, 8.0)
+    # tail: both ends' diffusions, dummies and ties in one Metal1 block each, joined by the top strip
+    box(c, METAL1, -1.2, 0.03, 3.05, 7.75)
+    box(c, METAL1, 85.15, 0.03, 89.4, 7.75)
+    box(c, METAL1, -1.2, 7.15, 89.4, 7.75)
+    # drains in the middle: d1 goes from row T's left island to row B's right one in Metal1, out from row T's
+    # right island to row B's left one through a Metal2 jog; both leave downwards to the mirror.
+    box(c, METAL1, 43.37, 2.1, 43.63, 4.37)          # d1, row T
+    box(c, METAL1, 43.37, 2.1, 44.83, 2.4)          # d1 jog
+    box(c, METAL1, 44.57, -4.7, 44.83, 2.4)         # d1, row B and down to the mirror's gate bar
+    box(c, METAL1, 44.57, 2.705, 44.83, 4.37)        # out, row T
+    via1(c, 44.7, 2.85)
+    box(c, METAL2, 44.55, 1.40, 44.85, 3.0)
+    box(c, METAL2, 43.35, 1.40, 44.85, 1.70)
+    via1(c, 43.5, 1.55)
+    box(c, METAL1, 43.37, -2.98, 43.63, 1.695)      # out, row B and down to the mirror's out stack
+    # gates to Metal2: inp joins row T left and row B right round the right end, inn the others round the left
+    for xc, ytop, yv in ((23.0, 4.62, 5.6), (65.0, 4.62, 6.4)):
+        box(c, METAL1, xc - 0.15, ytop, xc + 0.15, yv + 0.145)
+        via1(c, xc, yv)
+    for xc in (23.0, 65.0):
+        box(c, METAL1, xc - 0.15, -1.345, xc + 0.15, -0.22)
+        via1(c, xc, -1.2)
+    box(c, METAL2, 22.85, 5.45, 91.0, 5.75)          # inp, above
+    box(c, METAL2, 64.85, -1.35, 91.0, -1.05)        # inp, below
+    box(c, METAL2, 90.7, -1.35, 91.0, 5.75)          # inp, right end
+    box(c, METAL2, -2.65, 6.25, 65.15, 6.55)         # inn, above
+    box(c, METAL2, -2.65, -1.35, 23.15, -1.05)       # inn, below
+    box(c, METAL2, -2.65, -1.35, -2.35, 6.55)        # inn, left end
+
+    # ---- tail xmt, beside the pair in its own n-well on vdd (2.0 um from the pair's well, NW.b1 1.8) ----------
+    ax = 92.05                                       # tail (drain) | gate L 20 | vdd (source), W 2 um
+    box(c, ACTIV, ax, 1.2, ax + 21.2, 3.2)
+    for xc in (ax + 0.3, ax + 20.9):
+        cuts(c, CONT, xc - 0.08, 1.27, xc + 0.08, 3.13)
+    box(c, GATPOLY, ax + 0.6, 0.6, ax + 20.6, 3.4)
+    cuts(c, CONT, ax + 10.18, 0.77, ax + 11.02, 0.93)
+    box(c, METAL1, ax + 9.85, 0.45, ax + 11.35, 0.98)   # vbp
+    box(c, ACTIV, ax, 4.0, ax + 21.2, 4.5)               # n-well tie (vdd)
+    cuts(c, CONT, ax + 0.07, 4.17, ax + 21.13, 4.33)
+    box(c, PSD, ax - 0.3, 0.55, ax + 21.5, 3.55)
+    box(c, NWELL, ax - 0.35, 0.5, ax + 21.55, 4.8)
+    box(c, METAL1, 85.15, 1.22, ax + 0.43, 3.18)        # tail: drain to the pair's right end
+    box(c, METAL1, ax - 0.05, 3.95, ax + 21.25, 4.55)   # vdd: tie
+    box(c, METAL1, ax + 20.77, 1.22, ax + 21.25, 4.55)  # vdd: source to tie
+
+    # ---- NMOS mirror: two chains of 64 minimum gates, element by element on shared poly lines ---------------
+    # Strip 4 (xm4, out) above strip 3 (xm3, d1), each W 0.5 um: drain | 64 gates | source (vss). Every poly
+    # line crosses both strips, so element k of xm3 and of xm4 lie side by side. A dummy gate at each end sits on
+    # an outer diffusion tied to the neighbouring contact, its gate on that net too (shorted dummies, no current):
+    # vss at the sources' end; at the drains' end, split between the strips, d1 (from the gate bar) and out.
+    g0, pitch, ng = 43.8, 0.31, 64
+    ax0, ax1 = 42.47, g0 + (ng - 1) * pitch + 0.13 + 1.33      # 42.47 .. 64.79
+    for y in (-3.1, -4.2):
+        box(c, ACTIV, ax0, y, ax1, y + 0.5)
+        for xc in (ax0 + 0.3, ax0 + 1.03, ax1 - 1.03, ax1 - 0.3):
+            cuts(c, CONT, xc - 0.08, y + 0.17, xc + 0.08, y + 0.33)
+    for k in range(ng):
+        x = g0 + k * pitch
+        box(c, GATPOLY, x, -4.4, x + 0.13, -2.4)
+    xl = ax0 + 0.6                                      # drains' end dummies, x 43.07
+    box(c, GATPOLY, xl, -4.7, g0 + (ng - 1) * pitch + 0.13, -4.4)   # gate bar (d1) under strip 3
+    box(c, GATPOLY, xl, -4.7, xl + 0.13, -3.5)          # d1 dummy on strip 3, from the gate bar
+    box(c, GATPOLY, xl, -3.3, xl + 0.13, -2.0)          # out dummy on strip 4, contacted above it
+    box(c, GATPOLY, xl - 0.085, -2.3, xl + 0.215, -2.0)
+    cuts(c, CONT, xl - 0.015, -2.23, xl + 0.145, -2.07)
+    box(c, METAL1, xl - 0.065, -2.28, 43.63, -2.02)
+    for k in range(9):
+        cuts(c, CONT, 44.62 + 2.0 * k, -4.63, 44.78 + 2.0 * k, -4.47)
+    xr = ax1 - 0.73                                     # sources' end dummy (vss), contacted below the bar
+    box(c, GATPOLY, xr, -5.3, xr + 0.13, -2.4)
+    box(c, GATPOLY, xr - 0.085, -5.3, xr + 0.215, -5.0)
+    cuts(c, CONT, xr - 0.015, -5.23, xr + 0.145, -5.07)
+    box(c, METAL1, 42.64, -2.98, 43.63, -2.72)          # out: outer and drain of strip 4
+    box(c, METAL1, 42.64, -4.08, 43.63, -3.82)          # d1: outer and drain of strip 3
+    box(c, METAL1, 43.37, -4.7, 43.63, -3.82)           # d1: drain to gate bar (diode)
+    box(c, METAL1, 43.37, -4.7, 60.83, -4.4)            # d1: gate bar
+    box(c, METAL1, ax1 - 1.16, -5.65, ax1 - 0.17, -2.72)   # vss: sources, outer diffusions, dummy
+    # substrate tie (vss): a p+ strip under the whole cell, pSD 0.18 around it; every device lies within 11 um
+    box(c, ACTIV, -2.5, -6.2, 113.4, -5.7)
+    cuts(c, CONT, -2.43, -6.13, 113.33, -5.77)
+    box(c, PSD, -2.68, -6.38, 113.58, -5.52)
+    box(c, METAL1, -2.55, -6.25, 113.45, -5.65)
+
+    # ---- ports ------------------------------------------------------------------------------------------------
+    port(c, "inp", METAL2, 80.0, 5.6)
+    port(c, "inn", METAL2, 10.0, 6.4)
+    port(c, "out", METAL1, 43.5, -1.5)
+    port(c, "vbp", METAL1, ax + 10.6, 0.6)
+    port(c, "vdd", METAL1, ax + 21.0, 2.5)
+    port(c, "vss", METAL1, 50.0, -5.95)
+    return c
+
+
+def main():
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library("daymark_notch", unit=1e-6, precision=1e-9)
+    ota(lib)
+    lib.write_gds(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

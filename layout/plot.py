@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+"""A small PNG of a drawn cell, rendered by KLayout with the kit's layer colours (make layout).
+
+Usage: $PYTHON_EXE layout/plot.py IN.gds OUT.png   ($PYTHON_EXE has the klayout module)
+"""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image_with_options(png, 1600, 260, 0, 0, 0, db.DBox(), False)
+print(f"wrote {png}")
