@@ -7,8 +7,9 @@ pins; a test-mode pin turns the biquad into a slow oscillator at its pole freque
 counts the frequency instead of sweeping it. A two-stage Miller buffer drives the ADC's 2 pF. The main
 figure: at least 20 dB at 60 Hz after trim, at every corner and under mismatch.
 
-Status: first cut, the whole circuit as transistors (schematic). Nothing is drawn yet, and the Verilog-A
-model is not built; signoff/pending lists what is open.
+Status: first cut, the whole circuit as transistors (schematic). The first cell, ota (g1, g2), is drawn
+(layout/draw.py) and signed off alone (signoff/ota.toml); the IP's rows are still judged on the schematic,
+and the Verilog-A model is not built; signoff/pending lists what is open.
 
 ## Block diagram
 
@@ -82,12 +83,19 @@ integration run of the tester's procedure on the transistor netlist at tt):
 
     make test
 
+The drawn cells (gdstk, layout/draw.py) into build/gds/, and the picture below, docs/plots/layout_ota.png,
+rendered by KLayout (layout/plot.py, run with $PYTHON_EXE):
+
+    make layout
+
 Other targets: `make tables` (gm/ID tables from ngspice sweeps of the kit's models at the three locked
 corners, into build/tables/), `make size` (the sizing script's choices and predicted figures), `make
 signoff` (`signoff run` on every configuration in signoff/), `make records` (the recorded benches with no
 row: vcm_ac, headroom, the power-up transient and buf_noise at every corner), `make plots` (refreshes docs/plots/ from the main job).
 .ci/run is the whole CI: it installs what it uses, builds the tables, runs `make test` beside `make signoff`
 (the tests take one core), then `make records`, and prints signoff/pending.
+
+![ota, drawn](docs/plots/layout_ota.png)
 
 ## Sign-off
 
@@ -97,6 +105,12 @@ corners (tt; slow_cold: ss, 1.08 V, 0 C; fast_hot: ff, 1.32 V, 70 C) and with it
 holds each figure to the specification's rows (signoff/notch.limits.toml, a locked copy). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails stands in
 signoff/pending with its figure and reason; this first cut ends OPEN.
+
+`signoff run signoff/ota.toml` signs off the drawn ota alone (kind analog, no locked limits file): DRC with
+the kit's KLayout deck, LVS against cells/ota.sp, C-only extraction, and one row on the extracted cell at the
+three corners, its Gm at a 0.58 nA tail (benches/ota_gm.sp): 9.13 nS at tt, 10.05 at slow_cold, 7.96 at
+fast_hot, held to 7 to 11 nS. Its planted layout fault (a mirror element left out) is caught by LVS.
+`make signoff` builds the GDS first.
 
 The check's logic parts (a self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
 fault) have nothing to judge here: the IP has no logic. The trim and test-mode pins are static levels that
@@ -111,8 +125,9 @@ UTC; the spec check of `signoff run` took 1535 s of it, `make test` 618 s beside
 |---|---|
 | cells/ | one block a file: ota (g1, g2), ota_d (g3), bias, tmsw, buf, and notch (the top, with C1, C2, Cc) |
 | benches/ | plain ngspice decks, and command benches where a trim search is needed |
-| signoff/ | notch.toml (benches, cells, the project's own rows), notch.limits.toml (locked), pending |
+| signoff/ | notch.toml (benches, cells, the project's own rows), notch.limits.toml (locked), ota.toml (the drawn ota alone), pending |
 | notch/ | Python: ngspice runs, the AC biquad fit, the AC trim search, the tester's procedure, the main job |
 | sizing/ | gm/ID tables and the sizing script |
 | tests/ | pytest; tests/cases/ holds the synthetic records the project writes |
+| layout/ | draw.py (gdstk: one function a drawn cell, ota so far), plot.py (the layout's picture, KLayout) |
 | docs/ | review.md (design-review findings and review cases, with their runs), failures.md, datasheet.md, plots/ |
