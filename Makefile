@@ -37,7 +37,7 @@ signoff: gds
 	done
 
 gds:
-	$(PYTHON) layout/draw.py build/gds/ota.gds
+	$(PYTHON) layout/draw.py build/gds
 
 layout: gds
 	mkdir -p docs/plots

@@ -178,13 +178,18 @@ def ota(lib):
     return c
 
 
+CELLS = {"ota": ota}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
+
+
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("daymark_notch", unit=1e-6, precision=1e-9)
-    ota(lib)
-    lib.write_gds(out)
-    print(f"wrote {out}")
+    """python3 layout/draw.py [OUT_DIR]: every drawn cell into OUT_DIR/CELL.gds (default build/gds)."""
+    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, draw in CELLS.items():
+        lib = gdstk.Library("daymark_notch", unit=1e-6, precision=1e-9)
+        draw(lib)
+        lib.write_gds(folder / f"{name}.gds")
+        print(f"wrote {folder / name}.gds")
 
 
 if __name__ == "__main__":
