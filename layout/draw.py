@@ -178,7 +178,279 @@ def ota(lib):
     return c
 
 
-CELLS = {"ota": ota}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
+VIA2, METAL3 = (29, 0), (30, 0)
+
+
+def via2(cell, x, y):
+    """One Via2 at (x, y) with its Metal2 and Metal3 pads, 0.05 um around it."""
+    box(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(cell, METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def buf(lib):
+    """cells/buf.sp: a two-stage Miller OTA, transistors only (the top places Cc).
+    Rows from the bottom: xm6 (three NMOS stacks of 8 on cc), the substrate tie, the NMOS mirror (xm3, xm4: eight
+    stacks of 8 interleaved 3 4 4 3 3 4 4 3), the PMOS pair in ABBA in its n-well on tail, then in the n-well on
+    vdd the load xm7 and the tail xmt as two rows of 14 fingers (W 4 L 2) around their n-well tie, the tail's four
+    fingers in the middle of both rows. Metal1 runs up and down the contact columns, Metal2 along the rows,
+    Metal3 between the rows. Every device is W 4 um; the diffusion runs along x."""
+    c = lib.new_cell("buf")
+    XC = 22.0                       # the cell's axis: every row is centred on it
+    W = 4.0                         # every device's width
+
+    def column(x, y0, y1):
+        """Contacts of one source/drain column (centre x) on a diffusion from y0 to y1, with its Metal1."""
+        cuts(c, CONT, x - 0.08, y0 + 0.07, x + 0.08, y1 - 0.07)
+        box(c, METAL1, x - 0.13, y0 + 0.1, x + 0.13, y1 - 0.1)
+
+    def m1_to_m2(x, y):
+        """Via1 at (x, y) on a Metal1 column, with a Metal2 pad (the bus over it is the caller's)."""
+        via1(c, x, y)
+        box(c, METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def bus(x0, x1, y):
+        """A Metal2 bus 0.3 um tall along a row, 0.15 um past its end vias."""
+        box(c, METAL2, x0 - 0.15, y - 0.15, x1 + 0.15, y + 0.15)
+
+    def trunk(x, y0, y1):
+        """A Metal3 trunk between rows, 0.15 um past its end vias."""
+        box(c, METAL3, x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+
+    def bar_tap(xp, y, xv2):
+        """A gate bar's connection: a poly contact at xp, Metal1 to a Via1 0.5 um on, Metal2 to a Via2 at xv2."""
+        s = 1 if xv2 > xp else -1
+        xv1 = xp + 0.5 * s
+        cuts(c, CONT, xp - 0.08, y - 0.08, xp + 0.08, y + 0.08)
+        box(c, METAL1, min(xp, xv1) - 0.15, y - 0.13, max(xp, xv1) + 0.15, y + 0.13)
+        via1(c, xv1, y)
+        box(c, METAL2, min(xv1, xv2) - 0.15, y - 0.15, max(xv1, xv2) + 0.15, y + 0.15)
+        via2(c, xv2, y)
+
+    def gate_head(xg0, xg1, y0, y1):
+        """A contacted poly head from y0 to y1 over a gate from xg0 to xg1 (widened to 0.3 um if narrower)."""
+        xm = (xg0 + xg1) / 2
+        hx0, hx1 = min(xg0, xm - 0.15), max(xg1, xm + 0.15)
+        box(c, GATPOLY, hx0, y0, hx1, y1)
+        cuts(c, CONT, hx0 + 0.07, (y0 + y1) / 2 - 0.08, hx1 - 0.07, (y0 + y1) / 2 + 0.08)
+
+    # ---- xm6a..c: three stacks of 8 on one diffusion, out | 8 | vss | 8 | out | 8 | vss, gates on a bar below -----
+    yn6 = 0.0
+    x0 = XC - 4.5
+    box(c, ACTIV, x0, yn6, XC + 4.5, yn6 + W)
+    gx = []                                                   # left edges of the 24 gates
+    for s in range(3):
+        for k in range(8):
+            gx.append(x0 + 0.45 + s * 2.9 + k * 0.31)
+    for g in gx:
+        box(c, GATPOLY, g, yn6 - 0.7, g + 0.13, yn6 + W + 0.18)
+    box(c, GATPOLY, gx[0], yn6 - 0.7, gx[-1] + 0.13, yn6 - 0.4)       # gate bar: cc
+    n6cols = {"out": [x0 + 0.2, XC + 1.45], "vss": [XC - 1.45, XC + 4.3]}
+    for xs in n6cols.values():
+        for x in xs:
+            column(x, yn6, yn6 + W)
+    for x in n6cols["vss"]:                                   # sources up to the substrate tie
+        box(c, METAL1, x - 0.13, yn6 + 3.8, x + 0.13, yn6 + 5.0)
+    yb_out6 = yn6 + 2.0
+    for x in n6cols["out"]:
+        m1_to_m2(x, yb_out6)
+    bus(x0 + 0.2, XC + 1.45, yb_out6)
+
+    # ---- substrate tie (vss) between xm6 and the mirror -------------------------------------------------------
+    yt = yn6 + 4.9
+    box(c, ACTIV, XC - 17.0, yt, XC + 17.0, yt + 0.5)
+    cuts(c, CONT, XC - 16.93, yt + 0.17, XC + 16.93, yt + 0.33)
+    box(c, PSD, XC - 17.18, yt - 0.18, XC + 17.18, yt + 0.68)
+    box(c, METAL1, XC - 17.05, yt - 0.05, XC + 17.05, yt + 0.55)
+
+    # ---- NMOS dummies: one gate on its own island, every terminal on vss, Metal1 down or up to the tie ---------
+    def n_dummy(xa, yb, head_below):
+        box(c, ACTIV, xa, yb, xa + 1.03, yb + W)
+        column(xa + 0.2, yb, yb + W)
+        column(xa + 0.83, yb, yb + W)
+        g = xa + 0.45
+        if head_below:
+            box(c, GATPOLY, g, yb - 0.2, g + 0.13, yb + W + 0.18)
+            gate_head(g, g + 0.13, yb - 0.6, yb - 0.2)
+            box(c, METAL1, xa + 0.07, yt + 0.3, xa + 0.96, yb + W - 0.1)
+        else:
+            box(c, GATPOLY, g, yb - 0.18, g + 0.13, yb + W + 0.2)
+            gate_head(g, g + 0.13, yb + W + 0.2, yb + W + 0.6)
+            box(c, METAL1, xa + 0.07, yb + 0.1, xa + 0.96, yt + 0.2)
+
+    n_dummy(XC - 6.13, yn6, False)
+    n_dummy(XC + 5.1, yn6, False)
+
+    # ---- NMOS mirror: eight stacks of 8, diode (3) and output (4) interleaved 3a 4a 4b 3b 3c 4c 4d 3d -----------
+    # Each chain's centroid is the row's centre. Every stack is its own island (W 4, eight gates at 0.31 um) with a
+    # contacted column at each end; all gates meet in one poly bar above (x). Chains: x-3a-3b-3c-3d-vss and
+    # cc-4a-4b-4c-4d-vss; each stack is turned so its chain runs left to right.
+    ynm = yt + 1.3
+    a = [XC - 14.9 + 3.8 * i for i in range(8)]
+    for ai in a:
+        box(c, ACTIV, ai, ynm, ai + 3.2, ynm + W)
+        for k in range(8):
+            g = ai + 0.45 + k * 0.31
+            box(c, GATPOLY, g, ynm - 0.18, g + 0.13, ynm + W + 0.7)
+        column(ai + 0.2, ynm, ynm + W)
+        column(ai + 3.0, ynm, ynm + W)
+    box(c, GATPOLY, a[0], ynm + W + 0.4, a[7] + 2.75, ynm + W + 0.7)     # gate bar: x
+    L = [ai + 0.2 for ai in a]                                # left column of each stack
+    R = [ai + 3.0 for ai in a]                                # right column
+    # diode: 3a's drain (x) up to the bar
+    cuts(c, CONT, L[0] - 0.08, ynm + W + 0.47, L[0] + 0.08, ynm + W + 0.63)
+    box(c, METAL1, L[0] - 0.13, ynm + W - 0.2, L[0] + 0.13, ynm + W + 0.68)
+    # neighbours on one net: Metal1 jumpers (m4a: 4a-4b, m3b: 3b-3c, m4c: 4c-4d)
+    for i in (1, 3, 5):
+        box(c, METAL1, R[i] - 0.13, ynm + 1.85, L[i + 1] + 0.13, ynm + 2.15)
+    # the far ones on Metal2: m3a (3a-3b) and m3c (3c-3d) on one track, m4b (4b-4c) on another
+    for i0, i1, y in ((0, 3, ynm + 1.0), (4, 7, ynm + 1.0), (2, 5, ynm + 2.0)):
+        m1_to_m2(R[i0], y)
+        m1_to_m2(L[i1], y)
+        bus(R[i0], L[i1], y)
+    # sources of 3d and 4d (vss) down to the tie
+    for x in (R[6], R[7]):
+        box(c, METAL1, x - 0.13, yt + 0.3, x + 0.13, ynm + 0.2)
+    n_dummy(a[0] - 1.63, ynm, True)
+    n_dummy(a[7] + 3.8, ynm, True)
+    # x (3a's drain) and cc (4a's drain) to their Metal3 trunks
+    y3 = ynm + 3.0
+    x_trunk, cc_trunk = XC - 15.3, XC - 0.6
+    m1_to_m2(L[0], y3)
+    bus(x_trunk, L[0], y3)
+    via2(c, x_trunk, y3)
+    m1_to_m2(L[1], y3)
+    bus(L[1], cc_trunk, y3)
+    via2(c, cc_trunk, y3)
+    # cc down to xm6's gate bar
+    bar_tap(XC - 1.6, yn6 - 0.55, cc_trunk)
+
+    # ---- PMOS pair in ABBA, n-well on tail: x | A1 | tail | B1 | cc | B2 | tail | A2 | x -----------------------
+    # A (xm1a, xm1b: inn, drain x) at the ends, B (xm2a, xm2b: inp, drain cc) in the middle; both centroids on
+    # the axis. A dummy gate L 1 on its own island (every terminal on tail) 0.6 um beyond each x column.
+    yp = ynm + W + 2.0
+    pl = XC - 9.35
+    box(c, ACTIV, pl, yp, XC + 9.35, yp + W)
+    ga = [pl + 0.45, pl + 14.25]                              # A gates (inn), L 4
+    gb = [pl + 5.05, pl + 9.65]                               # B gates (inp)
+    for g in ga:
+        box(c, GATPOLY, g, yp - 0.6, g + 4.0, yp + W + 0.18)
+        gate_head(g, g + 4.0, yp - 0.6, yp - 0.16)
+        box(c, METAL1, g + 0.05, yp - 0.51, g + 3.95, yp - 0.25)
+        via1(c, g + 2.0, yp - 0.38)
+    for g in gb:
+        box(c, GATPOLY, g, yp - 0.18, g + 4.0, yp + W + 0.6)
+        gate_head(g, g + 4.0, yp + W + 0.16, yp + W + 0.6)
+        box(c, METAL1, g + 0.05, yp + W + 0.25, g + 3.95, yp + W + 0.51)
+        via1(c, g + 2.0, yp + W + 0.38)
+    box(c, METAL2, ga[0] + 1.85, yp - 0.53, ga[1] + 2.15, yp - 0.23)          # inn
+    box(c, METAL2, gb[0] + 1.85, yp + W + 0.23, gb[1] + 2.15, yp + W + 0.53)  # inp
+    px = {"x": [pl + 0.2, XC + 9.15], "tail": [pl + 4.75, pl + 13.95], "cc": [XC]}
+    for xs in px.values():
+        for x in xs:
+            column(x, yp, yp + W)
+    # dummies: island tail | gate | tail, head above, one Metal1 block up to the well tie
+    ypt = yp + W + 1.2                                        # n-well tie (tail), n+ strip 0.5 um
+    for xa in (pl - 2.5, XC + 9.95):
+        box(c, ACTIV, xa, yp, xa + 1.9, yp + W)
+        column(xa + 0.2, yp, yp + W)
+        column(xa + 1.7, yp, yp + W)
+        box(c, GATPOLY, xa + 0.45, yp - 0.18, xa + 1.45, yp + W + 0.6)
+        gate_head(xa + 0.45, xa + 1.45, yp + W + 0.16, yp + W + 0.6)
+        box(c, METAL1, xa + 0.07, yp + 0.1, xa + 1.83, ypt + 0.2)
+    for x in px["tail"]:                                      # sources up to the well tie
+        box(c, METAL1, x - 0.13, yp + W - 0.2, x + 0.13, ypt + 0.2)
+    box(c, ACTIV, pl - 2.5, ypt, XC + 11.85, ypt + 0.5)
+    cuts(c, CONT, pl - 2.43, ypt + 0.17, XC + 11.78, ypt + 0.33)
+    box(c, METAL1, pl - 2.55, ypt - 0.05, XC + 11.9, ypt + 0.55)
+    box(c, PSD, pl - 2.8, yp - 0.3, XC + 12.15, yp + W + 0.3)
+    box(c, NWELL, pl - 2.9, yp - 0.4, XC + 12.25, ypt + 0.8)
+    # Metal2 along the pair: tail, x and the cc stub; Metal3 down to the mirror (x, cc) and up to the tail device
+    tail_trunk, out_trunk, vbpb_trunk = XC + 0.6, XC + 1.2, XC - 1.2
+    for x in px["tail"]:
+        m1_to_m2(x, yp + 1.0)
+    bus(px["tail"][0], px["tail"][1], yp + 1.0)
+    via2(c, tail_trunk, yp + 1.0)
+    for x in px["x"]:
+        m1_to_m2(x, yp + 2.0)
+    bus(x_trunk, px["x"][1], yp + 2.0)
+    via2(c, x_trunk, yp + 2.0)
+    m1_to_m2(XC, yp + 3.0)
+    bus(cc_trunk, XC, yp + 3.0)
+    via2(c, cc_trunk, yp + 3.0)
+    trunk(x_trunk, y3, yp + 2.0)
+    trunk(cc_trunk, yn6 - 0.55, yp + 3.0)
+
+    # ---- load xm7 and tail xmt in the n-well on vdd: two rows of 14 fingers W 4 L 2 and a dummy at each end ------
+    # Columns c0..c16 alternate vdd and drain; drains c2..c14 are out except c8 (tail), so each row holds 12 load
+    # fingers and 2 tail fingers in its middle. Row 1's gate bar is below it, row 2's above; the n-well tie
+    # between the rows takes the vdd columns of both.
+    xl = XC - 20.95
+    ccol = [xl + 0.2] + [xl + 0.45 + 2.6 * k - 0.3 for k in range(1, 16)] + [xl + 41.7]
+    y1 = yp + W + 4.8                                         # row 1
+    yw = y1 + W + 0.9                                         # n-well tie (vdd)
+    y2 = yw + 1.3                                             # row 2
+    for yr, bar_below in ((y1, True), (y2, False)):
+        box(c, ACTIV, xl, yr, xl + 41.9, yr + W)
+        for i in range(16):
+            g = xl + 0.45 + 2.6 * i
+            if i in (0, 15):                                  # dummies: gate on vdd, head towards the tie
+                if bar_below:
+                    box(c, GATPOLY, g, yr - 0.18, g + 2.0, yr + W + 0.6)
+                    gate_head(g, g + 2.0, yr + W + 0.16, yr + W + 0.6)
+                else:
+                    box(c, GATPOLY, g, yr - 0.6, g + 2.0, yr + W + 0.18)
+                    gate_head(g, g + 2.0, yr - 0.6, yr - 0.16)
+            elif bar_below:
+                box(c, GATPOLY, g, yr - 0.7, g + 2.0, yr + W + 0.18)
+            else:
+                box(c, GATPOLY, g, yr - 0.18, g + 2.0, yr + W + 0.7)
+        ybar = yr - 0.55 if bar_below else yr + W + 0.55
+        box(c, GATPOLY, xl + 3.05, ybar - 0.15, xl + 38.85, ybar + 0.15)      # gate bar: vbpb
+        bar_tap(XC - 2.2, ybar, vbpb_trunk)
+        for x in ccol:
+            column(x, yr, yr + W)
+        for k in range(1, 16, 2):                             # vdd columns to the tie
+            x = ccol[k]
+            if bar_below:
+                box(c, METAL1, x - 0.13, yr + W - 0.2, x + 0.13, yw + 0.2)
+            else:
+                box(c, METAL1, x - 0.13, yw + 0.3, x + 0.13, yr + 0.2)
+        for x0, x1 in ((ccol[0], ccol[1]), (ccol[15], ccol[16])):   # dummies: one Metal1 block to the tie
+            if bar_below:
+                box(c, METAL1, x0 - 0.13, yr + 0.1, x1 + 0.13, yw + 0.2)
+            else:
+                box(c, METAL1, x0 - 0.13, yw + 0.3, x1 + 0.13, yr + W - 0.1)
+        outs = [ccol[k] for k in (2, 4, 6, 10, 12, 14)]
+        for x in outs:
+            m1_to_m2(x, yr + 1.0)
+        bus(outs[0], outs[-1], yr + 1.0)
+        via2(c, out_trunk, yr + 1.0)
+        m1_to_m2(XC, yr + 3.0)
+        bus(XC, tail_trunk, yr + 3.0)
+        via2(c, tail_trunk, yr + 3.0)
+        box(c, PSD, xl - 0.3, yr - 0.3, xl + 42.2, yr + W + 0.3)
+    box(c, ACTIV, xl, yw, xl + 41.9, yw + 0.5)
+    cuts(c, CONT, xl + 0.07, yw + 0.17, xl + 41.83, yw + 0.33)
+    box(c, METAL1, xl - 0.05, yw - 0.05, xl + 41.95, yw + 0.55)
+    box(c, NWELL, xl - 0.4, y1 - 0.4, xl + 42.3, y2 + W + 0.4)
+    trunk(tail_trunk, yp + 1.0, y2 + 3.0)
+    trunk(out_trunk, yb_out6, y2 + 1.0)
+    via2(c, out_trunk, yb_out6)
+    trunk(vbpb_trunk, y1 - 0.55, y2 + W + 0.55)
+
+    # ---- ports --------------------------------------------------------------------------------------------------
+    port(c, "inp", METAL2, XC, yp + W + 0.38)
+    port(c, "inn", METAL2, XC, yp - 0.38)
+    port(c, "out", METAL2, XC - 2.0, yb_out6)
+    port(c, "cc", METAL2, XC - 0.3, yp + 3.0)
+    port(c, "vbpb", METAL2, XC - 1.45, y1 - 0.55)
+    port(c, "vdd", METAL1, XC + 10.0, yw + 0.25)
+    port(c, "vss", METAL1, XC + 10.0, yt + 0.25)
+    return c
+
+
+CELLS = {"ota": ota, "buf": buf}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
 
 
 def main():

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """A small PNG of a drawn cell, rendered by KLayout with the kit's layer colours (make layout).
 
-Usage: $PYTHON_EXE layout/plot.py IN.gds OUT.png   ($PYTHON_EXE has the klayout module)
+Usage: $PYTHON_EXE layout/plot.py IN.gds OUT.png [WIDTH HEIGHT]   ($PYTHON_EXE has the klayout module)
+The picture is 1600 x 260 pixels unless WIDTH and HEIGHT are given (a long cell such as ota takes the default).
 """
 import os
 import sys
@@ -10,6 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (1600, 260)
 view = lay.LayoutView()
 view.load_layout(gds, True)
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -17,5 +19,5 @@ if os.path.exists(lyp):
     view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 1600, 260, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 print(f"wrote {png}")
