@@ -7,7 +7,7 @@
 # make records    the recorded benches (vcm_ac, F5; headroom, F10; powerup; buf_noise) at every corner
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
 # make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode_vin20) at every corner
-# make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_ota.png (KLayout)
+# make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_CELL.png (KLayout)
 
 PYTHON ?= python3
 # the Python with KLayout's module (the machine's $PYTHON_EXE), for the layout's picture
@@ -42,6 +42,7 @@ gds:
 layout: gds
 	mkdir -p docs/plots
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota.gds docs/plots/layout_ota.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
 
 records:
 	signoff sim signoff/notch.toml vcm_ac headroom powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records

@@ -178,7 +178,141 @@ def ota(lib):
     return c
 
 
-CELLS = {"ota": ota}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
+def ota_d(lib):
+    """cells/ota_d.sp: PMOS pair xm1/xm2 (W 2 L 40 each, as two fingers of W 1), PMOS tail xmt (W 0.3 L 200),
+    NMOS mirror xm3/xm4 (48 series elements of W 0.15 L 0.13 each, nstackd). The tail's 200 um sets the cell's
+    width: 204 x 18.4 um, the pair and the mirror under the tail's left half."""
+    c = lib.new_cell("ota_d")
+
+    # ---- input pair, in the n-well on tail: the same pair as ota's (W 2 L 40 a side) --------------------------
+    # Cross-coupled quad, common centroid in x and y: row T is xm1 | xm2, row B is xm2 | xm1, each finger W 1 L 40,
+    # drains d1 and out in the middle (next to the mirror), sources (tail) at the ends beside an L 2 dummy on a tail
+    # diffusion (every terminal on tail, so LVS drops it), a 0.6 um diffusion break between the drains.
+    xo0, xd0, xt0, xg0, xr0, xr1, xg1, xt1, xd1, xo1 = 0.0, 0.6, 2.6, 3.2, 43.2, 44.4, 45.0, 85.0, 85.6, 87.6
+    xend = 88.2
+    for y in (0.0, 3.4):                        # rows B and T, active from y to y + 1 (finger W 1 um)
+        box(c, ACTIV, xo0, y, xr0 + 0.6, y + 1.0)
+        box(c, ACTIV, xr1, y, xend, y + 1.0)
+        for xc in (xo0 + 0.3, xt0 + 0.3, xr0 + 0.3, xr1 + 0.3, xt1 + 0.3, xo1 + 0.3):
+            cuts(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + 0.93)
+    for x0 in (xg0, xg1):                       # gates L 40: row T's contacted above it, row B's below it
+        box(c, GATPOLY, x0, 3.2, x0 + 40.0, 5.0)
+        box(c, GATPOLY, x0, -0.6, x0 + 40.0, 1.2)
+    for xc, yc in ((23.0, 4.75), (65.0, 4.75), (23.0, -0.35), (65.0, -0.35)):
+        cuts(c, CONT, xc - 0.42, yc - 0.08, xc + 0.42, yc + 0.08)
+        box(c, METAL1, xc - 0.47, yc - 0.13, xc + 0.47, yc + 0.13)
+    for x0 in (xd0, xd1):                       # dummies: one poly line through both rows, contacted between them
+        box(c, GATPOLY, x0, -0.2, x0 + 2.0, 4.6)
+        cuts(c, CONT, x0 + 0.07, 2.12, x0 + 1.93, 2.28)
+    for x0 in (-1.2, 88.9):                     # n-well ties (tail): n+ columns at both ends and a strip on top
+        box(c, ACTIV, x0, 0.0, x0 + 0.5, 7.7)
+        cuts(c, CONT, x0 + 0.17, 0.25, x0 + 0.33, 7.1)
+    box(c, ACTIV, -1.2, 7.2, 89.4, 7.7)
+    cuts(c, CONT, -1.13, 7.37, 89.33, 7.53)
+    box(c, PSD, -0.3, -0.4, 88.5, 5.1)
+    box(c, NWELL, -1.5, -0.5, 89.7, 8.0)
+    box(c, METAL1, -1.2, 0.03, 3.05, 7.75)      # tail: ends (diffusions, dummies, ties) and the top strip
+    box(c, METAL1, 85.15, 0.03, 89.4, 7.75)
+    box(c, METAL1, -1.2, 7.15, 89.4, 7.75)
+    # drains: d1 from row T's left island to row B's right one in Metal1, out from row T's right island to row B's
+    # left one through a Metal2 jog; both go straight down into the mirror below.
+    box(c, METAL1, 43.37, 2.1, 43.63, 4.37)          # d1, row T
+    box(c, METAL1, 43.37, 2.1, 44.83, 2.4)           # d1 jog
+    box(c, METAL1, 44.57, -3.98, 44.83, 2.4)         # d1, row B and down to the mirror's gate bar
+    box(c, METAL1, 44.57, 2.705, 44.83, 4.37)        # out, row T
+    via1(c, 44.7, 2.85)
+    box(c, METAL2, 44.55, 1.40, 44.85, 3.0)
+    box(c, METAL2, 43.35, 1.40, 44.85, 1.70)
+    via1(c, 43.5, 1.55)
+    box(c, METAL1, 43.37, -2.88, 43.63, 1.695)       # out, row B and down to the mirror's out strip
+    # gates to Metal2: inp joins row T left and row B right round the right end, inn the others round the left
+    for xc, yv in ((23.0, 5.6), (65.0, 6.4)):
+        box(c, METAL1, xc - 0.15, 4.62, xc + 0.15, yv + 0.145)
+        via1(c, xc, yv)
+    for xc in (23.0, 65.0):
+        box(c, METAL1, xc - 0.15, -1.345, xc + 0.15, -0.22)
+        via1(c, xc, -1.2)
+    box(c, METAL2, 22.85, 5.45, 91.0, 5.75)          # inp, above
+    box(c, METAL2, 64.85, -1.35, 91.0, -1.05)        # inp, below
+    box(c, METAL2, 90.7, -1.35, 91.0, 5.75)          # inp, right end
+    box(c, METAL2, -2.65, 6.25, 65.15, 6.55)         # inn, above
+    box(c, METAL2, -2.65, -1.35, 23.15, -1.05)       # inn, below
+    box(c, METAL2, -2.65, -1.35, -2.35, 6.55)        # inn, left end
+
+    # ---- NMOS mirror: two chains of 48 minimum gates, element by element on shared poly lines ---------------
+    # Strip 4 (xm4, out) above strip 3 (xm3, d1), channels W 0.15 um: drain | 48 gates | source (vss), widened to
+    # 0.3 um only round each contact (0.07 enclosure), 0.15 um before the nearest gate. Every poly line crosses
+    # both strips, so element k of xm3 and of xm4 lie side by side. A dummy gate at each end sits on an outer
+    # diffusion tied to the neighbouring contact, its gate on that net too (shorted, no current): vss at the
+    # sources' end; at the drains' end, split between the strips, d1 (from the gate bar) and out. The mirror node
+    # d1 is kept small (architecture.md: 20 fF): its gate bar is poly, and its only metal is the pair's drain column
+    # and a 1.5 um piece over the bar's two contacts (4.8 fF of wiring extracted, `signoff run signoff/ota_d.toml`).
+    g0, pitch, ng = 43.8, 0.31, 48
+    ge = g0 + (ng - 1) * pitch + 0.13                # last gate's right edge, 58.50
+    ax0, ax1 = g0 - 1.33, ge + 1.33                  # 42.47 .. 59.83
+    pads = ((ax0, ax0 + 0.45, ax0 + 0.3), (ax0 + 0.88, ax0 + 1.18, ax0 + 1.03),   # pad x0, x1, contact centre
+            (ge + 0.15, ge + 0.45, ge + 0.3), (ax1 - 0.45, ax1, ax1 - 0.3))
+    for y, yp0, yp1 in ((-2.75, -2.90, -2.60), (-3.50, -3.50, -3.20)):       # channel bottom, pads (inwards)
+        box(c, ACTIV, ax0, y, ax1, y + 0.15)
+        for px0, px1, xc in pads:
+            box(c, ACTIV, px0, yp0, px1, yp1)
+            box(c, CONT, xc - 0.08, yp0 + 0.07, xc + 0.08, yp1 - 0.07)
+    for k in range(ng):
+        x = g0 + k * pitch
+        box(c, GATPOLY, x, -4.0, x + 0.13, -2.42)
+    xl = ax0 + 0.6                                   # drains' end dummies, x 43.07
+    box(c, GATPOLY, xl, -4.0, ge, -3.70)             # gate bar (d1) under strip 3, poly only
+    box(c, GATPOLY, xl, -4.0, xl + 0.13, -3.17)      # d1 dummy on strip 3, from the gate bar
+    box(c, GATPOLY, xl, -2.93, xl + 0.13, -2.0)      # out dummy on strip 4, contacted above it
+    box(c, GATPOLY, xl - 0.085, -2.3, xl + 0.215, -2.0)
+    box(c, CONT, xl - 0.015, -2.23, xl + 0.145, -2.07)
+    box(c, METAL1, xl - 0.065, -2.28, 43.63, -2.02)
+    for xc in (43.5, 44.7):                          # the gate bar's two contacts, under d1's Metal1
+        box(c, CONT, xc - 0.08, -3.93, xc + 0.08, -3.77)
+    xr = ge + 0.6                                    # sources' end dummy (vss), contacted below strip 3
+    box(c, GATPOLY, xr, -4.4, xr + 0.13, -2.42)
+    box(c, GATPOLY, xr - 0.085, -4.4, xr + 0.215, -4.1)
+    box(c, CONT, xr - 0.015, -4.33, xr + 0.145, -4.17)
+    box(c, METAL1, ax0 + 0.17, -2.88, 43.63, -2.62)  # out: outer and drain of strip 4
+    box(c, METAL1, ax0 + 0.17, -3.48, 43.63, -3.22)  # d1: outer and drain of strip 3
+    box(c, METAL1, 43.37, -3.98, 43.63, -3.22)       # d1: drain to gate bar (diode)
+    box(c, METAL1, 43.37, -3.98, 44.83, -3.72)       # d1: over the gate bar's contacts, to the pair's d1
+    box(c, METAL1, ax1 - 1.16, -5.45, ax1 - 0.17, -2.62)   # vss: sources, outer diffusions, dummy, to the tie
+    # substrate tie (vss): a p+ strip under the pair and the mirror, pSD 0.18 around it
+    box(c, ACTIV, -2.5, -5.4, 91.5, -4.9)
+    cuts(c, CONT, -2.43, -5.23, 91.43, -5.07)
+    box(c, PSD, -2.68, -5.58, 91.68, -4.72)
+    box(c, METAL1, -2.55, -5.45, 91.55, -4.85)
+
+    # ---- tail xmt above the pair, in its own n-well on vdd (2.0 um from the pair's well, NW.b1 1.8) -----------
+    # tail (drain, over the pair's left tail block) | gate L 200 | vdd (source), W 0.3 um; a vdd tie along its top.
+    ax, ay = 0.0, 10.9
+    box(c, ACTIV, ax, ay, ax + 201.2, ay + 0.3)
+    for xc in (ax + 0.3, ax + 200.9):
+        box(c, CONT, xc - 0.08, ay + 0.07, xc + 0.08, ay + 0.23)
+    box(c, GATPOLY, ax + 0.6, ay - 0.18, ax + 200.6, ay + 0.48)
+    box(c, GATPOLY, ax + 99.5, ay - 0.6, ax + 100.5, ay - 0.18)      # vbp contact pad below the channel
+    cuts(c, CONT, ax + 99.58, ay - 0.45, ax + 100.42, ay - 0.29)
+    box(c, METAL1, ax + 99.5, ay - 0.52, ax + 100.5, ay - 0.22)      # vbp
+    box(c, ACTIV, ax, ay + 1.1, ax + 201.2, ay + 1.6)                # n-well tie (vdd)
+    cuts(c, CONT, ax + 0.07, ay + 1.27, ax + 201.13, ay + 1.43)
+    box(c, PSD, ax - 0.3, ay - 0.65, ax + 201.5, ay + 0.65)
+    box(c, NWELL, ax - 0.35, ay - 0.9, ax + 201.55, ay + 1.9)
+    box(c, METAL1, ax + 0.12, 7.5, ax + 0.48, ay + 0.28)             # tail: drain down to the pair's tail strip
+    box(c, METAL1, ax - 0.05, ay + 1.05, ax + 201.25, ay + 1.65)     # vdd: tie
+    box(c, METAL1, ax + 200.75, ay + 0.02, ax + 201.25, ay + 1.65)   # vdd: source to tie
+
+    # ---- ports ------------------------------------------------------------------------------------------------
+    port(c, "inp", METAL2, 80.0, 5.6)
+    port(c, "inn", METAL2, 10.0, 6.4)
+    port(c, "out", METAL1, 43.5, -1.5)
+    port(c, "vbp", METAL1, ax + 100.0, ay - 0.37)
+    port(c, "vdd", METAL1, ax + 201.0, ay + 1.35)
+    port(c, "vss", METAL1, 50.0, -5.15)
+    return c
+
+
+CELLS = {"ota": ota, "ota_d": ota_d}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
 
 
 def main():
