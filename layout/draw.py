@@ -45,12 +45,9 @@ def port(cell, name, layer, x, y):
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=layer[0], texttype=25))
 
 
-def ota(lib):
-    """cells/ota.sp: PMOS pair xm1/xm2 (W 2 L 40 each, as two fingers of W 1), PMOS tail xmt (W 2 L 20),
-    NMOS mirror xm3/xm4 (64 series elements of W 0.5 L 0.13 each)."""
-    c = lib.new_cell("ota")
-
-    # ---- input pair, in the n-well on tail ------------------------------------------------------------------
+def pair(c, y_d1, y_out):
+    """The input pair of ota and ota_d (W 2 L 40 a side), in its n-well on tail, with its gates on Metal2 to inp and
+    inn; its drains d1 and out leave downwards in Metal1 to y_d1 and y_out, where the cell's mirror takes them."""
     # Cross-coupled quad, common centroid in x and y: row T is xm1 | xm2, row B is xm2 | xm1, each finger W 1 L 40.
     # Each row is two islands, tail | gate | drain  and  drain | gate | tail: the drains d1 and out meet in the
     # middle, the sources (tail) sit at the ends beside a dummy gate on a tail diffusion (every terminal on tail,
@@ -93,13 +90,13 @@ def ota(lib):
     # right island to row B's left one through a Metal2 jog; both leave downwards to the mirror.
     box(c, METAL1, 43.37, 2.1, 43.63, 4.37)          # d1, row T
     box(c, METAL1, 43.37, 2.1, 44.83, 2.4)          # d1 jog
-    box(c, METAL1, 44.57, -4.7, 44.83, 2.4)         # d1, row B and down to the mirror's gate bar
+    box(c, METAL1, 44.57, y_d1, 44.83, 2.4)         # d1, row B and down to the mirror's gate bar
     box(c, METAL1, 44.57, 2.705, 44.83, 4.37)        # out, row T
     via1(c, 44.7, 2.85)
     box(c, METAL2, 44.55, 1.40, 44.85, 3.0)
     box(c, METAL2, 43.35, 1.40, 44.85, 1.70)
     via1(c, 43.5, 1.55)
-    box(c, METAL1, 43.37, -2.98, 43.63, 1.695)      # out, row B and down to the mirror's out stack
+    box(c, METAL1, 43.37, y_out, 43.63, 1.695)      # out, row B and down to the mirror's out stack
     # gates to Metal2: inp joins row T left and row B right round the right end, inn the others round the left
     for xc, ytop, yv in ((23.0, 4.62, 5.6), (65.0, 4.62, 6.4)):
         box(c, METAL1, xc - 0.15, ytop, xc + 0.15, yv + 0.145)
@@ -113,6 +110,14 @@ def ota(lib):
     box(c, METAL2, -2.65, 6.25, 65.15, 6.55)         # inn, above
     box(c, METAL2, -2.65, -1.35, 23.15, -1.05)       # inn, below
     box(c, METAL2, -2.65, -1.35, -2.35, 6.55)        # inn, left end
+
+
+def ota(lib):
+    """cells/ota.sp: PMOS pair xm1/xm2 (W 2 L 40 each, as two fingers of W 1), PMOS tail xmt (W 2 L 20),
+    NMOS mirror xm3/xm4 (64 series elements of W 0.5 L 0.13 each)."""
+    c = lib.new_cell("ota")
+
+    pair(c, -4.7, -2.98)  # the input pair (ota's mirror gate bar and out stack lie at these levels)
 
     # ---- tail xmt, beside the pair in its own n-well on vdd (2.0 um from the pair's well, NW.b1 1.8) ----------
     ax = 92.05                                       # tail (drain) | gate L 20 | vdd (source), W 2 um
@@ -456,60 +461,7 @@ def ota_d(lib):
     width: 204 x 18.4 um, the pair and the mirror under the tail's left half."""
     c = lib.new_cell("ota_d")
 
-    # ---- input pair, in the n-well on tail: the same pair as ota's (W 2 L 40 a side) --------------------------
-    # Cross-coupled quad, common centroid in x and y: row T is xm1 | xm2, row B is xm2 | xm1, each finger W 1 L 40,
-    # drains d1 and out in the middle (next to the mirror), sources (tail) at the ends beside an L 2 dummy on a tail
-    # diffusion (every terminal on tail, so LVS drops it), a 0.6 um diffusion break between the drains.
-    xo0, xd0, xt0, xg0, xr0, xr1, xg1, xt1, xd1, xo1 = 0.0, 0.6, 2.6, 3.2, 43.2, 44.4, 45.0, 85.0, 85.6, 87.6
-    xend = 88.2
-    for y in (0.0, 3.4):                        # rows B and T, active from y to y + 1 (finger W 1 um)
-        box(c, ACTIV, xo0, y, xr0 + 0.6, y + 1.0)
-        box(c, ACTIV, xr1, y, xend, y + 1.0)
-        for xc in (xo0 + 0.3, xt0 + 0.3, xr0 + 0.3, xr1 + 0.3, xt1 + 0.3, xo1 + 0.3):
-            cuts(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + 0.93)
-    for x0 in (xg0, xg1):                       # gates L 40: row T's contacted above it, row B's below it
-        box(c, GATPOLY, x0, 3.2, x0 + 40.0, 5.0)
-        box(c, GATPOLY, x0, -0.6, x0 + 40.0, 1.2)
-    for xc, yc in ((23.0, 4.75), (65.0, 4.75), (23.0, -0.35), (65.0, -0.35)):
-        cuts(c, CONT, xc - 0.42, yc - 0.08, xc + 0.42, yc + 0.08)
-        box(c, METAL1, xc - 0.47, yc - 0.13, xc + 0.47, yc + 0.13)
-    for x0 in (xd0, xd1):                       # dummies: one poly line through both rows, contacted between them
-        box(c, GATPOLY, x0, -0.2, x0 + 2.0, 4.6)
-        cuts(c, CONT, x0 + 0.07, 2.12, x0 + 1.93, 2.28)
-    for x0 in (-1.2, 88.9):                     # n-well ties (tail): n+ columns at both ends and a strip on top
-        box(c, ACTIV, x0, 0.0, x0 + 0.5, 7.7)
-        cuts(c, CONT, x0 + 0.17, 0.25, x0 + 0.33, 7.1)
-    box(c, ACTIV, -1.2, 7.2, 89.4, 7.7)
-    cuts(c, CONT, -1.13, 7.37, 89.33, 7.53)
-    box(c, PSD, -0.3, -0.4, 88.5, 5.1)
-    box(c, NWELL, -1.5, -0.5, 89.7, 8.0)
-    box(c, METAL1, -1.2, 0.03, 3.05, 7.75)      # tail: ends (diffusions, dummies, ties) and the top strip
-    box(c, METAL1, 85.15, 0.03, 89.4, 7.75)
-    box(c, METAL1, -1.2, 7.15, 89.4, 7.75)
-    # drains: d1 from row T's left island to row B's right one in Metal1, out from row T's right island to row B's
-    # left one through a Metal2 jog; both go straight down into the mirror below.
-    box(c, METAL1, 43.37, 2.1, 43.63, 4.37)          # d1, row T
-    box(c, METAL1, 43.37, 2.1, 44.83, 2.4)           # d1 jog
-    box(c, METAL1, 44.57, -3.98, 44.83, 2.4)         # d1, row B and down to the mirror's gate bar
-    box(c, METAL1, 44.57, 2.705, 44.83, 4.37)        # out, row T
-    via1(c, 44.7, 2.85)
-    box(c, METAL2, 44.55, 1.40, 44.85, 3.0)
-    box(c, METAL2, 43.35, 1.40, 44.85, 1.70)
-    via1(c, 43.5, 1.55)
-    box(c, METAL1, 43.37, -2.88, 43.63, 1.695)       # out, row B and down to the mirror's out strip
-    # gates to Metal2: inp joins row T left and row B right round the right end, inn the others round the left
-    for xc, yv in ((23.0, 5.6), (65.0, 6.4)):
-        box(c, METAL1, xc - 0.15, 4.62, xc + 0.15, yv + 0.145)
-        via1(c, xc, yv)
-    for xc in (23.0, 65.0):
-        box(c, METAL1, xc - 0.15, -1.345, xc + 0.15, -0.22)
-        via1(c, xc, -1.2)
-    box(c, METAL2, 22.85, 5.45, 91.0, 5.75)          # inp, above
-    box(c, METAL2, 64.85, -1.35, 91.0, -1.05)        # inp, below
-    box(c, METAL2, 90.7, -1.35, 91.0, 5.75)          # inp, right end
-    box(c, METAL2, -2.65, 6.25, 65.15, 6.55)         # inn, above
-    box(c, METAL2, -2.65, -1.35, 23.15, -1.05)       # inn, below
-    box(c, METAL2, -2.65, -1.35, -2.35, 6.55)        # inn, left end
+    pair(c, -3.98, -2.88)  # the input pair, as ota's (the compact mirror sits closer under it)
 
     # ---- NMOS mirror: two chains of 48 minimum gates, element by element on shared poly lines ---------------
     # Strip 4 (xm4, out) above strip 3 (xm3, d1), channels W 0.15 um: drain | 48 gates | source (vss), widened to
