@@ -7,9 +7,11 @@ pins; a test-mode pin turns the biquad into a slow oscillator at its pole freque
 counts the frequency instead of sweeping it. A two-stage Miller buffer drives the ADC's 2 pF. The main
 figure: at least 20 dB at 60 Hz after trim, at every corner and under mismatch.
 
-Status: first cut, the whole circuit as transistors (schematic). The first cell, ota (g1, g2), is drawn
-(layout/draw.py) and signed off alone (signoff/ota.toml); the IP's rows are still judged on the schematic,
-and the Verilog-A model is not built; signoff/pending lists what is open.
+Status: the whole circuit as transistors, with its bias chain redesigned for matching and supply (issue 6,
+Part A; design-review.md, "Review of the first cut"), every sampled row run at every corner, and three of the
+four leaf cells drawn: ota (g1, g2), ota_d (g3) and buf are drawn with gdstk (layout/draw.py) and each signed
+off alone (signoff/ota.toml, ota_d.toml, buf.toml: SIGNOFF PASS). bias is not drawn yet, so the IP's rows
+are still judged on the schematic; the Verilog-A model is not built. signoff/pending lists what is open.
 
 ## Block diagram
 
@@ -24,13 +26,15 @@ and the Verilog-A model is not built; signoff/pending lists what is open.
         |                   bottom on vcm)          vcm, y --[tmsw]--[g3 +/-]             Miller Cc at top
         |                                                            |   g3 out --> y
         +--(C2's bottom plate)
- ibias, t4..t0, tm --> [bias: trim mirror at 20 nA, g3's branch (4/9, or 1/8 of it in test mode) switched
-                        at the 10 nA level, scaled down] --> vbp (g1, g2), vbp3 (g3), vbpb (buf)
+ ibias, t4..t0, tm --> [bias: cascoded NMOS unit arrays copy ibias into a 64-unit trim reference; the five-bit
+                        steering DAC gives I_t = iptat (48 + code)/64; I_t's array copies it into vbp's diode
+                        (g1, g2) and 8/9 of it into vbp3's (g3), 7/8 of that steered to vdd in test mode]
+                        --> vbp (g1, g2), vbp3 (g3), vbpb (buf)
 ```
 
     H(s) = (s^2 + w0^2) / (s^2 + s g3/C2 + w0^2),  w0 = sqrt(g1 g2 / (C1 C2)),  Q = 1.5,  DC gain 0 dB
 
-g1 = g2 = 9 nS, g3 = 4 nS, 0.54 nA a tail at mid code. One OTA, g1, driven by (vin, y), is both the
+g1 = g2 = 9 nS, g3 = 4 nS, 0.58 and 0.25 nA tails at mid code (tt). One OTA, g1, driven by (vin, y), is both the
 feedback and the feedforward transconductor, so the zero sits on the pole by construction. The IP is
 `.subckt notch vin vcm ibias t0 t1 t2 t3 t4 tm out vdd vss` in cells/notch.sp; its ports are those of
 architecture.md, "Ports".
