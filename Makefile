@@ -4,7 +4,7 @@
 # make tables     gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the locked corners (build/tables/)
 # make size       the sizing script's choices and predicted figures (needs the tables)
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
-# make records    the recorded benches (vcm_ac, F5; headroom, F10; powerup; buf_noise) at every corner
+# make records    the recorded benches (vcm_ac, F5; powerup; buf_noise) at every corner; headroom (F10) at its row's slow_cold
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
 # make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode_vin20) at every corner
 # make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_CELL.png (KLayout)
@@ -46,7 +46,8 @@ layout: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
 
 records:
-	signoff sim signoff/notch.toml vcm_ac headroom powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
+	signoff sim signoff/notch.toml vcm_ac powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
+	signoff sim signoff/notch.toml headroom --samples 0 --out build/records_headroom
 
 mismatch:
 	signoff sim signoff/notch.toml trim_ac offset testmode_vin20 --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch

@@ -239,3 +239,23 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   diode for 20 nA).
 - **Fix:** the tables hold igs + igd + igb, and size.py takes each node's gate current off its diode: g1's
   tail 0.583 nA predicted against 0.584 nA simulated at tt.
+
+## 20. The test-mode entry stalled at slow_cold under mismatch, vin 20 mV from vcm
+- **Failed:** make mismatch (commit e71745f): testmode_vin20 at slow_cold stopped with "timestep too small"
+  at node ibias, 50 to 71 us into the 100 us tm ramp of the kick null's first entry (tm alone, vin 20 mV
+  above vcm), in 23 of 30 samples; tt and fast_hot ran (25 and 26 samples done when the run was stopped).
+  The nominal testmode and testmode_vin20 decks had run at every corner.
+- **Cause:** not found. As in entries 7, 9, 12 and 17, the step control stalls at ibias, the cascodes' gate,
+  while tm passes through the steering pair's range; here after entry 17's fix, with the 100 us ramp and the
+  tester's 1 Mohm, 20 pF driver. Hand runs of the first failing deck (slow_cold sample 1): the 100 us ramp
+  stalled; a 10 us ramp, a 1 ms ramp and a 1 kohm driver ran through.
+- **Not fixed:** notch/fixture.py's EDGE is now 10 us (a tester's pin edge; the driver's 20 us stays), which ran the
+  failing deck through; in the sign-off run of commit 7640550 the same stall then stopped the nominal testmode
+  and testmode_exit runs at slow_cold and one tt sample of testmode_vin20. The stall moves with the edge's
+  shape and is not removed by it. Hand runs of the slow_cold testmode deck: with g3's steering cascode's gate
+  held at 0, or with tmsw's inverter held, it ran through; 1 or 5 pF on ibias, or 0.2 pF on c3b, did not
+  help. The runs that stop are listed in signoff/pending; the cause is the next issue's first item.
+- **The same stall without a tm edge:** adc_load at slow_cold (commit 7640550) stopped 0.6 ms into its run at
+  node ibf, the fixed-load instance's ibias; the power-up needed steps of 10 us at slow_cold (entry 12). Every
+  stall seen with the redesigned bias is at slow_cold or on a tm edge, and at an ibias node, the cascodes' gate
+  over the input's diode-connected cascode stack.
