@@ -1,5 +1,5 @@
 * ota: g1 and g2 of the notch. Five-transistor OTA in weak inversion: PMOS pair, NMOS mirror, PMOS tail.
-* Gm = I_tail / (2 n U_T): 9 nS at a 0.54 nA tail (the tail unit of bias at mid code, tt).
+* Gm = I_tail / (2 n U_T): 9 nS at a 0.58 nA tail (the tail unit of bias at mid code, tt; n is about 1.23 with the pair's well on its tail).
 * inp is the input on the mirror's diode side (non-inverting); out sinks/sources Gm (inp - inn).
 * Sizes come from sizing/size.py (architecture.md, "Blocks"; docs/failures.md, "NMOS leakage").
 .subckt ota inp inn out vbp vdd vss
