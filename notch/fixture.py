@@ -70,10 +70,12 @@ def start(vdd, code=None, save="v(out)"):
 T_SWITCH = 0.02   # s: settled normal mode before tm rises
 T_END = 0.32      # s: room for about 15 periods after the switch
 EDGE = 10e-6      # s: the tm ramp and the input step, together; tm then passes the driver in circuit(). 100 us
-                  # stalled the step control at ibias in most slow_cold samples with vin 20 mV from vcm (docs/failures.md, entry 20)
+                  # stalled the step control at ibias in most slow_cold samples with vin 20 mV from vcm; 10 us stalls
+                  # too, in other runs (the nominal slow_cold entry): not a fix (docs/failures.md, entry 20)
 FALL = 10e-6      # s: tm's fall ramp when the tester leaves test mode, then the same driver (the pin falls with its
                   # 20 us time constant). The step control stalled where the pin passed about 0.45 to 0.55 V with a
-                  # 100 us ramp (tt, slow_cold) and a 1 ms ramp (slow_cold); 10 us ran through at both (hand runs)
+                  # 100 us ramp (tt, slow_cold) and a 1 ms ramp (slow_cold); 10 us ran through at both (hand runs,
+                  # first steering); with the redesigned bias the slow_cold exit stalls again (entry 20)
 TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
 
 
