@@ -39,6 +39,9 @@ vrst  rst  0 pulse(1 0 {1m - 20u} 10n 10n 90u 1m)   ; off from 20 us before to 7
 + v(xfix.vbpb)={vdd-0.35} v(xfix.xbias.dref)={vdd-0.35} v(xfix.cc)=0.3
 + v(ibs)=0.6 v(xsw.xbias.ni)=0.3 v(xsw.xbias.nt)=0.25 v(xsw.vbp)={vdd-0.35} v(xsw.vbp3)={vdd-0.5}
 + v(xsw.vbpb)={vdd-0.35} v(xsw.xbias.dref)={vdd-0.35} v(xsw.cc)=0.3
+* abstol 1e-14 A and 1 fF from every node to ground (cshunt), as the test-mode transients: without them the step
+* control stalled at slow_cold 0.6 ms into the run (docs/failures.md, entry 21).
+.option abstol=1e-14 cshunt=1e-15
 .control
 set num_threads=1
 save v(outf) v(outs) v(sadc) v(xfix.y) v(xsw.y)

@@ -4,9 +4,8 @@
 * supply; mid code, normal mode. Prints out's level at 150 ms against vin (vout_err_mv: the part's offset
 * at that corner), the time after which out stays within 1 mV of its final level, and g1's tail current
 * at the end. abstol 1e-14 A: with the default 1 pA the step stalled during the ramp at slow_cold, as at
-* the test-mode edge (docs/failures.md, entries 7 and 10). Steps of 10 us at most: with the default, the
-* step stalled at ibias 0.2 ms after the ramp at slow_cold, where vbp3 settles within 15 mV of ibias, the
-* gate of g3's copies' cascodes (docs/failures.md, entry 12).
+* the test-mode edge (docs/failures.md, entries 7 and 10). cshunt 1 fF from every node to ground: without it
+* the step stalled at slow_cold 0.2 ms after the ramp, where the OTAs' mirror stacks turn on (entries 12, 21).
 .include ../cells/notch.sp
 * vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 pwl(0 0 1m {vdd})
@@ -21,11 +20,11 @@ vt0  t0  0 0
 vtm  tm  0 0                     ; normal mode
 xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
 cadc out 0 2p
-.option abstol=1e-14
+.option abstol=1e-14 cshunt=1e-15
 .control
 set num_threads=1
 save v(out) @n.xdut.xg1.xmt.nsg13_lv_pmos[ids]
-tran 100u 150m 0 10u
+tran 100u 150m
 meas tran vout_end avg v(out) from=140m to=150m
 let err = abs(v(out) - vout_end)
 meas tran t_last_out when err=1m fall=last

@@ -77,6 +77,12 @@ FALL = 10e-6      # s: tm's fall ramp when the tester leaves test mode, then the
                   # 100 us ramp (tt, slow_cold) and a 1 ms ramp (slow_cold); 10 us ran through at both (hand runs,
                   # first steering); with the redesigned bias the slow_cold exit stalls again (entry 20)
 TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
+# The transients' options. abstol 1e-14 A: the test-mode branches carry 30 pA, and with the default 1 pA the step
+# control stalled at the tm edge (docs/failures.md, entry 7). cshunt 1 fF from every node to ground, less than the
+# wiring of any drawn node: without it the step control stalled where nodes with no capacitance of their own (the
+# devices' internal nodes, the mirror stacks' inner nodes) moved fast, at the tm edge, the power-up and the ADC's
+# switched load (docs/failures.md, entry 21).
+TRAN_OPTIONS = ".option abstol=1e-14 cshunt=1e-15\n"
 
 
 def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END, t_fall=None):
@@ -92,9 +98,7 @@ def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END, t_fall=None)
     before, after = f"{{vcm+{vin_dc:.6g}}}", f"{{vcm+{vin_dc + step:.6g}}}"
     vin, tm = f"pwl(0 {before} {t0} {before} {t1} {after})", f"pwl(0 0 {t0} 0 {t1} {{vdd}}"
     tm += f" {t_fall:.9g} {{vdd}} {t_fall + FALL:.9g} 0)" if t_fall is not None else ")"
-    # abstol 1e-14 A for this transient only: the test-mode branches carry 30 pA, and with the default 1 pA
-    # the step control stalled at the tm edge (docs/failures.md, entry 7).
-    control = ".option abstol=1e-14\n" + start(setting.vdd, code, f"v(out) {TAIL3}")
+    control = TRAN_OPTIONS + start(setting.vdd, code, f"v(out) {TAIL3}")
     control += f"tran 20u {t_end} 0 50u\n"
     control += f"meas tran v_settled avg v(out) from={t0 - 5e-3} to={t0}\n"
     control += f"meas tran i3_normal avg {TAIL3} from={t0 - 5e-3} to={t0}\n"
