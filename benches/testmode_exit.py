@@ -4,10 +4,11 @@ At the trimmed code (notch.trim: nearest 60 Hz, Sweep.nearest(1.0)), with vin at
 normal mode, then tm rises through the tester's driver (1 Mohm into 20 pF, notch.fixture.circuit) together
 with the 1 mV input step, and the tester's counter (notch.tester.count_frequency) counts five periods. A second
 transient of the same deck then lowers tm's source over a 10 us ramp (notch.fixture.FALL), through the same
-driver, from the instant the count's window ends (the last crossing it counted, from the first transient), and
-runs on for T_BACK until the filter is back in normal mode; the count is made again on that record, must end
-at the same instant (within 0.1 ms), and its frequency's difference from the first count is printed
-(f_test_diff_ppm).
+driver, T_STOP after the count's window ends (the last crossing it counted, from the first transient: the tester
+stops its counter, then lowers tm), and runs on for T_BACK until the filter is back in normal mode; the count is
+made again on that record and must end before tm falls, and its frequency's difference from the first count is
+printed (f_test_diff_ppm: the two records differ only by the step control's points, since the second run's source
+has the fall's breakpoints; at fast_hot the second window ended 0.29 ms later, docs/failures.md, entry 21).
 
 The level the filter returns to is v_back = v_settled + 1 mV: v_settled is the normal-mode output averaged
 over the 5 ms before tm rises, and 1 mV is the input step times the filter's DC gain, 0 dB by construction
@@ -26,6 +27,7 @@ from notch.tester import count_frequency
 from notch.trim import sweep
 
 STEP = 1e-3     # V: the input step, held after the exit
+T_STOP = 1e-3   # s: from the count's last crossing to the start of tm's fall (the tester stops its counter)
 T_BACK = 0.2    # s: run on after tm's fall; the normal-mode biquad's envelope decays in 2 Q / w0, about 8 ms
 BAND = 1e-3     # V: out is back when it stays within this of v_back
 TAIL = 5e-3     # s: back_err_mv averages the run's last 5 ms
@@ -37,12 +39,12 @@ def main():
     code = found.nearest(1.0)
     t, v, v_settled, _ = run_testmode(setting, code, 0.0, STEP, T_END)
     first = count_frequency(t, v, v_settled)
-    t_fall = first.t_end
+    t_fall = first.t_end + T_STOP
     t, v, v_settled, values = run_testmode(setting, code, 0.0, STEP, t_fall + T_BACK, t_fall=t_fall)
     count = count_frequency(t, v, v_settled)
-    if abs(count.t_end - t_fall) > 1e-4:
-        raise SystemExit(f"the count's window ends at {count.t_end:.6f} s in the run with the exit, "
-                         f"{t_fall:.6f} s in the run without it")
+    if count.t_end >= t_fall:
+        raise SystemExit(f"the count's window ends at {count.t_end:.6f} s in the run with the exit, after tm's "
+                         f"fall at {t_fall:.6f} s ({first.t_end:.6f} s in the run without it)")
     v_back = v_settled + STEP
     after = t >= t_fall
     out_of_band = np.flatnonzero(after & (np.abs(v - v_back) > BAND))

@@ -7,7 +7,7 @@
 *   p2 = gm6 / (2 pi CL), gm6 = 12 iptat / (n U_T) = 7.1 uS, CL = 2 pF  -> 570 kHz; RHP zero gm6 / (2 pi Cc) = 610 kHz
 *   slew: up 12 iptat / CL = 120 mV/us (the load), internal 2 iptat / Cc = 22 mV/us; down, the common source is not limited
 *   supply current 14 iptat = 280 nA at tt (architecture.md, "Blocks", buf: <= 300 nA).
-* The ADC's sampling capacitor (design-review R8; benches/adc_load.sp): 2 pF reset to vss and connected for
+* The ADC's sampling capacitor (design-review R8; benches/adc_load.py): 2 pF reset to vss and connected for
 * 50 us pulls out down by most of 0.4 V at the window's start. The load's 12 iptat brings it back up in about
 * 0.35 V / (120 mV/us) = 2.9 us (the first cut's 4 iptat took three times that; its internal slew and settling
 * time constant were twice as long), then the loop settles with tau = 1 / (2 pi UGF) = 3 us. The first cut left

@@ -15,12 +15,16 @@ def bits(code):
     return [(code >> k) & 1 for k in range(5)]
 
 
-def circuit(vin="dc {vcm}", tm="0", nodeset=True):
+FIXED_LOAD = "cadc out 0 2p\n"  # the ADC's input as a fixed 2 pF (architecture.md, "Ports")
+
+
+def circuit(vin="dc {vcm}", tm="0", nodeset=True, load=FIXED_LOAD):
     """The IP in its bench. Pins t0..t4 start at code 16 (parameters b0..b4); set_code alters their
     sources. tm and vin take source specifications; tm reaches its pin through the tester's driver, 1 Mohm
     into 20 pF (a 20 us time constant: a smooth edge, docs/failures.md, entry 9); vdd and iptat come from
     the corner. With nodeset, the operating point's search starts at the settled levels of n1, y, out and the
-    bias chain's nodes (benches/nodeset.sp; docs/failures.md, entries 6 and 11)."""
+    bias chain's nodes (benches/nodeset.sp; docs/failures.md, entries 6 and 11). load: the elements on out
+    (default the fixed 2 pF)."""
     return f"""\
 .param vcm={VCM} b0=0 b1=0 b2=0 b3=0 b4=1
 vdd  vdd 0 {{vdd}}
@@ -36,23 +40,22 @@ vtm  tmd 0 {tm}
 rtm  tmd tm 1meg
 ctm  tm 0 20p
 xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
-cadc out 0 2p
-""" + (NODESET if nodeset else "")
+""" + load + (NODESET if nodeset else "")
 
 
 NODESET = (Path(__file__).resolve().parent.parent / "benches/nodeset.sp").read_text()  # shared with the decks
 
 
-def run(setting, name, vin, control, tm="0"):
+def run(setting, name, vin, control, tm="0", load=FIXED_LOAD):
     """Run circuit(vin, tm) followed by `control` and return its values. The operating point's search
     starts from the nodeset; where all of ngspice's methods fail from there, the same deck runs once more
     from ngspice's own start, and a second failure stands (docs/failures.md, entry 6). Both starts seek the
     same operating point; neither changes the circuit. A second start adds one to setting.op_retries."""
     try:
-        return setting.run(name, circuit(vin, tm, nodeset=True) + control)
+        return setting.run(name, circuit(vin, tm, nodeset=True, load=load) + control)
     except OperatingPointError:
         setting.op_retries += 1
-        return setting.run(f"{name}_nonodeset", circuit(vin, tm, nodeset=False) + control)
+        return setting.run(f"{name}_nonodeset", circuit(vin, tm, nodeset=False, load=load) + control)
 
 
 def set_code(code, vdd):

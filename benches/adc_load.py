@@ -1,0 +1,58 @@
+"""Command bench adc_load: the IP driving the ADC's switched 2 pF input against the same IP into a fixed 2 pF
+(design-review R8). Two runs of notch.fixture's circuit, identical but for the load on out:
+- fixed: out into 2 pF, the reference;
+- switched: the ADC's input, 2 pF reset to vss and connected to out through 1 kohm for a 50 us acquisition
+  window once every 1 ms. Window k (k = 1, 2, ...): reset opens at k ms - 20 us, acquisition from k ms to
+  k ms + 50 us, reset closes again at k ms + 70 us. The sample is the capacitor's voltage at the window's end.
+Mid code 16, normal mode, vin = vcm + a 10 Hz sine of 50 mV pk-pk (the port's full signal). Both runs are
+deterministic and share every element but the load, so the fixed run is the switched run's reference.
+(One deck with both instances found no operating point at slow_cold, docs/failures.md, entry 21.)
+
+Prints err_uv: the signed worst of sample - fixed output at the ends of 10 windows spread over one period of
+the 10 Hz signal (51, 61, ..., 141 ms), after 50 ms of windows for the filter to settle (its slowest time
+constant is about 8 ms); err_y_uv, node y's part of it in the same window; each window's error; op_retries.
+1 LSB of 12 bits over 1.2 V is 293 uV."""
+
+from notch.fixture import FIXED_LOAD, TRAN_OPTIONS, run, start
+from notch.spice import Setting
+
+VIN = "sin({vcm} 0.025 10)"            # 50 mV pk-pk at 10 Hz about vcm
+ENDS = [51e-3 + k * 10e-3 + 50e-6 for k in range(10)]   # the windows' ends (s)
+ADC = """\
+cadc  sadc 0 2p                  ; sampling capacitor
+sacq  out sadc acq 0 swacq       ; acquisition switch: 1 kohm on
+srst  sadc 0 rst 0 swrst         ; reset switch to vss
+vacq  acq 0 pulse(0 1 1m 10n 10n 50u 1m)            ; on from 1 ms to 1.05 ms, every 1 ms
+vrst  rst 0 pulse(1 0 {1m - 20u} 10n 10n 90u 1m)    ; off from 20 us before to 70 us after each window's start
+.model swacq sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.model swrst sw vt=0.5 vh=0.1 ron=1k roff=1e15
+"""
+
+
+def levels(setting, name, node, load=FIXED_LOAD):
+    """node's and y's voltages at the windows' ends, from one 142 ms transient."""
+    control = TRAN_OPTIONS + start(setting.vdd, save=f"{node} v(xdut.y)") + "tran 1u 142m 0 20u\n"
+    for k, t in enumerate(ENDS):
+        control += f"meas tran v{k} find {node} at={t:.9g}\nmeas tran y{k} find v(xdut.y) at={t:.9g}\n"
+    values = run(setting, name, VIN, control + ".endc", load=load)
+    missing = [key for k in range(len(ENDS)) for key in (f"v{k}", f"y{k}") if key not in values]
+    if missing:
+        raise RuntimeError(f"{name}: the measures {', '.join(missing)} found nothing")
+    return [values[f"v{k}"] for k in range(len(ENDS))], [values[f"y{k}"] for k in range(len(ENDS))]
+
+
+def main():
+    setting = Setting.from_environment()
+    fixed, y_fixed = levels(setting, "adc_fixed", "v(out)")
+    sampled, y_sampled = levels(setting, "adc_switched", "v(sadc)", ADC)
+    errors = [(1e6 * (s - f), 1e6 * (ys - yf)) for s, f, ys, yf in zip(sampled, fixed, y_sampled, y_fixed)]
+    for t, (e, ey) in zip(ENDS, errors):
+        print(f"window ending at {1e3 * t:.2f} ms: sample - fixed output {e:+.2f} uV, of which node y {ey:+.2f} uV")
+    worst, worst_y = max(errors, key=lambda pair: abs(pair[0]))
+    print(f"err_uv = {worst:.4g}")
+    print(f"err_y_uv = {worst_y:.4g}")
+    print(f"op_retries = {setting.op_retries}")
+
+
+if __name__ == "__main__":
+    main()
