@@ -44,6 +44,7 @@ layout: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota.gds docs/plots/layout_ota.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/buf.gds docs/plots/layout_buf.png 640 512
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/bias.gds docs/plots/layout_bias.png 720 500
 
 records:
 	signoff sim signoff/notch.toml vcm_ac powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records

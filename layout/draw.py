@@ -536,7 +536,330 @@ def ota_d(lib):
     return c
 
 
-CELLS = {"ota": ota, "ota_d": ota_d, "buf": buf}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
+def bias(lib):
+    """cells/bias.sp: the PTAT input, the trim DAC and the PMOS references, as unit arrays of separate devices.
+    From the bottom: the NMOS unit arrays (rows of two W 1 L 100 gates in series, each row one nunit) with the
+    cascodes beside their drain column; vbp3's diode (rows of W 0.3 L 200); the trim DAC's 143 PMOS units and their
+    reference in one mirror-symmetric row of W 1 L 20 columns, its seven drain tracks above it; vbp's diode (W 2 L 20)
+    and vbpb's beside it, on those tracks, and the DAC's switches and dumps at the tracks' right end. Every array
+    has a dummy at each end whose terminals all sit on the array's gate net (LVS drops it). The PMOS arrays share
+    one n-well on vdd; Metal3 carries the columns and long lines, Metal1 and Metal2 the short ones."""
+    c = lib.new_cell("bias")
+    # ---- every array's unit count (cells/bias.sp); a count changes here, in one line, and the drawing follows -----
+    N_IN = {"ni": 4, "cr": 4, "cb": 4}                       # xin, xcr, xcb: input diode and its two copies (nunit)
+    N_T = {"nt": 9, "cp": 9, "c3a": 1, "c3b": 7}             # xnt (I_t diode), xcp, xc3a, xc3b: its copies (nunit)
+    N_TRIM = {"dref": 64, "nt": 48, "d0": 1, "d1": 2, "d2": 4, "d3": 8, "d4": 16}   # xpr*, xpf*, xpb*: W 1 L 20
+    N_VBP = 34                                               # vbp's diode, ota tail units W 2 L 20 (xpt1..xpt10)
+    N_VBP3 = 68                                              # vbp3's diode, ota_d tail units W 0.3 L 200 (xp31..xp39)
+    CASC = [("ibias", "ibias", "ni", 4.5), ("dref", "ibias", "cr", 4.5), ("vbpb", "ibias", "cb", 4.5),  # xkin xkr xkb
+            ("vbp", "ibias", "cp", 4.5), ("vbp3", "ibias", "c3a", 0.5), ("vbp3", "ibias", "c3b", 3.5),  # xkp xk3a xk3b
+            ("vdd", "tm", "c3b", 3.5)]                       # xk3t: drain, gate, source, W of ncas's four elements
+
+    def spread(counts):
+        """Units in a mirror-symmetric order: each net's pairs spread evenly from the centre out, an odd unit at the
+        centre (two nets' odd units as the centre pair, any others as a mixed pair, one unit each side)."""
+        odd = [n for n, k in counts.items() if k % 2]
+        centre = odd[:1] if sum(counts.values()) % 2 else odd[:2]
+        rest = odd[len(centre):]
+        pairs = [(n, n, k // 2) for n, k in counts.items() if k // 2] + [(a, b, 1) for a, b in zip(rest[::2], rest[1::2])]
+        order = sorted(((i + 0.5) / k, m, a, b) for m, (a, b, k) in enumerate(pairs) for i in range(k))
+        return [o[2] for o in reversed(order)] + centre + [o[3] for o in order]
+
+    def tie(x0, y0, x1, y1, p, cy=None):
+        """A substrate (p, under pSD) or n-well tie strip with its contacts (only within cy, if given) and Metal1."""
+        box(c, ACTIV, x0, y0, x1, y1)
+        cx0, cy0, cx1, cy1 = (x0, y0, x1, y1) if cy is None else (x0, cy[0], x1, cy[1])
+        ix, iy = (0.17, 0.07) if x1 - x0 < 1 else (0.07, 0.17)
+        cuts(c, CONT, cx0 + ix, cy0 + iy, cx1 - ix, cy1 - iy)
+        box(c, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+        if p:
+            box(c, PSD, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    def stack(x, y, v1=True):
+        """Via1 (on the caller's Metal1) and Via2 at (x, y) onto a Metal3 line; without v1, from the caller's Metal2."""
+        if v1:                                                 # a Metal2 pad of the minimum area between the vias
+            via1(c, x, y)
+            box(c, METAL2, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        box(c, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(c, METAL3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def m3(x0, y0, x1, y1):
+        box(c, METAL3, min(x0, x1) - 0.15, min(y0, y1) - 0.15, max(x0, x1) + 0.15, max(y0, y1) + 0.15)
+
+    # ---- NMOS unit arrays: each row one nunit (drain | gate L 100 | 0.18 um | gate L 100 | vss), W 1 um -------------
+    # Two groups on their own gate sheets, ni (the input diode and its copies) and nt (I_t's), each in a
+    # mirror-symmetric order with a dummy row at each end (all terminals on the gate net, its gates joined over the
+    # middle diffusion) and contacted beyond it. Drains go left on Metal1 to seven Metal3 columns, sources right to
+    # a vss bar; substrate ties run under, between and over the groups (every gate within 10 um of one) and up the
+    # right side. The cascodes sit left of the columns, their sources on Metal2 between the rows' vias.
+    P, XR, XS = 1.4, 201.38, 201.08                          # row pitch, row end, source contacts' centre
+    TRK = {"ni": -0.9, "cr": -1.5, "cb": -2.1, "nt": -2.7, "cp": -3.3, "c3a": -3.9, "c3b": -4.5}
+    vias = {n: [] for n in TRK}                               # each column's via heights
+    gaps = []                                                 # heights between two rows' vias (free on Metal2)
+
+    def ngroup(y0, gate, seq):
+        rows = [gate] + seq + [gate]
+        yt = y0 + P * (len(rows) - 1) + 1.0                   # top of the last row
+        for r, net in enumerate(rows):
+            y = y0 + P * r
+            box(c, ACTIV, 0, y, XR, y + 1.0)
+            for xc in (0.3, XS):
+                cuts(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + 0.93)
+            box(c, METAL1, TRK[net] - 0.15, y + 0.02, 0.45, y + 0.98)
+            stack(TRK[net], y + 0.5)
+            vias[net].append(y + 0.5)
+            if r < len(rows) - 1:
+                gaps.append(y + 1.2)
+        box(c, GATPOLY, 0.6, y0 - 0.37, 100.6, yt + 0.37)     # upper elements (xa)
+        box(c, GATPOLY, 100.78, y0 - 0.37, 200.78, yt + 0.37)  # lower elements (xb)
+        for yd, s in ((y0, -1), (yt, 1)):                      # dummies: one gate over the whole row, contacted outside
+            yc = yd + s * 0.22                                  # the poly contacts' centre, 0.14 from the row
+            box(c, GATPOLY, 0.6, min(yd - s * 1.18, yd + s * 0.37), 200.78, max(yd - s * 1.18, yd + s * 0.37))
+            for xc in (1.0, 200.3):
+                box(c, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+            box(c, METAL1, 0.15, yc - 0.13, 1.13, yc + 0.13)
+            box(c, METAL1, 200.17, yc - 0.13, XS + 0.13, yc + 0.13)
+            box(c, METAL1, 0.15, min(yc - 0.13, yd - s * 0.5), 0.45, max(yc + 0.13, yd - s * 0.5))
+            box(c, METAL1, XS - 0.13, min(yc - 0.13, yd - s * 0.98), XS + 0.13, max(yc + 0.13, yd - s * 0.98))
+        box(c, METAL1, XS - 0.13, y0 + P + 0.02, 202.35, yt - P - 0.02)   # vss: the real rows' sources
+        return yt
+
+    t0 = 0.0
+    tie(-0.3, t0, 202.3, t0 + 0.5, True)
+    top_ni = ngroup(t0 + 1.2, "ni", spread(N_IN))
+    t1 = top_ni + 0.7
+    tie(-0.3, t1, 202.3, t1 + 0.5, True)
+    top_nt = ngroup(t1 + 1.2, "nt", spread(N_T))
+    t2 = top_nt + 0.7
+    tie(-0.3, t2, 202.3, t2 + 0.5, True)
+    for ya, yb in ((t0 + 0.5, t1), (t1 + 0.5, t2)):            # the right-hand column between the strips
+        tie(201.8, ya, 202.3, yb, True, (ya + 0.2, yb - 0.2))
+
+    # cascodes (ncas: four minimum gates in series on one island, W as listed), stacked left of the columns
+    XC = -9.0
+    lines = {"vbp3": -11.0, "dref": -11.6, "vbpb": -12.2, "vbp": -12.8, "vdd": -13.4}   # Metal3 lines up the left
+    low = {}                                                   # each line's lowest via
+    ibias_y = []
+    y_min = 0.0
+    for d, g, s, w in CASC:
+        yj = min(v for v in gaps if v - w / 2 >= y_min)
+        y = snap(yj - w / 2)
+        y_min = y + w + 0.95
+        box(c, ACTIV, XC, y, XC + 2.26, y + w)
+        for xc in (XC + 0.3, XC + 1.96):
+            cuts(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + w - 0.07)
+        for i in range(4):
+            box(c, GATPOLY, XC + 0.6 + 0.31 * i, y - 0.18, XC + 0.73 + 0.31 * i, y + w + 0.3)
+        box(c, GATPOLY, XC + 0.6, y + w + 0.25, XC + 1.66, y + w + 0.55)
+        box(c, CONT, XC + 1.05, y + w + 0.32, XC + 1.21, y + w + 0.48)
+        if g == "ibias":
+            box(c, METAL1, -10.15, y + w + 0.27, XC + 1.31, y + w + 0.53)
+            via1(c, -10.0, y + w + 0.4)
+            ibias_y.append(y + w + 0.4)
+        else:                                                  # xk3t: its gate is the tm pin
+            box(c, METAL1, XC + 0.95, y + w + 0.27, XC + 1.31, y + w + 0.53)
+            port(c, "tm", METAL1, XC + 1.13, y + w + 0.4)
+        xd = -10.0 if d == "ibias" else lines[d]
+        box(c, METAL1, xd - 0.15, y + 0.02, XC + 0.45, y + w - 0.02)
+        if d == "ibias":
+            via1(c, xd, y + w / 2)
+            ibias_y.append(y + w / 2)
+        else:
+            stack(xd, y + w / 2)
+            low[d] = min(low.get(d, 1e9), y + w / 2)
+        box(c, METAL1, XC + 1.81, min(y + 0.02, yj - 0.145), -5.85, max(y + w - 0.02, yj + 0.145))
+        via1(c, -6.0, yj)
+        box(c, METAL2, -6.15, yj - 0.15, TRK[s] + 0.15, yj + 0.15)
+        stack(TRK[s], yj, False)
+        vias[s].append(yj)
+    box(c, METAL2, -10.15, min(ibias_y) - 0.25, -9.85, max(ibias_y) + 0.25)
+    port(c, "ibias", METAL2, -10.0, max(ibias_y))
+
+    # ---- vbp3's diode: N_VBP3 rows W 0.3 L 200 at a 0.55 um pitch and a dummy at each end, in the n-well (vdd) ------
+    yw = t2 + 1.2                                              # n-well's lower edge
+    tie(0.0, yw + 0.3, 202.3, yw + 0.8, False)
+    box(c, METAL1, -13.55, yw + 0.25, 0.0, yw + 0.85)          # vdd: to xk3t's line
+    stack(lines["vdd"], yw + 0.55)
+    m3(lines["vdd"], low["vdd"], lines["vdd"], yw + 0.55)
+    y2 = yw + 1.5
+    n2 = N_VBP3 + 2
+    y2t = y2 + 0.55 * (n2 - 1) + 0.3
+    for r in range(n2):
+        y = y2 + 0.55 * r
+        box(c, ACTIV, 0, y, 201.2, y + 0.3)
+        for xc in (0.3, 200.9):
+            box(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + 0.23)
+    box(c, GATPOLY, 0.6, y2 - 0.37, 200.6, y2t + 0.37)
+    for yc in (y2 - 0.22, y2t + 0.22):
+        for xc in (1.0, 200.2):
+            box(c, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+        box(c, METAL1, 0.15, yc - 0.13, 1.13, yc + 0.13)
+        box(c, METAL1, 200.07, yc - 0.13, 201.03, yc + 0.13)
+    box(c, METAL1, 0.15, y2 - 0.35, 0.45, y2t + 0.35)          # vbp3: drains, gate and dummies
+    box(c, METAL1, 200.77, y2 - 0.35, 201.03, y2 + 0.28)       # dummies' sources to their gate contacts
+    box(c, METAL1, 200.77, y2t - 0.28, 201.03, y2t + 0.35)
+    box(c, METAL1, 200.77, y2 + 0.57, 202.35, y2t - 0.57)      # vdd: the real rows' sources
+    box(c, PSD, -0.3, y2 - 0.4, 201.5, y2t + 0.4)
+    yj = snap((y2 + y2t) / 2)
+    box(c, METAL1, lines["vbp3"] - 0.15, yj - 0.13, 0.45, yj + 0.13)
+    stack(lines["vbp3"], yj)
+    m3(lines["vbp3"], low["vbp3"], lines["vbp3"], yj)
+    port(c, "vbp3", METAL1, 0.3, yj)
+    port(c, "vdd", METAL1, 201.8, y2 + 2.0)
+    t3 = y2t + 0.7
+    tie(0.0, t3, 202.3, t3 + 0.5, False)
+
+    # ---- trim DAC: the reference and every unit in one row of W 1 L 20 columns, mirror-symmetric ------------------
+    # spread() puts bit 0 in the middle and spreads the reference's, the fixed part's and each bit's pairs evenly
+    # from there outwards, so every net's centroid is the row's centre. Sources (vdd) below, drains above: Metal1
+    # to Via1, a Metal2 stub up over the n-well tie to the net's Metal3 track.
+    Y3 = t3 + 1.15
+    X3, p3 = 3.0, 1.35
+    nets3 = ["dref"] + spread(N_TRIM) + ["dref"]
+    xs3 = [X3 + p3 * i for i in range(len(nets3))]
+    TR3 = {n: Y3 + 23.0 + 0.6 * k for k, n in enumerate(("nt", "dref", "d0", "d1", "d2", "d3", "d4"))}
+    span = {n: [] for n in TR3}
+    for x, net in zip(xs3, nets3):
+        box(c, ACTIV, x, Y3, x + 1.0, Y3 + 21.2)
+        cuts(c, CONT, x + 0.07, Y3 + 0.22, x + 0.93, Y3 + 0.38)
+        cuts(c, CONT, x + 0.07, Y3 + 20.82, x + 0.93, Y3 + 20.98)
+        box(c, METAL1, x + 0.02, Y3 + 20.77, x + 0.98, Y3 + 21.03)
+        via1(c, x + 0.5, Y3 + 20.9)
+        box(c, METAL2, x + 0.35, Y3 + 20.75, x + 0.65, TR3[net] + 0.25)
+        stack(x + 0.5, TR3[net], False)
+        span[net].append(x + 0.5)
+    xe3 = xs3[-1] + 1.0
+
+    def sheet(x0, x1, y0, w):
+        """A gate sheet over a row of columns from x0 to x1 (Activ from y0, gate from y0 + 0.6 to y0 + 20.6), and its
+        end columns as dummies: drain, source and gate joined by a Metal1 line outside each, over two poly contacts."""
+        box(c, GATPOLY, x0 - 0.37, y0 + 0.6, x1 + 0.37, y0 + 20.6)
+        for xa, xl in ((x0, x0 - 0.22), (x1 - w, x1 + 0.22)):
+            for yc in (y0 + 1.08, y0 + 20.28):
+                box(c, CONT, xl - 0.08, yc - 0.08, xl + 0.08, yc + 0.08)
+            box(c, METAL1, xl - 0.13, y0 + 0.17, xl + 0.13, y0 + 21.03)
+            box(c, METAL1, min(xl - 0.13, xa + 0.02), y0 + 0.17, max(xl + 0.13, xa + w - 0.02), y0 + 0.43)
+            box(c, METAL1, min(xl - 0.13, xa + 0.02), y0 + 20.77, max(xl + 0.13, xa + w - 0.02), y0 + 21.03)
+
+    sheet(X3, xe3, Y3, 1.0)
+    box(c, METAL1, xs3[1] + 0.02, t3 + 0.5, xs3[-2] + 0.98, Y3 + 0.43)   # vdd: the units' sources to the tie below
+    box(c, PSD, X3 - 0.45, Y3 - 0.3, xe3 + 0.45, Y3 + 21.5)
+    t4 = Y3 + 21.8                                             # n-well tie over the drains (vdd), under vbp's diode
+    tie(0.0, t4, 202.3, t4 + 0.5, False)
+    for ya, yb in ((yw + 0.8, t3), (t3 + 0.5, t4)):            # the right-hand column, vdd
+        tie(201.8, ya, 202.3, yb, False, (ya + 0.2, yb - 0.2))
+    box(c, NWELL, -0.6, yw, 202.6, t4 + 0.8)
+
+    # ---- vbpb's diode (two W 4 L 2 fingers) and vbp's (N_VBP units W 2 L 20 and two dummies) above the tracks ------
+    YB = t4 + 1.2
+    for x in (2.0, 6.6):
+        box(c, ACTIV, x, YB, x + 4.0, YB + 3.2)
+        cuts(c, CONT, x + 0.07, YB + 0.22, x + 3.93, YB + 0.38)
+        cuts(c, CONT, x + 0.07, YB + 2.82, x + 3.93, YB + 2.98)
+    box(c, GATPOLY, 1.63, YB + 0.6, 10.78, YB + 2.6)
+    box(c, CONT, 1.70, YB + 1.52, 1.86, YB + 1.68)
+    box(c, METAL1, 1.65, YB + 1.47, 1.91, YB + 3.03)           # vbpb: gate to drains
+    box(c, METAL1, 1.65, YB + 2.77, 10.58, YB + 3.03)
+    box(c, METAL1, 2.02, t4 + 0.45, 10.58, YB + 0.43)          # vdd: sources to the tie
+    box(c, METAL1, lines["vbpb"] - 0.15, YB + 1.47, 1.91, YB + 1.73)
+    stack(lines["vbpb"], YB + 1.6)
+    m3(lines["vbpb"], low["vbpb"], lines["vbpb"], YB + 1.6)
+    port(c, "vbpb", METAL1, 6.0, YB + 2.9)
+    X4 = 12.5
+    xs4 = [X4 + 2.4 * i for i in range(N_VBP + 2)]
+    for x in xs4:
+        box(c, ACTIV, x, YB, x + 2.0, YB + 21.2)
+        cuts(c, CONT, x + 0.07, YB + 0.22, x + 1.93, YB + 0.38)
+        cuts(c, CONT, x + 0.07, YB + 20.82, x + 1.93, YB + 20.98)
+    xe4 = xs4[-1] + 2.0
+    sheet(X4, xe4, YB, 2.0)
+    box(c, METAL1, xs4[1] + 0.02, t4 + 0.45, xs4[-2] + 1.98, YB + 0.43)  # vdd: sources to the tie below
+    box(c, METAL1, X4 - 0.35, YB + 20.77, xe4 + 0.35, YB + 21.03)        # vbp: drains
+    via1(c, X4 + 1.0, YB + 20.9)
+    box(c, METAL2, lines["vbp"] - 0.15, YB + 20.75, X4 + 1.15, YB + 21.05)
+    stack(lines["vbp"], YB + 20.9, False)
+    m3(lines["vbp"], low["vbp"], lines["vbp"], YB + 20.9)
+    port(c, "vbp", METAL1, X4 + 40.0, YB + 20.9)
+    box(c, PSD, 1.5, YB - 0.3, xe4 + 0.45, YB + 21.5)
+    tie(1.5, YB + 21.9, xe4 + 0.9, YB + 22.4, False)          # n-well tie over the drains, joined to the one below
+    box(c, METAL1, xe4 + 0.65, t4 + 0.45, xe4 + 0.95, YB + 22.45)
+    box(c, NWELL, -0.6, t4, xe4 + 1.5, YB + 22.7)
+
+    # ---- the DAC's switches (NMOS, nt to d_k, gate t_k) and dumps (PMOS, d_k to vss, gate t_k) ----------------------
+    # Bit k is one island of 2^k minimum fingers (W 0.15 with 0.3 um contact pads), NMOS below and PMOS above on shared
+    # gates; the columns alternate nt / vss (outwards to their buses) and d_k (Metal1 from pad to pad). Each island
+    # starts so that its first d_k column lies between two of the DAC's Metal2 stubs, and drops from there to its
+    # track; nt drops the same way from its bus.
+    N = Y3 + 27.5                                              # switches' channel; the dumps' is 1.6 um above
+    PP = N + 1.6
+    gap3 = lambda x: X3 + 1.175 + p3 * max(0, -(-(x - X3 - 1.175) // p3))   # the first gap between stubs at or after x
+    xi = xe4 + 5.0
+    xb0 = xi
+    drops = []
+    for k in (4, 3, 2, 1, 0):
+        n = 2 ** k
+        xd = gap3(xi + 0.88)
+        x0 = xd - 0.88                                         # the island's left edge; columns at x0 + 0.15 + 0.73 j
+        cols = [x0 + 0.15 + 0.73 * j for j in range(n + 1)]
+        for y, pad in ((N, (N - 0.15, N + 0.15)), (PP, (PP, PP + 0.3))):
+            box(c, ACTIV, x0, y, x0 + 0.3 + 0.73 * n, y + 0.15)
+            for x in cols:
+                box(c, ACTIV, x - 0.15, pad[0], x + 0.15, pad[1])
+                box(c, CONT, x - 0.08, pad[0] + 0.07, x + 0.08, pad[1] - 0.07)
+        for x in cols[:-1]:
+            box(c, GATPOLY, x + 0.3, N - 0.18, x + 0.43, PP + 0.33)
+        box(c, GATPOLY, cols[0] - 0.15, N + 0.55, cols[-2] + 0.43, N + 0.85)
+        box(c, CONT, cols[0] - 0.08, N + 0.62, cols[0] + 0.08, N + 0.78)
+        box(c, METAL1, cols[0] - 0.18, N + 0.57, cols[0] + 0.18, N + 0.83)
+        port(c, f"t{k}", METAL1, cols[0], N + 0.7)
+        for j, x in enumerate(cols):
+            if j % 2:                                          # d_k: switch drain to dump source, Via1 to the bar
+                box(c, METAL1, x - 0.13, N - 0.13, x + 0.13, PP + 0.28)
+                via1(c, x, N + 1.15)
+            else:                                              # nt down to its bus, vss up to its bus
+                box(c, METAL1, x - 0.13, N - 0.75, x + 0.13, N + 0.13)
+                box(c, METAL1, x - 0.13, PP + 0.02, x + 0.13, PP + 0.9)
+        box(c, METAL2, cols[1] - 0.15, N + 1.0, cols[-1 - (n > 1)] + 0.15, N + 1.3)
+        box(c, METAL2, xd - 0.15, TR3[f"d{k}"] - 0.25, xd + 0.15, N + 1.3)
+        stack(xd, TR3[f"d{k}"], False)
+        span[f"d{k}"].append(xd)
+        drops.append(xd)
+        xi = x0 + 0.3 + 0.73 * n + 0.6
+    xb1 = xi - 0.6
+    box(c, METAL1, xb0, N - 0.75, xb1, N - 0.45)               # nt bus
+    xnt = drops[0] + 2 * p3
+    via1(c, xnt, N - 0.6)
+    box(c, METAL2, xnt - 0.15, TR3["nt"] - 0.25, xnt + 0.15, N - 0.45)
+    stack(xnt, TR3["nt"], False)
+    span["nt"] += [xnt, TRK["nt"]]
+    tie(xb0 - 0.5, N - 1.6, xb1 + 0.5, N - 1.1, True)          # substrate tie under the switches
+    box(c, METAL1, xb0, PP + 0.6, xb1 + 1.2, PP + 0.9)         # vss bus over the dumps, down to the tie
+    box(c, METAL1, xb1 + 0.9, N - 1.65, xb1 + 1.2, PP + 0.9)
+    box(c, PSD, xb0 - 0.45, PP - 0.3, xb1 + 0.45, PP + 0.6)
+    box(c, ACTIV, xb0 - 0.2, PP + 1.3, xb1 + 0.2, PP + 1.8)    # the dumps' n-well tie, joined to vbp's tie column
+    cuts(c, CONT, xb0 - 0.13, PP + 1.47, xb1 + 0.13, PP + 1.63)
+    box(c, METAL1, xe4 + 0.65, PP + 1.25, xb1 + 0.25, PP + 1.85)
+    box(c, NWELL, xb0 - 0.5, PP - 0.31, xb1 + 0.5, PP + 2.1)
+    # vss: the switches' tie and bus to the NMOS arrays' top tie, by Metal3 round the right-hand side
+    stack(xb1 + 1.05, PP + 0.75)
+    m3(xb1 + 1.05, PP + 0.75, 204.0, PP + 0.75)
+    box(c, METAL1, 202.3, t2 - 0.05, 204.3, t2 + 0.55)
+    stack(204.0, t2 + 0.25)
+    m3(204.0, t2 + 0.25, 204.0, PP + 0.75)
+    port(c, "vss", METAL1, 202.05, t1 + 0.25)
+
+    # ---- Metal3: the NMOS columns, the trim tracks, dref's line ------------------------------------------------------
+    vias["nt"].append(TR3["nt"])
+    for n, x in TRK.items():
+        m3(x, min(vias[n]), x, max(vias[n]))
+    span["dref"].append(lines["dref"])
+    m3(lines["dref"], low["dref"], lines["dref"], TR3["dref"])
+    for n, y in TR3.items():
+        m3(min(span[n]), y, max(span[n]), y)
+    return c
+
+
+CELLS = {"ota": ota, "ota_d": ota_d, "buf": buf, "bias": bias}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
 
 
 def main():
