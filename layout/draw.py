@@ -557,13 +557,13 @@ def bias(lib):
 
     def spread(counts):
         """Units in a mirror-symmetric order: each net's pairs spread evenly from the centre out, an odd unit at the
-        centre (two nets' odd units as the centre pair, any others as a mixed pair, one unit each side)."""
+        centre (two nets' odd units as the centre pair, any others as mixed pairs next to it, one unit each side)."""
         odd = [n for n, k in counts.items() if k % 2]
         centre = odd[:1] if sum(counts.values()) % 2 else odd[:2]
         rest = odd[len(centre):]
-        pairs = [(n, n, k // 2) for n, k in counts.items() if k // 2] + [(a, b, 1) for a, b in zip(rest[::2], rest[1::2])]
-        order = sorted(((i + 0.5) / k, m, a, b) for m, (a, b, k) in enumerate(pairs) for i in range(k))
-        return [o[2] for o in reversed(order)] + centre + [o[3] for o in order]
+        order = [(a, b) for a, b in zip(rest[::2], rest[1::2])] + [o[2:] for o in sorted(
+            ((i + 0.5) / (k // 2), m, n, n) for m, (n, k) in enumerate(counts.items()) for i in range(k // 2))]
+        return [a for a, b in reversed(order)] + centre + [b for a, b in order]
 
     def tie(x0, y0, x1, y1, p, cy=None):
         """A substrate (p, under pSD) or n-well tie strip with its contacts (only within cy, if given) and Metal1."""
