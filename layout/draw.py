@@ -590,7 +590,7 @@ def bias(lib):
     # Two groups on their own gate sheets, ni (the input diode and its copies) and nt (I_t's), each in a
     # mirror-symmetric order with a dummy row at each end (all terminals on the gate net, its gates joined over the
     # middle diffusion) and contacted beyond it. Drains go left on Metal1 to seven Metal3 columns, sources right to
-    # a vss bar; substrate ties run under, between and over the groups (every gate within 10 um of one) and up the
+    # a vss bar; substrate ties run under, between and over the groups (every row within 20 um of one) and up the
     # right side. The cascodes sit left of the columns, their sources on Metal2 between the rows' vias.
     P, XR, XS = 1.4, 201.38, 201.08                          # row pitch, row end, source contacts' centre
     TRK = {"ni": -0.9, "cr": -1.5, "cb": -2.1, "nt": -2.7, "cp": -3.3, "c3a": -3.9, "c3b": -4.5}
