@@ -8,13 +8,15 @@
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
 # make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode_vin20) at every corner
 # make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_CELL.png (KLayout)
+# make extract    the drawn cells' C-only netlists (signoff extract, Magic) into build/extracted/, which
+#                 signoff/notch.toml's rows simulate
 
 PYTHON ?= python3
 # the Python with KLayout's module (the machine's $PYTHON_EXE), for the layout's picture
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all response test tables size signoff records mismatch plots layout gds clean
+.PHONY: all response test tables size signoff records mismatch plots layout gds extract clean
 
 all: response
 
@@ -30,7 +32,7 @@ tables:
 size: tables
 	$(PYTHON) -m sizing.size
 
-signoff: gds
+signoff: extract
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
@@ -38,6 +40,10 @@ signoff: gds
 
 gds:
 	$(PYTHON) layout/draw.py build/gds
+
+DRAWN = ota ota_d bias buf
+extract: gds
+	@set -e; for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
 
 layout: gds
 	mkdir -p docs/plots

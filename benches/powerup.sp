@@ -2,8 +2,8 @@
 * No block is self-biased: all bias comes from ibias, so there is no second stable state to rule out;
 * the run shows it. vdd, the PTAT input and t4 ramp from 0 in 1 ms from the operating point at zero
 * supply; mid code, normal mode. Prints out's level at 150 ms against vin (vout_err_mv: the part's offset
-* at that corner), the time after which out stays within 1 mV of its final level, and g1's tail current
-* at the end. abstol 1e-14 A: with the default 1 pA the step stalled during the ramp at slow_cold, as at
+* at that corner) and the time after which out stays within 1 mV of its final level (the tails bench
+* gives the tail currents: a deck can't name an extracted cell's devices). abstol 1e-14 A: with the default 1 pA the step stalled during the ramp at slow_cold, as at
 * the test-mode edge (docs/failures.md, entries 7 and 10). cshunt 1 fF from every node to ground: without it
 * the step stalled at slow_cold 0.2 ms after the ramp, where the OTAs' mirror stacks turn on (entries 12, 21).
 .include ../cells/notch.sp
@@ -23,14 +23,12 @@ cadc out 0 2p
 .option abstol=1e-14 cshunt=1e-15
 .control
 set num_threads=1
-save v(out) @n.xdut.xg1.xmt.nsg13_lv_pmos[ids]
+save v(out)
 tran 100u 150m
 meas tran vout_end avg v(out) from=140m to=150m
 let err = abs(v(out) - vout_end)
 meas tran t_last_out when err=1m fall=last
 let vout_err_mv = 1e3 * (vout_end - 0.4)
 let t_settle_ms = 1e3 * t_last_out
-meas tran itail_g1 avg @n.xdut.xg1.xmt.nsg13_lv_pmos[ids] from=140m to=150m
-let itail_g1_pa = 1e12 * abs(itail_g1)
-print vout_err_mv t_settle_ms itail_g1_pa
+print vout_err_mv t_settle_ms
 .endc

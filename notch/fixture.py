@@ -79,7 +79,34 @@ FALL = 10e-6      # s: tm's fall ramp when the tester leaves test mode, then the
                   # 20 us time constant). The step control stalled where the pin passed about 0.45 to 0.55 V with a
                   # 100 us ramp (tt, slow_cold) and a 1 ms ramp (slow_cold); 10 us ran through at both (hand runs,
                   # first steering); with the redesigned bias the slow_cold exit stalls again (entry 20)
-TAIL3 = "@n.xdut.xg3.xmt.nsg13_lv_pmos[ids]"
+
+
+def tail_probe(setting, instance, cell):
+    """The ngspice vector of the tail device's current in xdut.INSTANCE, a CELL (ota or ota_d), as the netlist in
+    use names that device: a PMOS with its gate on vbp between vdd and another net (the schematic's tail unit; an
+    extracted cell's devices are renumbered and may have drain and source swapped, so the sign is the caller's abs;
+    its dummies have drain and source on one net). The first such device of the cell is taken: every tail unit is
+    a copy of the same diode."""
+    import re
+
+    includes = re.compile(r'^\.include\s+"?([^"\n]+?)"?\s*$', flags=re.M | re.I)
+    paths = includes.findall(setting.netlist)
+    for path in paths:
+        text = Path(path).read_text()
+        # signoff's cells file includes the extracted cells' files in turn
+        paths += [str(Path(path).parent / inner) for inner in includes.findall(text)]
+        block = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, flags=re.M | re.S | re.I)
+        if not block:
+            continue
+        for line in block.group(0).splitlines():
+            tokens = line.split()
+            if len(tokens) > 5 and tokens[0][0] in "xX" and tokens[2] == "vbp" and tokens[5] == "sg13_lv_pmos" \
+                    and "vdd" in (tokens[1], tokens[3]) and tokens[1] != tokens[3]:
+                return f"@n.xdut.{instance}.{tokens[0].lower()}.nsg13_lv_pmos[ids]"
+        raise RuntimeError(f"no tail device (gate vbp, source vdd) in {cell} of {path}")
+    raise RuntimeError(f"no subcircuit {cell} in the netlist's files")
+
+
 # The transients' options. abstol 1e-14 A: the test-mode branches carry 30 pA, and with the default 1 pA the step
 # control stalled at the tm edge (docs/failures.md, entry 7). cshunt 1 fF from every node to ground, less than the
 # wiring of any drawn node: without it the step control stalled where nodes with no capacitance of their own (the
@@ -101,15 +128,16 @@ def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END, t_fall=None)
     before, after = f"{{vcm+{vin_dc:.6g}}}", f"{{vcm+{vin_dc + step:.6g}}}"
     vin, tm = f"pwl(0 {before} {t0} {before} {t1} {after})", f"pwl(0 0 {t0} 0 {t1} {{vdd}}"
     tm += f" {t_fall:.9g} {{vdd}} {t_fall + FALL:.9g} 0)" if t_fall is not None else ")"
-    control = TRAN_OPTIONS + start(setting.vdd, code, f"v(out) {TAIL3}")
+    tail3 = tail_probe(setting, "xg3", "ota_d")
+    control = TRAN_OPTIONS + start(setting.vdd, code, f"v(out) {tail3}")
     control += f"tran 20u {t_end} 0 50u\n"
     control += f"meas tran v_settled avg v(out) from={t0 - 5e-3} to={t0}\n"
-    control += f"meas tran i3_normal avg {TAIL3} from={t0 - 5e-3} to={t0}\n"
-    control += f"meas tran i3_test avg {TAIL3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
+    control += f"meas tran i3_normal avg {tail3} from={t0 - 5e-3} to={t0}\n"
+    control += f"meas tran i3_test avg {tail3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
     keys = ["v_settled", "i3_normal", "i3_test"]
     name = f"testmode_code{code}_dc{1e6 * vin_dc:.0f}u_step{1e6 * step:.0f}u"
     if t_fall is not None:
-        control += f"meas tran i3_back avg {TAIL3} from={t_end - 5e-3} to={t_end}\n"
+        control += f"meas tran i3_back avg {tail3} from={t_end - 5e-3} to={t_end}\n"
         keys.append("i3_back")
         name += f"_fall{1e6 * t_fall:.0f}u"
     control += f"wrdata {name}.txt v(out)\n.endc"

@@ -259,3 +259,34 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   node ibf, the fixed-load instance's ibias; the power-up needed steps of 10 us at slow_cold (entry 12). Every
   stall seen with the redesigned bias is at slow_cold or on a tm edge, and at an ibias node, the cascodes' gate
   over the input's diode-connected cascode stack.
+
+## 21. The step control's stall at ibias: nodes with no capacitance of their own
+- **Failed:** the stalls of entries 12, 17 and 20 ("timestep too small", trouble with node ibias or ibf) at the
+  test-mode entry and exit, the power-up and the ADC's switched load, at slow_cold and in some tt samples.
+- **Cause, found by hand runs of the failing decks** (the slow_cold testmode deck of code 21, which stalled 19 us
+  into tm's edge; the slow_cold power-up deck, which stalled 0.21 ms after the ramp): the node ngspice names is not
+  where the trouble is. Dumping every node up to the stall showed, in the power-up, the OTAs' 64-element mirror
+  stacks turning on (their inner nodes moving 0.13 V between the last two points), and at the tm edge tmsw's
+  inverter switching (tmb falling 0.5 V in 2 us) while g3's inputs were pulled. Every node that moved has almost no
+  capacitance: the stacks' inner nodes and the devices' internal nodes (PSP's gp, si and noi). The same decks ran
+  through with the mirror stacks replaced by single long devices (power-up), with the PSP gate current switched
+  off in a copy of the model cards (power-up; not a product change, a test of the cause), and, unchanged, with
+  ngspice's cshunt of 1 fF from every node to ground (both decks; 0.1 fF and 0.01 fF still stalled). Single-device
+  cascodes (all seven ncas stacks, or only g3's steering pair) and cascodes 8 times wider (ibias 70 mV lower) did
+  not remove the power-up's stall: the cascodes were not the cause that entry 12 suspected.
+- **Fix:** the stalling transients (notch/fixture.py TRAN_OPTIONS: testmode, testmode_vin20, testmode_exit, adc_load;
+  benches/powerup.sp) set cshunt 1e-15 F beside abstol 1e-14 A. 1 fF is below the wiring of any drawn node (the
+  extracted cells hold 30 to 2,700 fF of wiring in all). The power-up no longer needs 10 us steps. The AC, noise
+  and operating-point benches, and the tone's transient (it never stalled), are unchanged. `signoff sim signoff/notch.toml testmode testmode_exit powerup
+  --corner tt,slow_cold,fast_hot` (schematic, commit ab5080c): every run went through; the test-mode error
+  -0.467 % (tt), -0.518 % (slow_cold, beyond the locked +-0.5 %), -0.155 % (fast_hot): cshunt moved tt's by
+  -0.009 % (from -0.458 %), through ota_d's mirror node (21 fF, design-review F2).
+- **Also met on the way:**
+  - adc_load's deck with both instances (the fixed and the switched load) found no operating point at slow_cold
+    (Newton, gmin and source stepping failed; its transient start then failed too), while each instance alone in
+    notch.fixture's circuit converges. adc_load is now a command bench (benches/adc_load.py) of two runs that
+    differ only by the load.
+  - testmode_exit at fast_hot: the run with the exit counted its window 0.29 ms later than the run without it
+    (the second run's source has the fall's breakpoints, so the step control's points differ), past the bench's
+    0.1 ms agreement. The bench now lowers tm 1 ms after the count's window (the tester stops its counter first)
+    and requires the second count to end before tm falls.
