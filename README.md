@@ -9,9 +9,10 @@ figure: at least 20 dB at 60 Hz after trim, at every corner and under mismatch.
 
 Status: the whole circuit as transistors, its bias chain redesigned for matching and supply (issue 6, Part
 A; design-review.md, "Review of the first cut"), every sampled row run at every corner. ota (g1, g2), ota_d
-(g3) and buf are drawn with gdstk (layout/draw.py) and each signed off alone (signoff/ota.toml, ota_d.toml,
-buf.toml: SIGNOFF PASS); bias is not drawn yet (tmsw's drawing is optional), so the IP's rows are still
-judged on the schematic. The Verilog-A model is not built. signoff/pending lists what is open.
+(g3), bias and buf are drawn with gdstk (layout/draw.py), each signed off alone (signoff/ota.toml, ota_d.toml,
+bias.toml, buf.toml: SIGNOFF PASS), and every row of signoff/notch.toml runs on their C-only extracted
+netlists (`make extract`); tmsw (ten minimum switches, optional) runs from its schematic, and C1, C2 and Cc
+from cells/notch.sp. The Verilog-A model is not built. signoff/pending lists what is open.
 
 ## Block diagram
 
@@ -39,10 +40,13 @@ feedback and the feedforward transconductor, so the zero sits on the pole by con
 `.subckt notch vin vcm ibias t0 t1 t2 t3 t4 tm out vdd vss` in cells/notch.sp; its ports are those of
 architecture.md, "Ports".
 
-The drawn cells (layout/draw.py; bias is not drawn yet): ota, ota_d and buf.
+The drawn cells (layout/draw.py; pictures by layout/plot.py with KLayout, `make layout`): ota, ota_d, bias
+(217.9 x 150.5 um: the NMOS unit arrays, vbp3's diode, the trim DAC's 143 units and its reference in one
+mirror-symmetric row, vbp's and vbpb's diodes) and buf.
 
 ![ota, drawn](docs/plots/layout_ota.png)
 ![ota_d, drawn](docs/plots/layout_ota_d.png)
+![bias, drawn](docs/plots/layout_bias.png)
 ![buf, drawn](docs/plots/layout_buf.png)
 
 ## Results

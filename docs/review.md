@@ -10,6 +10,40 @@ first cut (commit 6c760aa and before), kept as they were: their figures are that
 
 # The redesign (issue 6)
 
+## The stall removed and the cells extracted (issue 6, continued)
+
+Runs named in this part:
+- **Stall hand runs**: the slow_cold testmode deck of code 21 (from `signoff sim signoff/notch.toml testmode
+  --corner slow_cold`, commit b3b2487) and the slow_cold power-up deck, run by hand with variants under
+  /work/scratch, not committed (docs/failures.md, entry 21).
+- **cshunt run**: `signoff sim signoff/notch.toml testmode testmode_exit adc_load powerup --corner
+  tt,slow_cold,fast_hot --samples 0`, 2026-12-25, 11:06 to 11:40 UTC, commit ab5080c, schematic.
+- **Extracted run**: `signoff sim signoff/notch.toml buf_loop notch_ac trim_ac offset power noise testmode
+  testmode_vin20 testmode_exit tone headroom trim_pvt psrr vin_offset tails adc_load --corner
+  tt,slow_cold,fast_hot --samples 0`, 2026-12-25, 12:00 to 12:50 UTC, the benches and cells of commit 0864c94:
+  ota, ota_d, bias and buf from their C-only extracted netlists (`make extract`), tmsw from its schematic.
+- **Layout of bias**: `signoff run signoff/bias.toml`, 2026-12-25, 11:22 UTC, commit 3ff9684: SIGNOFF PASS (DRC
+  clean, LVS match of 360 devices, its tail-unit row on the extracted cell: 0.5836 / 0.5893 / 0.5813 nA at tt /
+  slow_cold / fast_hot), 11 s.
+- **Fault run**: `signoff sim signoff/notch.toml tails --corner tt,slow_cold,fast_hot` on a copy of commit
+  0864c94 with tests/faults/g3_copy_wrong_reference.patch applied and `make extract`: g3_ratio 0.4958 to 0.5070
+  at the three corners, beyond the row's 0.4762 (caught at each).
+
+| Finding | Done | Result |
+|---|---|---|
+| R5 (test-mode error and the zero-pole split, extracted beside schematic) | every row of notch.toml runs on the extracted ota, ota_d, bias and buf; the tail currents are found by their nets (notch.fixture.tail_probe) since an extracted cell's devices are renumbered | test-mode error, extracted run: -0.434 % (tt), -0.494 % (slow_cold), -0.196 % (fast_hot); schematic, cshunt run: -0.467 %, -0.518 %, -0.155 %. Zero-pole split at the trimmed code (trim_ac e_pct), extracted: -0.230 %, -0.263 %, +0.190 %. The error stays inside the locked +-0.5 % nominally, with 0.006 % of margin at slow_cold: R5's remedy (fewer mirror gates in ota, or more gain in g1) is not applied in this commit; ota's linearised doublet (below) lowers it to -0.31 % at tt on the schematic (its branch, not merged) |
+| R7 (the step control's stall at ibias) | cause found: nodes with no capacitance of their own (mirror stacks' inner nodes, the devices' internal nodes) moving fast; cshunt 1 fF in the transients (docs/failures.md, entry 21); adc_load as two single-instance runs (its two-instance deck found no operating point at slow_cold) | every test-mode, exit, power-up and adc_load run of the cshunt run and of the extracted run went through at every corner; the power-up no longer needs 10 us steps |
+| R8 (the ADC's switched load) on the redesigned bias | the same buffer | adc_sample_error, extracted run: +2.4 / +6.5 / -3.1 uV at tt / slow_cold / fast_hot (limit +-293 uV); each corner's two transients take 24 to 27 minutes |
+| R4, F8 (the 50 mV pk-pk tone) | extracted cells; g1 and g2 not yet linearised on main | tone, extracted run: 20.56 / 21.23 / 23.64 dB at tt / slow_cold / fast_hot (19.86 / 20.38 / 25.03 on the schematic, sign-off run of 7640550); the row holds by 0.56 dB at tt. ota as a multi-tanh doublet (two pairs of K = 4 unit ratio, each on its own tail unit; vbp's diode 43 units) gives 45.4 / 33.6 / 29.1 dB on the schematic in its branch (wip-tone, commit 3d05312 and after), which also shows operating-point fallbacks at slow_cold still being worked on: not merged |
+
+Other figures of the extracted run (nominal, tt / slow_cold / fast_hot): untrimmed notch 60.56 / 55.91 / 65.60 Hz,
+depth 49.1 / 48.2 / 52.9 dB; trimmed attenuation 30.6 / 43.5 / 27.5 dB (codes 15-16 / 21 / 10-11, margin 15 / 10 /
+10 codes), Q 1.54 / 1.52 / 1.55; noise 67.5 / 63.6 / 75.2 uV rms; power 0.483 / 0.398 / 0.598 uW; buffer phase
+margin 71.9 / 74.1 / 70.7 deg; PSRR at 60 Hz 72.5 / 78.3 / 52.8 dB; trimmed once across supply and temperature
+26.4 / 26.0 / 22.0 dB least (the row's own corner is tt: 26.4 dB); vin 20 mV from vcm 26.1 / 30.4 / 31.0 dB; test
+mode's swing 20.2 / 22.4 / 12.2 mV pk-pk, back to within 1 mV of normal mode in 14.3 / 14.7 / 13.8 ms after tm
+falls (back_err 0.003 / 0.001 / 0.001 mV); headroom's margin (F10) at slow_cold, its row's corner, 122.6 mV least.
+
 Runs named in this part:
 - **Sign-off run**: the `signoff run signoff/notch.toml` inside CI on a clean clone, 2026-12-25, from 08:49 UTC, commit
   7640550: every bench at tt, slow_cold and fast_hot; samples: 30 at tt (trim_ac, offset), 8 at tt
@@ -41,11 +75,11 @@ Runs named in this part:
 | R1 (the main figure under mismatch at slow_cold; the untrimmed spread) | bias redesigned: every copy a ratio of separate unit instances (4:4 input copies, a 64-unit trim reference, 9:9 and 8:9 copies of I_t, 34 and 68 tail units), long NMOS units (W/L 1/200) cascoded from the input's cascode; R2's supply term removed | trim_ac under mismatch at every corner (rows attenuation_60hz_trimmed, attenuation_60hz_trimmed_corners, trim_code_margin, trim_code_margin_corners) | worst trimmed attenuation of 30 samples: 26.6 dB (tt sample 19), 27.2 dB (slow_cold sample 29), 25.6 dB (fast_hot sample 29); codes found 11 to 21 (tt), 16 to 28 (slow_cold), 7 to 14 (fast_hot); least distance from the range's ends 10, 3 and 7 codes (the row asks 2). Sign-off run: nominal 32.5 / 28.3 / 46.5 dB at tt / slow_cold / fast_hot, codes 15 and 16 / 21 and 22 / 10, code margin 15 / 9 / 10; the sampled rows' worst in README's table. The target sigma(f_pole) <= 1.5 % at mid code is **missed**: 2.77 % over 11 tt samples of the final circuit (trim_check: the pole at code 16 from 58.3 to 64.1 Hz; the search's codes equal the 32-code sweep's in all 11), 2.7 % over 30 (first-cut tt samples, 56.2 to 64.0 Hz). The copy chain contributes about 1 %; each OTA's own mirror ratio error eps raises its Gm by eps / 2 (docs/failures.md, entry 13), and the mirrors' area is bounded by their nodes. What the target protects, room in the trim range at every corner, holds | make mismatch; trim_check; first-cut tt samples; sign-off run; sizing |
 | R2 (the notch follows the supply) | every NMOS copy cascoded; no count compensation | hand runs of the tails at 1.08 / 1.2 / 1.32 V; the row attenuation_60hz_trimmed_once_pvt (trim_pvt: code found at tt, 1.2 V, 27 C; then held at 1.08 and 1.32 V, 0 and 70 C, iptat following the temperature) | tails 30 %/V before, 1.4 %/V after at tt (0.8 %/V at slow_cold, 5.6 %/V at fast_hot, where the trim units and the gates' tunnelling at dref carry most of it); trim_pvt: 28.2 dB least (70 C); the notch moves -0.19 % at 1.08 V, +0.16 % at 1.32 V, +0.48 % at 0 C and -0.54 % at 70 C against 1.2 V, 27 C (57.5 / 62.4 Hz at 1.08 / 1.32 V on the first cut) | hand runs; sign-off run |
 | R3 (Q spread) | g3's chain: an 8:9 copy of I_t with separate units, a 68-unit diode of W 0.3 um L 200 um units (width error 1.3 % against 2.7 % at W 0.15 um) | trim_ac prints Q at every code it fits | Q over 30 samples: 1.28 to 1.84 (tt), 1.19 to 1.88 (slow_cold), 1.34 to 1.80 (fast_hot): the target 1.3 to 1.7 is **missed**; ota_d's compact mirror (sigma(eps) 16 %, its node held near 21 fF for the test-mode error, F2) gives g3 a sigma of 8 % (docs/failures.md, entry 13). The trimmed attenuation holds in every sample (R1) | make mismatch; sizing |
-| R4 (input range) | g2 and g3 not linearised; the port keeps vin - vcm within 20 mV | the row attenuation_60hz_vin_offset (vin_offset: trimmed at vin = vcm, then vin's DC at vcm + 20 mV and vcm - 20 mV, AC) at every corner; the 50 mV pk-pk tone rows | at vcm + 20 mV and vcm - 20 mV: 25.2 and 25.0 dB (tt), 28.1 and 27.8 dB (slow_cold), 35.5 and 35.3 dB (fast_hot); the pole moves -0.6 to -1.2 % and Q +5.6 to +11.9 % | sign-off run |
-| R5 (test-mode error before extraction) | ota, ota_d and buf drawn and signed off alone; bias not drawn | testmode on the extracted cells | **not run**: the IP's rows run on the schematic until bias is drawn too (signoff/pending, extracted). Schematic: testmode's f_err -0.46 % (tt) and -0.12 % (fast_hot); at slow_cold the run stopped (docs/failures.md, entry 20) | sign-off run; layout |
+| R4 (input range) | g2 and g3 not linearised; the port keeps vin - vcm within 20 mV | the row attenuation_60hz_vin_offset (vin_offset: trimmed at vin = vcm, then vin's DC at vcm + 20 mV and vcm - 20 mV, AC) at every corner; the 50 mV pk-pk tone rows | at vcm + 20 mV and vcm - 20 mV: 25.2 and 25.0 dB (tt), 28.1 and 27.8 dB (slow_cold), 35.5 and 35.3 dB (fast_hot); the pole moves -0.6 to -1.2 % and Q +5.6 to +11.9 % | sign-off run (as first written; later runs: "The stall removed and the cells extracted", above) |
+| R5 (test-mode error before extraction) | ota, ota_d and buf drawn and signed off alone; bias not drawn | testmode on the extracted cells | **not run**: the IP's rows run on the schematic until bias is drawn too (signoff/pending, extracted). Schematic: testmode's f_err -0.46 % (tt) and -0.12 % (fast_hot); at slow_cold the run stopped (docs/failures.md, entry 20) | sign-off run; layout (as first written; later runs: "The stall removed and the cells extracted", above) |
 | R6 (supply rejection) | the OTA pairs' n-wells on their tails, pairs W 2 um L 40 um (docs/failures.md, entry 15); bias's PMOS diodes move with vdd by their own Vsg only | the row supply_rejection_60hz (psrr: vdd to out, AC, trimmed code) at every corner, 20 and 200 Hz beside it | 73.3 / 82.1 / 52.7 dB at 60 Hz (tt / slow_cold / fast_hot); 86.3 / 101.1 / 65.3 dB at 20 Hz; 83.0 / 85.5 / 66.0 dB at 200 Hz (37 dB at tt before) | sign-off run |
-| R7 (runs that do not finish) | the causes found and fixed: floating drains in the trim DAC, a loop of cascoded copies, gmin, the search's start (docs/failures.md, entry 11); a floating steering node at the tm edge (entry 17); the trim search by bisection (entry 18). Not found: why the step control stalls at ibias on some tm edges (entries 12, 20; the edges were changed instead) | op_retries printed by every command bench; the bisection's codes against the 32-code sweep's (trim_check) | every trim search, offset and AC run at every corner and sample gave a value (op_retries at most 1 a sample, make mismatch); the test-mode transients did not: the step control stalls at ibias on the tm edge in some runs (docs/failures.md, entries 12, 17, 20), listed in signoff/pending; the search takes 5 to 7 AC analyses; its codes equal the 32-code sweep's in the 11 tt samples of the final circuit and the 30 of the first cut | sign-off run; make mismatch; trim_check |
-| R8 (the ADC's switched load) | the buffer's stage 1 at 2 iptat and its load at 12 iptat with a third common-source stack (class A kept) | the row adc_sample_error (adc_load: 2 pF reset to vss and connected through 1 kohm for 50 us each 1 ms, 10 Hz 50 mV pk-pk at vin, against the same IP into a fixed 2 pF) at every corner; buf_loop's phase margin | with the first-cut bias 1.6 / 2.4 / 2.3 uV (tt / slow_cold / fast_hot; the buffer's branch, commit 2246eae); on the redesigned bias the slow_cold run stopped at node ibf (docs/failures.md, entry 20; signoff/pending) and tt and fast_hot had not finished when written; buf_loop: 70.7 / 73.1 / 69.4 deg, unity-gain frequency 52 / 47 / 57 kHz | sign-off run |
+| R7 (runs that do not finish) | the causes found and fixed: floating drains in the trim DAC, a loop of cascoded copies, gmin, the search's start (docs/failures.md, entry 11); a floating steering node at the tm edge (entry 17); the trim search by bisection (entry 18). Not found: why the step control stalls at ibias on some tm edges (entries 12, 20; the edges were changed instead) | op_retries printed by every command bench; the bisection's codes against the 32-code sweep's (trim_check) | every trim search, offset and AC run at every corner and sample gave a value (op_retries at most 1 a sample, make mismatch); the test-mode transients did not: the step control stalls at ibias on the tm edge in some runs (docs/failures.md, entries 12, 17, 20), listed in signoff/pending; the search takes 5 to 7 AC analyses; its codes equal the 32-code sweep's in the 11 tt samples of the final circuit and the 30 of the first cut | sign-off run; make mismatch; trim_check (as first written; later runs: "The stall removed and the cells extracted", above) |
+| R8 (the ADC's switched load) | the buffer's stage 1 at 2 iptat and its load at 12 iptat with a third common-source stack (class A kept) | the row adc_sample_error (adc_load: 2 pF reset to vss and connected through 1 kohm for 50 us each 1 ms, 10 Hz 50 mV pk-pk at vin, against the same IP into a fixed 2 pF) at every corner; buf_loop's phase margin | with the first-cut bias 1.6 / 2.4 / 2.3 uV (tt / slow_cold / fast_hot; the buffer's branch, commit 2246eae); on the redesigned bias the slow_cold run stopped at node ibf (docs/failures.md, entry 20; signoff/pending) and tt and fast_hot had not finished when written; buf_loop: 70.7 / 73.1 / 69.4 deg, unity-gain frequency 52 / 47 / 57 kHz | sign-off run (as first written; later runs: "The stall removed and the cells extracted", above) |
 
 Test mode left as well as entered (issue 6, item 8): testmode_exit, tm up through the tester's driver, the
 count, tm down right after the count's window: at tt the output came back within 1 mV 16.2 ms after tm fell (0.24 uV at the end), with 20.3 mV pk-pk at most while tm was high; at slow_cold the run stopped at the tm edge (docs/failures.md, entry 20) (row testmode_exit_level: within 1 mV).
