@@ -1,5 +1,6 @@
 """Command bench testmode: the code from the AC pole frequency (notch.trim, nearest 60 Hz); the tester's
-kick null (notch.tester.null_kick: vin's DC set so that raising tm alone leaves out under 5 mV pk-pk);
+kick null (notch.tester.null_kick: vin's DC set so that raising tm alone leaves out under 5 mV pk-pk, or
+the kick nulled under 0.1 mV);
 then a transient from the settled normal-mode state in which tm rises and vin steps by 1 mV at the same
 instant (design-review F3), counted by the tester's counter (notch.tester.count_frequency): five periods
 from the first swing above 5 mV pk-pk.

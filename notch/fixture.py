@@ -107,12 +107,13 @@ def tail_probe(setting, instance, cell):
     raise RuntimeError(f"no subcircuit {cell} in the netlist's files")
 
 
-# The transients' options. abstol 1e-14 A: the test-mode branches carry 30 pA, and with the default 1 pA the step
-# control stalled at the tm edge (docs/failures.md, entry 7). cshunt 1 fF from every node to ground, less than the
+# The transients' options. abstol 5e-14 A: the test-mode branches carry 30 pA, and with the default 1 pA the step
+# control stalled at the tm edge (docs/failures.md, entry 7; with cshunt too, at tm's fall, entry 22); at 1e-14 A
+# the operating point's search failed in a tt sample (entry 22). cshunt 1 fF from every node to ground, less than the
 # wiring of any drawn node: without it the step control stalled where nodes with no capacitance of their own (the
 # devices' internal nodes, the mirror stacks' inner nodes) moved fast, at the tm edge, the power-up and the ADC's
 # switched load (docs/failures.md, entry 21).
-TRAN_OPTIONS = ".option abstol=1e-14 cshunt=1e-15\n"
+TRAN_OPTIONS = ".option abstol=5e-14 cshunt=1e-15\n"
 
 
 def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END, t_fall=None):

@@ -272,7 +272,8 @@ def trim_search(measure: Callable[[int], float], target_hz: float = 60.0, bits: 
 @dataclass(frozen=True)
 class Null:
     """The kick null's result: vin's DC offset (V, from where vin started) at which raising tm alone leaves
-    the output swinging under the limit, that swing, and every offset tried with its (kick, swing)."""
+    the output swinging under the limit or the kick nulled, that swing, and every offset tried with its
+    (kick, swing)."""
 
     vin_dc: float
     swing_pp: float
@@ -300,21 +301,28 @@ def kick(t, v, v_settled: float, f_nominal: float = 60.0, smooth_s: float = 0.5e
 
 
 def null_kick(enter: Callable[[float], tuple], probe: float = 5e-3, limit_pp: float = 5e-3,
-              tries: int = 5) -> Null:
-    """Find vin's DC offset at which raising tm alone leaves the output under limit_pp (5 mV pk-pk).
+              kick_tol: float = 0.1e-3, tries: int = 5) -> Null:
+    """Find vin's DC offset at which raising tm alone leaves the output still: under limit_pp (5 mV pk-pk),
+    or with the kick nulled to under kick_tol (0.1 mV).
 
     enter(vin_dc) makes one test-mode entry with tm alone, vin held at its start + vin_dc, and returns
     (t, v, v_settled) from the instant tm rises. The kick is linear in vin_dc: the first entry is at 0,
     the second `probe` (5 mV) against the kick's sign, then secant steps to the kick's zero, at most
-    `tries` entries in all (a count, not a time). Raises TesterError listing every offset tried if none
-    gets under the limit, or if the kick does not move with vin's DC."""
+    `tries` entries in all (a count, not a time).
+
+    Once the kick is nulled, what is left of the swing is the part of the entry that vin's DC barely moves:
+    in tt sample 2 of testmode_vin20 (extracted cells), the fitted cosine stayed at -1.1 to -1.9 mV while
+    the kick went from +23 mV to 0 over 26 mV of vin's DC, and the swing stopped at 5.03 mV pk-pk. The null
+    stops there and returns that swing; the test-mode rows judge the count that follows it. Raises
+    TesterError listing every offset tried if neither is reached, or if the kick does not move with vin's
+    DC."""
     tried: dict[float, tuple[float, float]] = {}
     points = []
     offset = 0.0
     for n in range(tries):
         k, swing = kick(*enter(offset))
         tried[offset] = (k, swing)
-        if swing < limit_pp:
+        if swing < limit_pp or abs(k) < kick_tol:
             return Null(vin_dc=offset, swing_pp=swing, tried=dict(tried))
         points.append((offset, k))
         if len(points) == 1:
@@ -327,7 +335,8 @@ def null_kick(enter: Callable[[float], tuple], probe: float = 5e-3, limit_pp: fl
         offset = x1 - k1 * (x1 - x0) / (k1 - k0)
     seen = ", ".join(f"{x * 1e3:+.3f} mV: kick {k * 1e3:+.3f} mV, swing {s * 1e3:.3f} mV pk-pk"
                      for x, (k, s) in tried.items())
-    raise TesterError(f"the kick was not nulled under {limit_pp * 1e3:g} mV pk-pk in {tries} entries ({seen})")
+    raise TesterError(f"the kick was neither nulled under {kick_tol * 1e3:g} mV nor the swing under "
+                      f"{limit_pp * 1e3:g} mV pk-pk in {tries} entries ({seen})")
 
 
 def trim_procedure(enter: Callable[[int, float, float], tuple], target_hz: float = 60.0,

@@ -214,7 +214,8 @@ def entry(case, vin_dc):
     t = np.arange(int(round(case["duration_s"] * case["fs_hz"]))) / case["fs_hz"]
     k = case["gain_per_v"] * (vin_dc - 1e-3 * case["vin_null_mv"]) + 1e-3 * case["inject_mv"]
     sigma = case["f_hz"] * np.log(case["growth_per_period"])
-    v = case["v_settled"] + k * np.exp(sigma * t) * np.sin(2 * np.pi * case["f_hz"] * t)
+    wt = 2 * np.pi * case["f_hz"] * t
+    v = case["v_settled"] + np.exp(sigma * t) * (k * np.sin(wt) + 1e-3 * case["cos_mv"] * np.cos(wt))
     return t, v + 1e-6 * case["noise_uv"] * rng.standard_normal(t.size), case["v_settled"]
 
 
@@ -222,6 +223,18 @@ def entry(case, vin_dc):
 def test_null_kick_reaches_a_still_output(case):
     found = tester.null_kick(lambda dc: entry(case, dc))
     assert found.swing_pp < 1e-3 * case["expect_under_mv"]
+    assert len(found.tried) <= 5
+
+
+STAYS = [c for c in NULLS if "expect_kick_under_mv" in c]
+
+
+@pytest.mark.parametrize("case", STAYS, ids=ids(STAYS))
+def test_null_kick_stops_at_a_nulled_kick(case):
+    found = tester.null_kick(lambda dc: entry(case, dc))
+    k, swing = found.tried[found.vin_dc]
+    assert abs(k) < 1e-3 * case["expect_kick_under_mv"]
+    assert swing == found.swing_pp and swing > 5e-3
     assert len(found.tried) <= 5
 
 

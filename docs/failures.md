@@ -290,3 +290,29 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
     (the second run's source has the fall's breakpoints, so the step control's points differ), past the bench's
     0.1 ms agreement. The bench now lowers tm 1 ms after the count's window (the tester stops its counter first)
     and requires the second count to end before tm falls.
+
+## 22. A test-mode deck's operating point fell back under mismatch (abstol 1e-14 A)
+- **Failed:** `signoff sim signoff/notch.toml testmode_vin20 --corner tt --samples 8` (extracted cells, commit
+  b21f168): in tt sample 7 the first entry of the kick null (code 15, vin 20 mV above vcm) found no operating point
+  from the nodeset or from ngspice's own start (Newton, gmin and source stepping failed; the transient fallback ran).
+- **Cause:** the transients' abstol of 1e-14 A (entry 7). The same deck with `op` in place of its transient fell
+  back at 1e-14 A and converged by dynamic gmin stepping at 5e-14 A, 1e-13 A and the default; gminsteps 200 or
+  itl1 1000 at 1e-14 A still fell back (hand runs of the sample's deck). The AC decks, at the default, converged
+  at that code.
+- **Tried:** cshunt 1 fF alone, at the default abstol (`signoff sim signoff/notch.toml testmode testmode_exit
+  --corner tt,slow_cold,fast_hot`): testmode_exit at tt stopped with "timestep too small" at node ibias 18 us
+  after tm's fall. Both 1 fF and a current tolerance below the 30 pA branches are needed.
+- **Fix:** TRAN_OPTIONS abstol 5e-14 A with cshunt 1 fF (notch/fixture.py). The same two runs: testmode and
+  testmode_exit ran through at every corner, f_err -0.434 % (tt), -0.492 % (slow_cold), -0.188 % (fast_hot)
+  against -0.434, -0.494 and -0.196 % at 1e-14 A; testmode_vin20's 8 tt samples all found their operating points
+  (sample 7: f_err +0.186 %). The power-up deck keeps 1e-14 A (it starts from the zero-supply solution).
+
+## 23. The kick null stopped above 5 mV pk-pk with the kick at zero
+- **Failed:** the same run (entry 22): tt samples 2 and 3 stopped in notch.tester.null_kick ("the kick was not
+  nulled under 5 mV pk-pk in 5 entries"). Sample 2: the kick went +23.1, +19.0, -1.69, +0.026, -0.002 mV and the
+  swing stayed at 5.03 mV pk-pk over the last two entries; sample 3's at 5.32 mV.
+- **Cause:** the null moves one knob, vin's DC, and that knob moves only the kick (the fitted sine over the first
+  period). The fitted cosine of sample 2's entries stayed at -1.1 to -1.9 mV while the kick went from +23 mV to 0
+  over 26 mV of vin's DC; its growth over three periods is the 5 mV left.
+- **Fix:** the null also stops once the kick is under 0.1 mV and returns the swing that is left; the test-mode
+  rows judge the count that follows it (tests/cases/null_cases.json, case cosine_vin_cannot_move).
