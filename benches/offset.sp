@@ -14,6 +14,7 @@ vtm  tm  0 0                     ; normal mode
 xdut vin vcm ibias t0 t1 t2 t3 t4 tm out vdd 0 notch
 cadc out 0 2p                    ; the ADC input
 .include nodeset.sp                  ; the operating point's starting levels (docs/failures.md, entries 6 and 11)
+.option cshunt=1e-15                 ; 1 fF on every node, as the other transients (docs/failures.md, entries 21 and 25)
 .control
 set num_threads=1
 save v(out) v(vin)

@@ -71,7 +71,8 @@ def start(vdd, code=None, save="v(out)"):
 
 
 T_SWITCH = 0.02   # s: settled normal mode before tm rises
-T_END = 0.32      # s: room for about 15 periods after the switch
+T_END = 0.42      # s: about 24 periods after the switch: a well-nulled start of 0.4 mV pk-pk takes 12 periods to
+                  # reach the count's 5 mV, then 6 more (slow_cold sample 16 at 0.32 s: docs/failures.md, entry 24)
 EDGE = 10e-6      # s: the tm ramp and the input step, together; tm then passes the driver in circuit(). 100 us
                   # stalled the step control at ibias in most slow_cold samples with vin 20 mV from vcm; 10 us stalls
                   # too, in other runs (the nominal slow_cold entry): not a fix (docs/failures.md, entry 20)

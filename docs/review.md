@@ -163,7 +163,9 @@ record in this file, so they stand here.
 that raising tm alone leaves at out was 33.3 to 79.1 mV pk-pk over 8 mismatch samples at tt (testmode_vin20,
 kick_unnulled_pp_mv), above the 30 mV limit before any count. Fixed as the case suggests: the tester's
 procedure first nulls the kick (notch/tester.py, null_kick; trim_procedure calls it once at mid code):
-it adjusts vin's DC until tm alone leaves out under 5 mV pk-pk, in at most five entries. The testmode
+it adjusts vin's DC until tm alone leaves out under 5 mV pk-pk, in at most five entries (since commit 562d544
+it also stops once the kick is under 0.1 mV, where what is left is a part vin's DC does not move:
+docs/failures.md, entry 23). The testmode
 bench runs the null before its count; the project's rows testmode_error_vin20_mismatch and
 testmode_swing_vin20_mismatch (signoff/notch.toml) run it with vin starting 20 mV above vcm, 8 mismatch
 samples at tt (signoff runs mismatch samples at the typical corner only). Sign-off run: the null took 3
