@@ -319,34 +319,38 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
 
 ## 24. The test-mode count under mismatch: beyond -0.5 % in tt and slow_cold samples
 - **Failed:** make mismatch of commit 562d544 (extracted cells; docs/review.md, "make mismatch on the extracted
-  cells"): testmode_vin20's f_err beyond -0.5 % in 3 of 30 tt samples (worst -0.779 %, sample 17) and in
-  slow_cold samples (worst -1.069 %, sample 17), its swing over 30 mV pk-pk in slow_cold samples 15 and 17
-  (33.9 and 34.1 mV), and the count of sample 16 at slow_cold and at fast_hot did not complete within the record.
-- **Causes, read off the records of that run** (each counted period's frequency against its swing; the entries
-  with tm alone):
-  - tanh compression over the count's window: at tt nominal the period-by-period frequency is 0.25 % under the
-    AC pole while the swing is under 5 mV pk-pk, 0.29 % at 5.7 mV, 0.52 % at 15.7 mV and 0.69 % at 20.2 mV
-    (slow_cold: 0.21 %, 0.25 %, 0.46 %, 0.61 %). The count, from the first swing above 5 mV over five periods
-    that grow 1.3 times each, averages about -0.2 % of compression on top of the small-signal -0.25 %.
-  - what the kick null leaves: once the kick is nulled (entry 23), raising tm alone still drops y by 1.3 to
-    1.5 mV within 0.5 ms (tt sample 17), a charge of about 22 fC into C2's 16 pF that vin's DC does not move. Its
-    size matches g3's tail step (an estimate, not yet isolated by a run): in test mode g3's tail falls to 1/8, its pair's Vsg by about n U_T ln 8 (70 mV), and
-    the pair's gates see that step through their capacitance to the n-well, which is on the tail (R6); the
-    gates are y and vcm. In samples where this start is over 5 mV pk-pk (tt sample 17: 7.45 mV) the count
+  cells"): testmode_vin20's f_err beyond -0.5 % in 3 of 30 tt samples (worst -0.779 %, sample 17) and in slow_cold
+  samples (worst -1.069 %, sample 17), its swing over 30 mV pk-pk in slow_cold samples 15 and 17 (33.9 and 34.1 mV),
+  and the count of sample 16 at slow_cold and at fast_hot did not complete within the record.
+- **Causes, read off the records of that run** (each counted period's frequency against its swing; the entries with
+  tm alone):
+  - tanh compression over the count's window: at tt nominal the period-by-period frequency is 0.25 % under the AC
+    pole while the swing is under 5 mV pk-pk, 0.29 % at 5.7 mV, 0.52 % at 15.7 mV and 0.69 % at 20.2 mV (slow_cold:
+    0.21 %, 0.25 %, 0.46 %, 0.61 %). The count, from the first swing above 5 mV over five periods that grow 1.3
+    times each, averages about -0.2 % of compression on top of the small-signal -0.25 %.
+  - what the kick null leaves: once the kick is nulled (entry 23), raising tm alone still drops y by 1.3 to 1.5 mV
+    within 0.5 ms (tt sample 17), a charge of about 22 fC into C2's 16 pF that vin's DC does not move. Its source is
+    g3's tail step: in test mode g3's tail falls to 1/8, its pair's Vsg by about n U_T ln 8 (70 mV), and the pair's
+    gates see that step through their capacitance to the n-well, which is on the tail (R6); the    gates are y and
+    vcm. Shown by three entries with tm alone at tt, code 16, no mismatch, on the schematic
+    (notch.fixture.run_testmode from copies of the cells, 2026-12-25, commit 01f1d24's cells): y 1 ms after tm rises
+    -0.75 mV, swing over three periods 3.16 mV pk-pk with the kick at -0.10 mV (ota_d as it is); -0.13 mV and 0.53
+    mV pk-pk with the pair's n-well on vdd; -0.15 mV and 0.78 mV pk-pk with the pair at W 0.7 um L 14 um (the same
+    W/L, an eighth of the area). In samples where this start is over 5 mV pk-pk (tt sample 17: 7.45 mV) the count
     starts at once and runs at a larger swing (29.5 mV at its end), where the compression is larger.
-  - vin's DC at the count: the count is taken at vin's nulled level (vcm + 20 mV + the null's offset) and
-    compared with the AC pole at vin = vcm; f_err correlates with that level (0.52 at tt, 0.66 at slow_cold over
-    the samples): +0.14 to +0.42 % where the null left vin 11 to 20 mV above vcm.
-  - slow_cold sample 16: the null left a start of 0.42 mV pk-pk, the oscillation took 12 periods to reach
-    5 mV, and the fifth counted period's rising crossing fell after the record's end (0.32 s). Fixed: the
-    record runs to 0.42 s (notch/fixture.py T_END); both samples 16, rerun by hand with their sample's header
-    and cells from that run: +0.303 % (slow_cold, 17.6 mV pk-pk at the end) and +0.228 % (fast_hot, 9.7 mV).
-- **Not fixed yet** (attempts so far on the test-mode error: entry 4's 16-element stacks; the cshunt and
-  extracted runs of entry 21; ota's doublet in its branch, -0.31 % at tt on the schematic but with its
-  transients six times slower): the row stays in signoff/pending with these figures. Next: a smaller ota_d
-  pair (its offset only moves n1 and its Gm does not depend on its pair's matching), which cuts the charge of
-  the tail step and y's parasitic capacitance; g1 and g2 linearised (the doublet) for the compression; the
-  bench's AC reference at the vin level in use; a longer record (T_END) for a well-nulled start.
+  - vin's DC at the count: the count is taken at vin's nulled level (vcm + 20 mV + the null's offset) and compared
+    with the AC pole at vin = vcm; f_err correlates with that level (0.52 at tt, 0.66 at slow_cold over the
+    samples): +0.14 to +0.42 % where the null left vin 11 to 20 mV above vcm.
+  - slow_cold sample 16: the null left a start of 0.42 mV pk-pk, the oscillation took 12 periods to reach 5 mV, and
+    the fifth counted period's rising crossing fell after the record's end (0.32 s). Fixed: the record runs to 0.42
+    s (notch/fixture.py T_END); both samples 16, rerun by hand with their sample's header and cells from that run:
+    +0.303 % (slow_cold, 17.6 mV pk-pk at the end) and +0.228 % (fast_hot, 9.7 mV).
+- **Not fixed yet** (attempts so far on the test-mode error: entry 4's 16-element stacks; the cshunt and extracted
+  runs of entry 21; ota's doublet in its branch, -0.31 % at tt on the schematic but with its transients six times
+  slower): the row stays in signoff/pending with these figures. Next: a smaller ota_d pair (its offset only moves n1
+  and its Gm does not depend on its pair's matching; the run above), which cuts the charge of the tail step and y's
+  parasitic capacitance and keeps the well on the tail (R6); g1 and g2 linearised (the doublet) for the compression;
+  the bench's AC reference at the vin level in use.
 
 ## 25. The offset deck stalled at ibias in a slow_cold sample
 - **Failed:** make mismatch of commit 562d544: offset at slow_cold sample 3 stopped with "timestep too small"

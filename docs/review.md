@@ -2,13 +2,35 @@
 
 Each finding of design-review.md (F1 to F10, and R1 to R8 of its review of the first cut) and each case of
 the second review of the plan, with the test or run that shows it closed, its result, and the run that made
-the result. The IP's figures are on the schematic (transistors, cap_cmim capacitors): ota, ota_d and buf are
-drawn and signed off alone, bias is not drawn, and the IP's rows do not yet run on extracted cells.
+the result. Since commit 0864c94 the IP's rows run on the C-only extracted ota, ota_d, bias and buf (`make
+extract`), with tmsw from its schematic and C1, C2 and Cc from cells/notch.sp; figures of earlier runs are on
+the schematic and say so.
 
-The first part, "The redesign (issue 6)", holds this issue's runs. The parts after it are the record of the
+The first part, "The redesign (issue 6)", holds this issue's runs, newest first. The parts after it are the record of the
 first cut (commit 6c760aa and before), kept as they were: their figures are that circuit's.
 
 # The redesign (issue 6)
+
+## make mismatch on the extracted cells (issue 6, continued)
+
+Runs named in this part:
+- **make mismatch, extracted**: `make mismatch` (`signoff sim signoff/notch.toml trim_ac offset testmode_vin20
+  --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch`), 2026-12-25, 14:24 to 15:14 UTC, commit
+  562d544, in a worktree of that commit after `make extract`: 30 samples of each bench at each corner.
+- **Sample reruns**: the three samples that gave no value in that run, rerun by hand from their own header and
+  cells (the sample's seed and corner) on the changes of commit 01f1d24: offset's deck at slow_cold sample 3 with
+  cshunt 1 fF, and testmode_vin20 at slow_cold and fast_hot sample 16 with the record to 0.42 s.
+- **Test-mode records**: the per-period frequency and swing of the testmode records at each corner (the runs of
+  docs/failures.md, entry 22, b21f168 with abstol 5e-14 A) and the kick null's entries of tt sample 17, read with
+  notch.tester's own averaging and crossings (docs/failures.md, entry 24).
+
+| Finding | Result (make mismatch, extracted) |
+|---|---|
+| R1 (the main figure under mismatch; the untrimmed spread) | trimmed attenuation at 60 Hz, 90 samples: 25.38 to 47.31 dB (least at tt sample 1); every sample of every corner gave a value. Codes found 11 to 20 (tt), 15 to 26 (slow_cold), 6 to 14 (fast_hot); least distance from the range's ends 11, 5 and 6 codes (rows trim_code_margin and _corners ask 2). The target sigma(f_pole) <= 1.5 % at mid code stays **missed**: estimated from each sample's trimmed pole scaled by 64 / (48 + code) (the tails scale so; the bench does not fit code 16 in every sample), 3.6 % at tt (57.1 to 65.0 Hz), 4.3 % at slow_cold, 3.2 % at fast_hot, against 2.7 % over 30 schematic samples of the first cut; the estimate carries the trim DAC's own mismatch too (0.12 to 0.15 % of I_t at the major carry, make size) |
+| R3 (Q spread) | Q at the trimmed code, 30 samples a corner: 1.23 to 1.99 (tt), 1.18 to 2.08 (slow_cold), 1.27 to 1.90 (fast_hot); 9, 11 and 7 samples outside 1.3 to 1.7: the target stays **missed** (docs/failures.md, entry 13). Gain at 20 and 200 Hz after trim: -0.41 to -0.14 dB in every sample |
+| Offset (F4) | 30 samples a corner: -8.56 to +6.72 mV (tt, sigma 3.1 mV), -9.34 to +7.09 mV (slow_cold, 29 samples; sample 3 stalled, docs/failures.md, entry 25; rerun: -1.63 mV), -8.71 to +6.63 mV (fast_hot); limit +-15 mV |
+| Test-mode count, vin 20 mV from vcm, after the kick null | f_err: tt -0.779 to +0.185 % (3 of 30 beyond -0.5 %: samples 3, 10, 17), slow_cold -1.069 to +0.423 % (9 of 29 beyond; sample 16's count ran past the 0.32 s record, rerun +0.303 %), fast_hot -0.357 to +0.315 % (29; sample 16 rerun +0.228 %). Swing at the count's end 14.8 to 29.5 mV (tt), 13.5 to 34.1 mV (slow_cold: samples 15, 17 and 30 over 30 mV), 7.6 to 15.3 mV (fast_hot). The kick null took 1 to 4 entries and left 1.2 to 7.7 mV pk-pk; g3's test-mode tail ratio 0.1225 to 0.1259 (F7: 1/8 +- 10 %). Causes: docs/failures.md, entry 24; signoff/pending |
+| R7 (runs that finish) | 267 of 270 runs gave a value; the three that did not are entries 24 and 25, fixed in commit 01f1d24 and rerun by hand. op_retries at most 1 (tt) and 2 (slow_cold) a sample |
 
 ## The stall removed and the cells extracted (issue 6, continued)
 
