@@ -12,7 +12,9 @@ A; design-review.md, "Review of the first cut"), every sampled row run at every 
 (g3), bias and buf are drawn with gdstk (layout/draw.py), each signed off alone (signoff/ota.toml, ota_d.toml,
 bias.toml, buf.toml: SIGNOFF PASS), and every row of signoff/notch.toml runs on their C-only extracted
 netlists (`make extract`); tmsw (ten minimum switches, optional) runs from its schematic, and C1, C2 and Cc
-from cells/notch.sp. The Verilog-A model is not built. signoff/pending lists what is open.
+from cells/notch.sp. The Verilog-A model is not built. signoff/pending lists what is open. The test-mode count
+under mismatch misses +-0.5 % in some samples; its cause and the changes tried for it (ota as a multi-tanh doublet,
+larger mirrors, a smaller ota_d pair; each kept in its branch, not merged) are docs/failures.md, entries 24 to 28.
 
 ## Block diagram
 

@@ -67,7 +67,9 @@ Main figures, sign-off run (nominal at each corner unless samples are named):
 | buffer phase margin into 2 pF | >= 45 deg | 71.9 | 74.1 | 70.7 |
 
 The test-mode error under mismatch misses the locked +-0.5 % in tt sample 3 and in four slow_cold samples
-(signoff/pending; causes in docs/failures.md, entry 24).
+(signoff/pending). Its cause (docs/failures.md, entry 24): the count follows the normal-mode pole at the nulled vin,
+and that pole moves by up to about 0.6 % from its value at vin = vcm with g3's and g1's offsets; a tester that trims
+this IP should allow for it until the fix (entries 26 to 28) lands.
 
 ## Trim
 
@@ -161,7 +163,7 @@ All bias comes from ibias; no block is self-biased. With vdd, ibias and the trim
 - The Verilog-A model and its rows (notch centre match, THD, yield) and the second circuit fault: not built
   (issue 7).
 - The test-mode count under mismatch misses +-0.5 % in some tt and slow_cold samples (signoff/pending; docs/failures.md,
-  entry 24).
+  entries 24 to 28, with the changes tried).
 - The PTAT input's accuracy that the trim absorbs (a run that scales ibias until the code runs out): not run.
 - Design-review R1 and R3 targets (pole spread at mid code, Q within 1.3 to 1.7 in every sample): missed; the
   trimmed attenuation they protect holds (signoff/pending).

@@ -345,12 +345,36 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
     the fifth counted period's rising crossing fell after the record's end (0.32 s). Fixed: the record runs to 0.42
     s (notch/fixture.py T_END); both samples 16, rerun by hand with their sample's header and cells from that run:
     +0.303 % (slow_cold, 17.6 mV pk-pk at the end) and +0.228 % (fast_hot, 9.7 mV).
-- **Not fixed yet** (attempts so far on the test-mode error: entry 4's 16-element stacks; the cshunt and extracted
-  runs of entry 21; ota's doublet in its branch, -0.31 % at tt on the schematic but with its transients six times
-  slower): the row stays in signoff/pending with these figures. Next: a smaller ota_d pair (its offset only moves n1
-  and its Gm does not depend on its pair's matching; the run above), which cuts the charge of the tail step and y's
-  parasitic capacitance and keeps the well on the tail (R6); g1 and g2 linearised (the doublet) for the compression;
-  the bench's AC reference at the vin level in use.
+- **The spread's cause, measured** (2026-12-25, after the entries above): the records of the same make mismatch run,
+  read period by period (each period's frequency from consecutive rising and consecutive falling crossings of the
+  count's level, with its pk-pk), fitted as f = f0 + k vpp^2 over the periods between 1 and 25 mV pk-pk. f0, the
+  small-signal test-mode frequency, against the sample's AC pole: tt -0.432 to +0.354 % (mean -0.126, sigma 0.191),
+  slow_cold -0.545 to +0.730 % (mean -0.072, sigma 0.292), fast_hot -0.263 to +0.333 % (sigma 0.131). The
+  compression at 20 mV pk-pk is nearly the same in every sample (median -0.437 % at tt, -0.529 % at slow_cold,
+  -0.329 % at fast_hot), and the count's error less f0's (the compression over the count's window) spreads by
+  0.057 / 0.123 / 0.014 % only. f_err's spread is the small-signal part's: f_err against f0 correlates 0.87 over
+  the 88 samples with a count.
+  Then six of those samples' decks rerun by hand (their header and extracted cells, at their trimmed code; AC from
+  30 to 120 Hz, the biquad fitted without the sign checks): the normal-mode pole at vin = vcm (A, the row's
+  reference), the normal-mode pole at the count's nulled vin (B), and the test-mode poles at that vin (tm held
+  high; the fitted d0 and d1 give the growing oscillation's frequency sqrt(d0 - d1^2 / 4)):
+  tt 17: B - A -0.133 %, test -0.342 %; tt 30: +0.581, +0.405; tt 7: +0.402, +0.376; tt 5: -0.142, -0.244;
+  tt 2: +0.288, +0.119; slow_cold 17: -0.246, -0.444 (each against A). The test mode oscillates 0.03 to 0.21 %
+  under the normal-mode pole at the same vin (the negative damping's sqrt(1 - (d1 / 2 w0)^2) is about -0.1 % of it),
+  and that normal-mode pole moves by -0.25 to +0.58 % between vcm and the nulled level. The pole's dependence on
+  vin's DC is g2's and g3's tanh: at DC g3 carries g3 (y - vcm), which g2 must source, so g2 sits off its centre
+  by 4/9 of y - vcm plus the offsets (vin_offset at tt: -1.0 % at vcm + 20 mV and -0.87 % at vcm - 20 mV, a
+  parabola whose top each sample's offsets move). The null moves vin to wherever the kick is zero, -10 to +20 mV
+  from vcm, and the count reads the pole there.
+- **Not fixed** (attempts on the test-mode error: entry 4's 16-element stacks, nominal; the cshunt and extracted
+  runs of entry 21; the smaller ota_d pair above, whose 10 slow_cold schematic samples kept the spread, drawn but
+  not merged (entry 28); ota_d's mirror at four times the area,
+  entry 27, which narrows the spread but moves it by -0.2 %; ota's doublet, entry 26, which removes the cause but
+  whose operating point ngspice does not find at slow_cold): the rows
+  stay in signoff/pending with the figures of the sign-off run. What would fix it: g2 (and g1, for the compression)
+  linearised, so that the pole stays put between vcm and the nulled level (entry 26), with an operating point that
+  every start finds. Taking the row's AC reference at the nulled vin was not done: the tester trims for the notch at
+  the vin level in use, vcm, and the pole there is what the count must predict.
 
 ## 25. The offset deck stalled at ibias in a slow_cold sample
 - **Failed:** make mismatch of commit 562d544: offset at slow_cold sample 3 stopped with "timestep too small"
@@ -360,3 +384,79 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   entry 21.
 - **Fix:** cshunt 1 fF in benches/offset.sp. The sample's deck, run by hand with the option added, converged by
   dynamic gmin stepping and ran through: vos -1.628 mV (the same with abstol 5e-14 A as well).
+
+## 26. ota's doublet removes the test-mode spread, but its operating point is not found at slow_cold
+- **Tried:** ota as a multi-tanh doublet (two PMOS pairs of W 1 L 80 units with K = 4, each on its own tail unit;
+  vbp's diode 43 units), the branch wip-tone of an earlier session, carried onto main's extracted flow in branch
+  doublet (commit 3c10d7b: both of g1's tail units read by the tails bench, bias drawn with the 43-unit diode,
+  bias_tail's limits at I_t / 43; signoff/ota.toml and signoff/bias.toml end SIGNOFF PASS with it).
+- **What it does to entry 24's cause** (schematic, wip-tone at 1f21828 with the transients' abstol at 1e-13 A):
+  vin_offset at tt moves the pole by -0.155 % and +0.100 % at vcm + 20 mV and vcm - 20 mV (main's schematic, the
+  same day: -1.002 % and -0.866 %), and attenuates 44.3 and 43.3 dB there (25.2 and 25.0); testmode_vin20 at tt
+  (`signoff sim signoff/notch.toml testmode_vin20 --corner tt --schematic`, 10 samples): f_err -0.318 to -0.244 %
+  in the 6 samples that counted (main's schematic: -0.500 to +0.055 % over its 10); the other 4 stopped in the
+  branch's kick null, which does not have entry 23's stop. On the extracted cells (branch doublet, `signoff sim
+  signoff/notch.toml testmode --corner tt,slow_cold,fast_hot`): -0.313 % at tt, -0.224 % at fast_hot (main:
+  -0.434 and -0.188 %).
+- **Failed:** at slow_cold the trim search's AC deck at code 20 fell back to a transient operating point from the
+  nodeset and from ngspice's own start (Newton, dynamic and true gmin stepping and source stepping all failed), so
+  the bench stopped (entry 6). Run by hand on that deck, each alone: abstol 1e-13 and 1e-11 A, gmin 1e-12 and 1e-13
+  S, gminsteps 50, gminsteps and srcsteps 100, itl1 2000, the KLU solver, pivrel 1e-5 with pivtol 1e-22: all fell
+  back. The nodeset with the doublets' tails at 0.65 V and mirror nodes at 0.25 V converged at code 20 and fell back
+  at code 15; noopiter converged at codes 19 to 22 and fell back at 15 and 23; the deck as it is fell back at codes
+  20 and 21 and converged at 15, 19, 22 and 23. The start decides it, and a state read off a fallback is not settled
+  (vbp3 at 1.077 V, buf's tail at 0.25 V in the code 20 fallback); what makes the search fail is entry 28's.
+- **Not merged:** the rows cannot run at slow_cold with it. Branch doublet holds it for the next attempt.
+
+## 27. The mirrors' area against R1's and R3's targets (design-review R1, R3)
+- **Tried**, on the schematic, 30 tt samples each with the same seeds (`signoff sim signoff/notch.toml trim_ac --corner
+  tt --samples 30 --schematic`, 2026-12-25, main's cells of commit 99757b5 with one change each; the pole at code 16
+  estimated as in docs/review.md, from the fitted code nearest 16 scaled by 64 / (48 + code); e is trim_ac's
+  zero-pole residue; testmode is `signoff sim signoff/notch.toml testmode --corner tt,slow_cold --schematic`):
+  - the cells as they are: pole sigma 2.76 % (56.36 to 64.28 Hz), Q 1.276 to 1.835 (sigma 8.5 %, 5 samples outside
+    1.3 to 1.7), e -0.29 to -0.16 %, trimmed attenuation 26.59 dB least; testmode -0.467 % (tt), -0.518 %
+    (slow_cold; entry 24's schematic runs).
+  - ota's mirror stacks at twice the gate area (128 elements of W 0.5 um, W/L halved): pole sigma 1.99 % (58.10 to
+    63.27 Hz), Q 1.205 to 1.818 (5 outside), e -0.74 to -0.54 %, 25.82 dB least.
+  - ota's mirror stacks at four times the area (128 elements of W 1 um, the same W/L): pole sigma 1.57 % (58.49 to
+    62.68 Hz), still over R1's 1.5 %; Q 1.226 to 1.828 (5 outside); e -1.57 to -1.31 % against F4's 1 %, trimmed
+    attenuation 25.09 dB least, the mirror node about 0.52 pF against its 0.15 pF budget, and testmode -0.572 % (tt) and -0.543 %
+    (slow_cold, where 3 operating points needed the second start): the locked +-0.5 % is missed.
+  - ota_d's mirror stacks at four times the area (96 elements of W 0.3 um, the same W/L): Q 1.354 to 1.712 (sigma
+    5.5 %, one sample at 1.712 outside), pole sigma 2.46 %; testmode -0.672 % (tt) and -0.678 % (slow_cold), the
+    locked +-0.5 % missed by the mirror node's delay (F2: about 84 fF against 21 fF). Its testmode_vin20 over 10 tt
+    samples: f_err -0.790 to -0.295 % (sigma 0.142; the cells as they are, the same seeds: -0.500 to +0.055 %, sigma
+    0.177), the nulled vin -5.6 to +4.1 mV from vcm (-6.7 to +3.8 mV): g3's smaller offset narrows entry 24's spread.
+- **Cause:** the pole's and Q's spreads are the mirrors' ratio errors (entry 13): the runs at one and four times
+  ota's area fit sigma^2 = (2.62 %)^2 / (area ratio) + (0.86 %)^2 (the bias copies and the trim DAC the second
+  term), which gives 2.05 % at twice the area (1.99 % run), so R1's 1.5 % needs about 4.6 times ota's mirror area;
+  R3's band needs more than four times ota_d's. That area is gate capacitance on the mirror nodes, whose delay is excess phase
+  in g1 and g2 (e, F4) and the test-mode error (F2, R5); at the areas that meet R1 and R3 the locked test-mode row
+  fails at nominal.
+- **Not fixed:** the cells keep their mirrors; R1's and R3's targets stay in signoff/pending with these runs. What
+  they protect holds in every sample run (trim range left, trimmed attenuation). A mirror whose matching does not
+  cost node capacitance (in weak inversion the ratio error is dVth / (n U_T) whatever the current) would need another
+  topology; none was tried.
+
+## 28. ota_d's smaller pair, drawn, fails the operating point at slow_cold; why the search fails there
+- **Tried:** ota_d's pair at W 0.7 L 14 um (entry 24: y drops 0.15 mV at tm's edge instead of 0.75 mV), drawn in
+  branch wip-otad-pair (commit 280f13c: the same common-centroid quad of two W 0.35 L 14 fingers a side; signoff/ota_d
+  .toml and signoff/ota.toml end SIGNOFF PASS, ota's drawing unchanged polygon for polygon). Extracted (`signoff sim
+  signoff/notch.toml testmode vcm_ac noise tone offset testmode_exit psrr --corner tt,slow_cold,fast_hot --samples 0`
+  after `make extract`): vcm_ac's least gain -0.040 / -0.030 / -0.085 dB at tt / slow_cold / fast_hot, inside F5's
+  +-0.1 dB (-0.103 dB at fast_hot before); testmode -0.394 % (tt) and -0.235 % (fast_hot); noise 68.1 and 75.3 uV rms;
+  tone 20.58 and 23.79 dB; psrr 73.1 and 52.9 dB at 60 Hz.
+- **Failed:** at slow_cold every bench that searches the trim stopped: the AC deck at code 15 fell back to a transient
+  operating point from both starts (entry 6), so noise, tone, psrr, testmode and testmode_exit gave no value there.
+  Not merged.
+- **Why the search fails at slow_cold, found in part** (that deck, run by hand): ngspice's first Newton iteration
+  gives NaN at node ibias, so the search goes to dynamic gmin stepping, which steps its diagonal gmin down from 1e-3 S
+  and stops at 1.483e-11 S, a turning point of the solution's path. With a conductance on every node the mirrors'
+  series stacks lose current at each of their 63 (ota) and 47 (ota_d) inner nodes, and the mirror ratio moves: the
+  same deck with rshunt at 5e10 and at 6.8e10 ohm (1.5e-11 S) in place of 1e15 puts g1's mirror node d1 at 0.162 and
+  0.232 V and y 52 mV above vin, until g1 can no longer null and the integrators' equilibrium leaves the path. Entry 6
+  saw the same: with the 16-element stacks of the earlier cut no sample failed. The deck's op at 27 C converged; from
+  that solution the op at 0 C failed, and steps of 27, 20, 14 and 9 C each needed gmin stepping again. Tried and
+  failed on the deck: a diode from ibias to vdd (the NaN stays), optran 1 1 1 100u 300m and 600m (the pseudo-transient
+  stops with "timestep too small" and NaN). Fewer inner nodes (stack elements of a longer L that still leak less than
+  the branch at fast_hot, entry 1) would remove the fold; not tried.
