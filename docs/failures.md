@@ -410,7 +410,8 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
 
 ## 27. The mirrors' area against R1's and R3's targets (design-review R1, R3)
 - **Tried**, on the schematic, 30 tt samples each with the same seeds (`signoff sim signoff/notch.toml trim_ac --corner
-  tt --samples 30 --schematic`, 2026-12-25, main's cells of commit 99757b5 with one change each; the pole at code 16
+  tt --samples 30 --schematic`, 2026-12-25, main's cells of commit 99757b5 with one change each, kept in the branches
+  wip-mirror-ota-2x, wip-mirror-ota-4x and wip-mirror-otad-4x; the pole at code 16
   estimated as in docs/review.md, from the fitted code nearest 16 scaled by 64 / (48 + code); e is trim_ac's
   zero-pole residue; testmode is `signoff sim signoff/notch.toml testmode --corner tt,slow_cold --schematic`):
   - the cells as they are: pole sigma 2.76 % (56.36 to 64.28 Hz), Q 1.276 to 1.835 (sigma 8.5 %, 5 samples outside
@@ -450,13 +451,15 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   operating point from both starts (entry 6), so noise, tone, psrr, testmode and testmode_exit gave no value there.
   Not merged.
 - **Why the search fails at slow_cold, found in part** (that deck, run by hand): ngspice's first Newton iteration
-  gives NaN at node ibias, so the search goes to dynamic gmin stepping, which steps its diagonal gmin down from 1e-3 S
-  and stops at 1.483e-11 S, a turning point of the solution's path. With a conductance on every node the mirrors'
-  series stacks lose current at each of their 63 (ota) and 47 (ota_d) inner nodes, and the mirror ratio moves: the
-  same deck with rshunt at 5e10 and at 6.8e10 ohm (1.5e-11 S) in place of 1e15 puts g1's mirror node d1 at 0.162 and
-  0.232 V and y 52 mV above vin, until g1 can no longer null and the integrators' equilibrium leaves the path. Entry 6
-  saw the same: with the 16-element stacks of the earlier cut no sample failed. The deck's op at 27 C converged; from
-  that solution the op at 0 C failed, and steps of 27, 20, 14 and 9 C each needed gmin stepping again. Tried and
-  failed on the deck: a diode from ibias to vdd (the NaN stays), optran 1 1 1 100u 300m and 600m (the pseudo-transient
-  stops with "timestep too small" and NaN). Fewer inner nodes (stack elements of a longer L that still leak less than
-  the branch at fast_hot, entry 1) would remove the fold; not tried.
+  gives NaN at node ibias, so the search goes to dynamic gmin stepping, which stepped its diagonal gmin down from
+  1e-3 S and stalled at 1.483e-11 S, its steps shrinking to nothing, then true gmin and source stepping failed too.
+  Where it stalled the solution moves fast with the conductance on every node: the same deck with rshunt at 5e10,
+  6.8e10 and 1e11 ohm in place of 1e15 converged each time, and put g1's mirror node d1 at 0.162 V (5e10) and 0.232 V
+  (6.8e10), y 53 mV above vin at 6.8e10: each series stack of the mirrors loses current at its 63 (ota) or 47 (ota_d)
+  inner nodes. Entry 6 saw the same search fail with the long stacks, and no sample fail with the 16-element stacks
+  of the earlier cut. From the deck's converged op at 27 C, the op at 0 C failed; steps of 7 and 6 K converged down
+  to 14 C and failed at 9 C; with the devices' gmin at 1e-12 S the op at 0 C converged, and from that solution the op
+  at 1e-15 S failed. Tried and failed on the deck: a diode from ibias to vdd (the NaN stays), optran 1 1 1 100u 300m
+  and 600m (the pseudo-transient stops with "timestep too small" and NaN). Not found: why Newton does not converge at
+  1e-15 S near a solution that exists. Fewer stack nodes (elements of a longer L that still leak less than the branch
+  at fast_hot, entry 1) is the change this points to; not tried.

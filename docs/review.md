@@ -20,8 +20,8 @@ Runs named in this part:
 - **Mode AC fits**: six samples' decks of that run (tt 2, 5, 7, 17, 30; slow_cold 17) rerun by hand at their trimmed
   code: the AC pole in normal mode at vin = vcm and at the nulled vin, and with tm held high at the nulled vin.
 - **Mirror-area runs**: `signoff sim signoff/notch.toml trim_ac --corner tt --samples 30 --schematic` and `testmode
-  --corner tt,slow_cold --schematic` on main's cells of commit 99757b5 with one mirror changed each, the same seeds
-  (docs/failures.md, entry 27).
+  --corner tt,slow_cold --schematic` on main's cells of commit 99757b5 with one mirror changed each (branches
+  wip-mirror-ota-2x, wip-mirror-ota-4x, wip-mirror-otad-4x), the same seeds (docs/failures.md, entry 27).
 - **Doublet runs**: ota as a multi-tanh doublet, branch doublet (commit 3c10d7b) and its source wip-tone (entry 26).
 - **Small-pair run**: `signoff sim signoff/notch.toml testmode vcm_ac noise tone offset testmode_exit psrr --corner
   tt,slow_cold,fast_hot --samples 0` on commit 280f13c (branch wip-otad-pair, not merged) after `make extract`
@@ -29,12 +29,12 @@ Runs named in this part:
 
 | Finding | Result |
 |---|---|
-| Test-mode count under mismatch, vin 20 mV from vcm (rows testmode_error_vin20_*) | Cause found (period reading, mode AC fits): the count's spread is the small-signal test-mode frequency's, f_err against f0 correlating 0.87 over 88 samples; the compression over the count's window is nearly the same in every sample (mean -0.21 % at tt, -0.30 % at slow_cold, -0.06 % at fast_hot; sigma 0.057, 0.123 and 0.014 %, against f_err's 0.206, 0.305 and 0.137 %). The test mode oscillates 0.03 to 0.21 % under the normal-mode pole at the same vin, and that pole moves by -0.25 to +0.58 % between vcm, the row's reference, and the nulled vin: g2 and g3 sit off their tanh centres by g3's offset and g1's, which the kick null partly cancels and the reference at vcm does not. ota_d's mirror at four times the area halves g3's offset and narrows the spread (10 tt schematic samples: sigma 0.142 % against 0.177 %) but moves the error by -0.2 % (entry 27); ota's doublet flattens the pole against vin's DC (-0.155 / +0.100 % at vcm -+ 20 mV against -1.00 / -0.87 %) and gives -0.318 to -0.244 % over 6 tt schematic samples, but ngspice does not find its operating point at slow_cold (entry 26): not merged. The rows stay in signoff/pending |
+| Test-mode count under mismatch, vin 20 mV from vcm (rows testmode_error_vin20_*) | Cause found (period reading, mode AC fits): the count's spread is the small-signal test-mode frequency's, f_err against f0 correlating 0.87 over 88 samples; the compression over the count's window is nearly the same in every sample (mean -0.21 % at tt, -0.30 % at slow_cold, -0.06 % at fast_hot; sigma 0.057, 0.123 and 0.014 %, against f_err's 0.206, 0.305 and 0.137 %). The test mode oscillates 0.03 to 0.21 % under the normal-mode pole at the same vin, and that pole moves by -0.25 to +0.58 % between vcm, the row's reference, and the nulled vin: g2 and g3 sit off their tanh centres by g3's offset and g1's, which the kick null partly cancels and the reference at vcm does not. ota_d's mirror at four times the area halves g3's offset and narrows the spread (10 tt schematic samples: sigma 0.142 % against 0.177 %) but moves the error by -0.2 % (entry 27); ota's doublet flattens the pole against vin's DC (-0.155 and +0.100 % at vcm + 20 mV and vcm - 20 mV, against -1.00 and -0.87 %, schematic) and gives -0.318 to -0.244 % over 6 tt schematic samples, but ngspice does not find its operating point at slow_cold (entry 26): not merged. The rows stay in signoff/pending |
 | R1 (sigma of the pole at mid code) | mirror-area runs: 2.76 % with the cells as they are, 1.99 % with ota's mirror at twice its area (e -0.74 to -0.54 %), 1.57 % at four times, where e is -1.57 to -1.31 % (F4: 1 %), the mirror node about 0.52 pF (budget 0.15 pF) and testmode -0.572 % at tt (locked +-0.5 %). The target stays **missed** (entry 27) |
 | R3 (Q within 1.3 to 1.7) | mirror-area runs: Q 1.276 to 1.835 as they are; 1.354 to 1.712 (one sample outside) with ota_d's mirror at four times its area, where testmode is -0.672 % (tt) and -0.678 % (slow_cold). The target stays **missed** (entry 27) |
 | F5 (a common vcm and vin source to out, 0 dB +- 0.1 dB) | ota_d's pair at W 0.7 L 14 (an eighth of the gate area on y and vcm through tmsw, its n-well about a third): small-pair run, least gain -0.040 / -0.030 / -0.085 dB at tt / slow_cold / fast_hot (-0.040 / -0.025 / -0.103 before, CI's make records), inside +-0.1 dB; but the same run's trim search found no operating point at slow_cold (docs/failures.md, entry 28), so the pair is not merged and F5 stays **missed** on main by 0.003 dB |
-| R5 (test-mode error, extracted) | small-pair run (not merged): -0.394 % (tt), -0.235 % (fast_hot), no value at slow_cold (entry 28), against -0.434 / -0.494 / -0.196 % on main. R5's remedies tried: more mirror area in ota moves the error the wrong way (-0.572 % at tt, entry 27); g1's gain was not raised |
-| R7 (runs that finish), the operating point at slow_cold | the search's failure on changed circuits (the doublet, the smaller ota_d pair) read on one deck: a NaN at ibias in Newton's first iteration, then dynamic gmin stepping stopped at a turning point near 1.48e-11 S, where the diagonal gmin at the mirror stacks' inner nodes moves the mirrors' ratio until g1 cannot null (docs/failures.md, entry 28). main's circuit passes every run of the sign-off and of make mismatch, but the margin is the start's; fewer stack nodes is the fix named, not tried |
+| R5 (test-mode error, extracted) | small-pair run (not merged): -0.394 % (tt), -0.235 % (fast_hot), no value at slow_cold (entry 28), against -0.434 / -0.492 / -0.188 % on main (CI's sign-off run of 99757b5). R5's remedy (fewer gates on ota's mirror, or more gain in g1) is not applied: the mirror-area runs show the error's dependence on that node (-0.572 % at tt with four times the area, entry 27), and fewer gates would widen R1's spread |
+| R7 (runs that finish), the operating point at slow_cold | the search's failure on changed circuits (the doublet, the smaller ota_d pair) read on one deck: a NaN at ibias in Newton's first iteration, then dynamic gmin stepping stalled near 1.48e-11 S, where the conductance at the mirror stacks' 63 and 47 inner nodes moves the mirrors' ratio fast (docs/failures.md, entry 28). main's circuit passes every run of the sign-off and of make mismatch, but the margin is the start's; fewer stack nodes is the fix named, not tried |
 
 ## make mismatch on the extracted cells (issue 6, continued)
 
