@@ -68,7 +68,8 @@ Main figures, sign-off run (nominal at each corner unless samples are named):
 
 The test-mode error under mismatch misses the locked +-0.5 % in tt sample 3 and in four slow_cold samples
 (signoff/pending). Its cause (docs/failures.md, entry 24): the count follows the normal-mode pole at the nulled vin,
-and that pole moves by up to about 0.6 % from its value at vin = vcm with g3's and g1's offsets; a tester that trims
+and that pole moves from its value at vin = vcm with g3's and g1's offsets (-0.25 to +0.58 % in the six samples
+run there; the counts of make mismatch reach -1.07 %); a tester that trims
 this IP should allow for it until the fix (entries 26 to 28) lands.
 
 ## Trim
