@@ -12,21 +12,32 @@
 #                 signoff/notch.toml's rows simulate
 
 PYTHON ?= python3
-# the Python with KLayout's module (the machine's $PYTHON_EXE), for the layout's picture
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all response test tables size signoff records mismatch plots layout gds extract clean
+.PHONY: all setup response test tables size signoff records mismatch plots layout gds extract clean
 
 all: response
 
-response:
+# The set-up every target starts from, so that `make` and `make test` work on a fresh machine with an empty HOME:
+# the kit ($PDK_ROOT), KLayout's Python ($PYTHON_EXE, for the layout's pictures) and ngspice are the machine's and
+# are required by name; the Python packages of pyproject.toml are installed from the registry once (the stamp).
+SETUP = build/setup.stamp
+setup: $(SETUP)
+$(SETUP): pyproject.toml
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set: it names the folder that holds the kit ihp-sg13g2" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: no kit ihp-sg13g2 under \$$PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+	@test -n "$$PYTHON_EXE" || { echo "make: PYTHON_EXE is not set: it names the Python that has KLayout's module" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --editable ".[test]"
+	@mkdir -p build && touch $@
+
+response: $(SETUP)
 	$(PYTHON) -m notch.response build/response_tt.png
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-tables:
+tables: $(SETUP)
 	$(PYTHON) -m sizing.gmid
 
 size: tables
@@ -38,7 +49,7 @@ signoff: extract
 	  signoff run $$config; \
 	done
 
-gds:
+gds: $(SETUP)
 	$(PYTHON) layout/draw.py build/gds
 
 DRAWN = ota ota_d bias buf
@@ -47,16 +58,16 @@ extract: gds
 
 layout: gds
 	mkdir -p docs/plots
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota.gds docs/plots/layout_ota.png
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/buf.gds docs/plots/layout_buf.png 640 512
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/bias.gds docs/plots/layout_bias.png 720 500
+	$$PYTHON_EXE layout/plot.py build/gds/ota.gds docs/plots/layout_ota.png
+	$$PYTHON_EXE layout/plot.py build/gds/buf.gds docs/plots/layout_buf.png 640 512
+	$$PYTHON_EXE layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
+	$$PYTHON_EXE layout/plot.py build/gds/bias.gds docs/plots/layout_bias.png 720 500
 
-records:
+records: extract
 	signoff sim signoff/notch.toml vcm_ac powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
 	signoff sim signoff/notch.toml headroom --samples 0 --out build/records_headroom
 
-mismatch:
+mismatch: extract
 	signoff sim signoff/notch.toml trim_ac offset testmode_vin20 --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch
 
 plots: response

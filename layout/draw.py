@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The drawn cells of daymark-notch on IHP SG13G2: one function a cell, plain gdstk rectangles.
 
-Layers, rules and port labels follow /work/shared/known-traps.md ("Drawing on IHP SG13G2 with gdstk").
+Layers, rules and port labels follow the project's notes "Known traps", section "Drawing on IHP SG13G2 with gdstk".
 Usage: python3 layout/draw.py [OUT.gds]   (default build/gds/ota.gds; make layout)
 Units are um; every coordinate is a multiple of 5 nm.
 """

@@ -61,8 +61,8 @@ Runs named in this part:
 
 Runs named in this part:
 - **Stall hand runs**: the slow_cold testmode deck of code 21 (from `signoff sim signoff/notch.toml testmode
-  --corner slow_cold`, commit b3b2487) and the slow_cold power-up deck, run by hand with variants under
-  /work/scratch, not committed (docs/failures.md, entry 21).
+  --corner slow_cold`, commit b3b2487) and the slow_cold power-up deck, run by hand with variants in a scratch
+  folder outside the project, not committed (docs/failures.md, entry 21).
 - **cshunt run**: `signoff sim signoff/notch.toml testmode testmode_exit adc_load powerup --corner
   tt,slow_cold,fast_hot --samples 0`, 2026-12-25, 11:06 to 11:40 UTC, commit ab5080c, schematic.
 - **Extracted run**: `signoff sim signoff/notch.toml buf_loop notch_ac trim_ac offset power noise testmode
