@@ -73,6 +73,9 @@ def start(vdd, code=None, save="v(out)"):
 T_SWITCH = 0.02   # s: settled normal mode before tm rises
 T_END = 0.42      # s: about 24 periods after the switch: a well-nulled start of 0.4 mV pk-pk takes 12 periods to
                   # reach the count's 5 mV, then 6 more (slow_cold sample 16 at 0.32 s: docs/failures.md, entry 24)
+T_FIRST = 0.26    # s: the count's first, shorter run (benches/testmode.py): 14 periods after the switch, where an
+                  # entry with the kick of tm and the 1 mV step starts counting within about 5 periods (79 ms at tt)
+                  # and ends 5 periods later; a count that does not complete in it runs again to T_END
 EDGE = 10e-6      # s: the tm ramp and the input step, together; tm then passes the driver in circuit(). 100 us
                   # stalled the step control at ibias in most slow_cold samples with vin 20 mV from vcm; 10 us stalls
                   # too, in other runs (the nominal slow_cold entry): not a fix (docs/failures.md, entry 20)
@@ -138,6 +141,7 @@ def run_testmode(setting, code, vin_dc=0.0, step=1e-3, t_end=T_END, t_fall=None)
     control += f"meas tran i3_test avg {tail3} from={t0 + 10e-3} to={t0 + 20e-3}\n"
     keys = ["v_settled", "i3_normal", "i3_test"]
     name = f"testmode_code{code}_dc{1e6 * vin_dc:.0f}u_step{1e6 * step:.0f}u"
+    name += f"_end{1e3 * t_end:.0f}m" if t_end != T_END else ""
     if t_fall is not None:
         control += f"meas tran i3_back avg {tail3} from={t_end - 5e-3} to={t_end}\n"
         keys.append("i3_back")

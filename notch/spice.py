@@ -82,7 +82,8 @@ def netlist_lines():
 class Setting:
     """Where a script's runs go and what they include: from signoff's environment, or made here.
     op_retries counts the runs made again because an operating point fell back (notch.fixture.run's second
-    starts, notch.trim.sweep_all's codes run on their own); the command benches print it."""
+    starts, notch.trim.sweep_all's codes run on their own); the command benches print it. sampled: the run is a
+    mismatch sample (its header selects the kit's *_mismatch sections, as signoff's does for a sampled run)."""
 
     folder: Path
     header: str
@@ -90,17 +91,21 @@ class Setting:
     corner: str
     vdd: float
     op_retries: int = 0
+    sampled: bool = False
 
     @classmethod
     def from_environment(cls, corner="tt", folder=None, seed=None):
         if "SIGNOFF_DIR" in os.environ:
-            return cls(Path(os.environ["SIGNOFF_DIR"]), f'.include "{os.environ["SIGNOFF_HEADER"]}"\n',
+            path = os.environ["SIGNOFF_HEADER"]
+            return cls(Path(os.environ["SIGNOFF_DIR"]), f'.include "{path}"\n',
                        f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include {ROOT / "cells/notch.sp"}\n',
-                       os.environ.get("SIGNOFF_CORNER", ""), float(os.environ["SIGNOFF_VDD"]))
+                       os.environ.get("SIGNOFF_CORNER", ""), float(os.environ["SIGNOFF_VDD"]),
+                       sampled="_mismatch" in Path(path).read_text())
         folder = Path(folder or ROOT / "build/runs" / corner)
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        return cls(folder, header(corners()[corner], seed), netlist_lines(), corner, corners()[corner].vdd)
+        return cls(folder, header(corners()[corner], seed), netlist_lines(), corner, corners()[corner].vdd,
+                   sampled=seed is not None)
 
     def run(self, name, body):
         """Run one deck (title, header, cells, body) in the folder; return its 'name = number' values."""
