@@ -859,7 +859,93 @@ def bias(lib):
     return c
 
 
-CELLS = {"ota": ota, "ota_d": ota_d, "buf": buf, "bias": bias}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
+def tmsw(lib):
+    """cells/tmsw.sp: the inverter (xinp W 0.3, xinn W 0.15) and four transmission gates (a, b, c, d) of minimum
+    sg13_lv devices (W 0.15 L 0.13), 5.45 x 5.64 um. NMOS row at y 0, PMOS row above it in the n-well on vdd.
+    Each row is the inverter's island and the four gates' chain vcm | a | g3p | b | y | c | g3n | d | vcm on one
+    diffusion: y is the shared middle column (one junction for b and c, the least on y), and the four gates are
+    alike: every device is the same straight poly line across its row, and b's and c's, the two on y, lie mirrored
+    about it, for the same charge from each into y. The NMOS and PMOS of one gate take complementary gates, so
+    each row's gates are contacted outside it onto two Metal1 buses (tmb nearer, tm further); the columns run
+    straight from row to row in Metal1, and vcm's two ends join over them in Metal2."""
+    c = lib.new_cell("tmsw")
+    xs, xd = 0.8, 1.53                               # inverter: source (vss / vdd) and drain (tmb) columns
+    cols = [2.33 + 0.73 * i for i in range(5)]       # the chain's columns: vcm, g3p, y, g3n, vcm
+    PP = 1.2                                         # PMOS row's bottom (NMOS channel 0 .. 0.15)
+    # Channels W 0.15 (0.3 for xinp), widened to 0.3 um round each contact (0.07 enclosure), 0.15 um before the
+    # gate, as bias's DAC switches: NMOS pads downwards, PMOS pads upwards, away from the rows' gap.
+    for x0, x1 in ((xs, xd), (cols[0], cols[-1])):
+        box(c, ACTIV, x0 - 0.15, 0.0, x1 + 0.15, 0.15)
+        box(c, ACTIV, x0 - 0.15, PP, x1 + 0.15, PP + (0.3 if x0 == xs else 0.15))
+    for x in [xs, xd] + cols:
+        box(c, ACTIV, x - 0.15, -0.15, x + 0.15, 0.15)
+        box(c, ACTIV, x - 0.15, PP, x + 0.15, PP + 0.3)
+        box(c, CONT, x - 0.08, -0.08, x + 0.08, 0.08)
+        box(c, CONT, x - 0.08, PP + 0.07, x + 0.08, PP + 0.23)
+
+    def head(xg, y, x0=None, x1=None):
+        """A contacted poly head at height y on the gate from xg to xg + 0.13 (0.3 um square unless widened)."""
+        x0 = xg - 0.085 if x0 is None else x0
+        x1 = xg + 0.215 if x1 is None else x1
+        box(c, GATPOLY, x0, y - 0.15, x1, y + 0.15)
+        xc = (x0 + x1) / 2 if x1 - x0 < 0.4 else x1 - 0.165
+        box(c, CONT, xc - 0.08, y - 0.08, xc + 0.08, y + 0.08)
+
+    # Buses: below the NMOS row tmb (yn1) and tm (yn2), above the PMOS row tmb (yp1) and tm (yp2); the upper ones
+    # clear the PMOS pSD (0.30 round xinp's gate, pSD.i), so no poly contact sits at its edge.
+    yn1, yn2, yp1, yp2 = -0.45, -0.9, 2.0, 2.45
+    # inverter's gate: one poly line through both rows (tm), its heads widened to the right, away from the sources;
+    # it joins the two tm buses, as the inverter's drain column joins the two tmb buses
+    xg = xs + 0.3
+    box(c, GATPOLY, xg, yn2, xg + 0.13, yp2)
+    head(xg, yn2, xg, xd)
+    head(xg, yp2, xg, xd)
+    # the gates' lines: NMOS tmb tm tmb tm, PMOS tm tmb tm tmb, each contacted on its own net's bus
+    for i, x in enumerate(cols[:4]):
+        g = x + 0.3
+        yn = yn1 if i % 2 == 0 else yn2              # NMOS: a and c on tmb, b and d on tm
+        box(c, GATPOLY, g, yn, g + 0.13, 0.33)       # 0.18 end cap over the channel (Gat.c)
+        head(g, yn)
+        yp = yp2 if i % 2 == 0 else yp1              # PMOS: a and c on tm, b and d on tmb
+        box(c, GATPOLY, g, PP - 0.18, g + 0.13, yp)
+        head(g, yp)
+    gx = [x + 0.365 for x in cols[:4]]               # the heads' contact centres
+    box(c, METAL1, xd - 0.13, yn1 - 0.13, gx[2] + 0.13, yn1 + 0.13)    # tmb, below: a, c and the inverter's drain
+    box(c, METAL1, xd - 0.295, yn2 - 0.13, gx[3] + 0.13, yn2 + 0.13)   # tm, below: b, d and the inverter's gate
+    box(c, METAL1, xd - 0.13, yp1 - 0.13, gx[3] + 0.13, yp1 + 0.13)    # tmb, above: b, d
+    box(c, METAL1, xd - 0.295, yp2 - 0.13, gx[2] + 0.13, yp2 + 0.13)   # tm, above: a, c
+    # Metal1 columns: the inverter's drain (tmb) from the lower tmb bus through both rows to the upper one; the
+    # chain's columns from the NMOS contact to the PMOS one; vcm's two ends joined over the chain in Metal2
+    box(c, METAL1, xd - 0.13, yn1 - 0.13, xd + 0.13, yp1 + 0.13)
+    for x in cols:
+        box(c, METAL1, x - 0.13, -0.13, x + 0.13, PP + 0.28)
+    ym = 0.675
+    for x in (cols[0], cols[-1]):
+        via1(c, x, ym)
+    box(c, METAL2, cols[0] - 0.145, ym - 0.15, cols[-1] + 0.145, ym + 0.15)
+    box(c, PSD, xs - 0.33, PP - 0.3, cols[-1] + 0.33, PP + 0.6)   # 0.18 round P+ (pSD.c), 0.30 round gates (pSD.i)
+    # Ties: a substrate tie under the cell and an n-well tie over it, each joined to the inverter's source by its
+    # column (every diffusion lies within 1.5 um of its tie, LU.a/LU.b)
+    for y0, y1, src0, src1 in ((-1.86, -1.36, -1.31, 0.13), (2.85, 3.35, PP + 0.02, 2.8)):
+        box(c, ACTIV, xs - 0.2, y0, cols[-1] + 0.2, y1)
+        cuts(c, CONT, xs - 0.13, y0 + 0.17, cols[-1] + 0.13, y1 - 0.17)
+        box(c, METAL1, xs - 0.25, y0 - 0.05, cols[-1] + 0.25, y1 + 0.05)
+        box(c, METAL1, xs - 0.13, src0, xs + 0.13, src1)
+    box(c, PSD, xs - 0.38, -2.04, cols[-1] + 0.38, -1.18)        # the substrate tie's, 0.18 round it
+    box(c, NWELL, xs - 0.5, 0.75, cols[-1] + 0.5, 3.6)            # 0.31 round P+ (NW.c), 0.24 round the tie (NW.e)
+
+    # ---- ports ------------------------------------------------------------------------------------------------
+    port(c, "y", METAL1, cols[2], 0.3)
+    port(c, "vcm", METAL2, cols[2], ym)
+    port(c, "tm", METAL1, cols[1], yn2)
+    port(c, "g3p", METAL1, cols[1], 0.3)
+    port(c, "g3n", METAL1, cols[3], 0.3)
+    port(c, "vdd", METAL1, cols[2], 3.1)
+    port(c, "vss", METAL1, cols[2], -1.61)
+    return c
+
+
+CELLS = {"ota": ota, "ota_d": ota_d, "buf": buf, "bias": bias, "tmsw": tmsw}  # every drawn cell: its function, written to OUT_DIR/CELL.gds
 
 
 def main():
