@@ -41,7 +41,7 @@ signoff: extract
 gds:
 	$(PYTHON) layout/draw.py build/gds
 
-DRAWN = ota ota_d bias buf
+DRAWN = ota ota_d bias buf tmsw
 extract: gds
 	@set -e; for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
 
@@ -51,6 +51,7 @@ layout: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/buf.gds docs/plots/layout_buf.png 640 512
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/bias.gds docs/plots/layout_bias.png 720 500
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/tmsw.gds docs/plots/layout_tmsw.png 500 520
 
 records:
 	signoff sim signoff/notch.toml vcm_ac powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
