@@ -52,7 +52,7 @@ signoff: extract
 gds: $(SETUP)
 	$(PYTHON) layout/draw.py build/gds
 
-DRAWN = ota ota_d bias buf
+DRAWN = ota ota_d bias buf tmsw
 extract: gds
 	@set -e; for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell; done
 
@@ -62,6 +62,7 @@ layout: gds
 	$$PYTHON_EXE layout/plot.py build/gds/buf.gds docs/plots/layout_buf.png 640 512
 	$$PYTHON_EXE layout/plot.py build/gds/ota_d.gds docs/plots/layout_ota_d.png
 	$$PYTHON_EXE layout/plot.py build/gds/bias.gds docs/plots/layout_bias.png 720 500
+	$$PYTHON_EXE layout/plot.py build/gds/tmsw.gds docs/plots/layout_tmsw.png 500 520
 
 records: extract
 	signoff sim signoff/notch.toml vcm_ac powerup buf_noise --corner tt,slow_cold,fast_hot --samples 0 --out build/records
