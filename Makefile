@@ -10,13 +10,15 @@
 # make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_CELL.png (KLayout)
 # make extract    the drawn cells' C-only netlists (signoff extract, Magic) into build/extracted/, which
 #                 signoff/notch.toml's rows simulate
+# make crossings  design-review D9's crossing runs, once, outside CI (neither make signoff nor .ci/run calls it),
+#                 into build/crossings/
 
 PYTHON ?= python3
 # the Python with KLayout's module (the machine's $PYTHON_EXE), for the layout's picture
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all response test tables size signoff records mismatch plots layout gds extract clean
+.PHONY: all response test tables size signoff records mismatch crossings plots layout gds extract clean
 
 all: response
 
@@ -58,6 +60,25 @@ records:
 
 mismatch:
 	signoff sim signoff/notch.toml trim_ac offset testmode_vin20 --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch
+
+# design-review D9: each block's shortest bench, nominal, at the crossings the specification's ranges allow: slow
+# and cold (the locked slow_cold); fast and hot at low supply (fast_hot with vdd at 1.08 V, iptat staying at 70 C's;
+# slow_cold's vdd is 1.08 V already, so one --at serves both); the passives against the transistors (ff devices with
+# wcs capacitors, ss with bcs: benches/crossings.toml, kept out of signoff/ so CI does not run it). Records, not rows:
+# docs/review.md judges each figure against its row. At most 3 runs at once (-j), one ngspice thread each; each
+# run's printout is kept beside its folder.
+crossing = signoff sim $(1) --out build/crossings/$(2) > build/crossings/$(2).txt 2>&1; rc=$$?; \
+	cat build/crossings/$(2).txt; exit $$rc
+LOW_SUPPLY = --corner slow_cold,fast_hot --at vdd=1.08 --samples 0 -j 3
+
+crossings: extract
+	mkdir -p build/crossings
+	$(call crossing,signoff/ota.toml ota_gm $(LOW_SUPPLY),ota)
+	$(call crossing,signoff/ota_d.toml ota_d_gm $(LOW_SUPPLY),ota_d)
+	$(call crossing,signoff/bias.toml bias_tail $(LOW_SUPPLY),bias)
+	$(call crossing,signoff/buf.toml buf_ol $(LOW_SUPPLY),buf)
+	$(call crossing,signoff/notch.toml notch_ac trim_ac $(LOW_SUPPLY),notch)
+	$(call crossing,benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol --samples 0 -j 3,passives)
 
 plots: response
 	mkdir -p docs/plots
