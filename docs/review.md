@@ -240,3 +240,77 @@ not added. The margin at slow_cold is 1.3 dB.
 - **Power-up end level.** powerup comes up at every corner (g1's tail 546 pA at tt), but out settles
   4.1 mV (tt) and 5.9 mV (slow_cold) from the operating point's level; docs/failures.md, entry 10, and
   signoff/pending.
+
+# Corner crossings (design-review D9)
+
+Placed at the end of this record, outside the first cut's part. D9 asks each block's shortest bench to run once,
+outside CI, at the crossings that the specification's ranges allow: slow and cold (the locked slow_cold); fast and
+hot at low supply (ff, 70 C, 1.08 V); the passives against the transistors (capacitors wcs with ff devices, bcs with
+ss devices). Nominal runs only (no mismatch samples); every figure below is from the one run named here.
+
+Run named in this part:
+- **Crossings run**: `make crossings`, 2026-12-26, 02:37:16 to 02:39:39 UTC (2 min 23 s with `make extract`), commit
+  f2655fb in a worktree of that commit, on the extracted ota, ota_d, bias and buf (tmsw from its schematic; C1, C2
+  and Cc the kit's cap_cmim in cells/notch.sp), at most 3 ngspice runs at once, one thread each, on a machine
+  shared with other runs. The target runs, each into build/crossings/NAME/ with its printout in NAME.txt:
+  - `signoff sim signoff/CONFIG.toml BENCH --corner slow_cold,fast_hot --at vdd=1.08 --samples 0 -j 3` for ota_gm
+    (ota.toml), ota_d_gm (ota_d.toml), bias_tail (bias.toml), buf_ol (buf.toml), and notch_ac and trim_ac
+    (notch.toml). slow_cold's supply is 1.08 V already, so that column is the locked slow_cold itself; at fast_hot the
+    supply alone moves: iptat stays 22.87 nA (70 C) and the passives bcs, as the run's header shows.
+  - `signoff sim benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol --samples 0 -j 3`:
+    fast_hot_wcs (ff, 1.32 V, 70 C, iptat 22.87 nA, res, cap and hbt wcs) and slow_cold_bcs (ss, 1.08 V, 0 C,
+    iptat 18.20 nA, res, cap and hbt bcs). benches/crossings.toml is a configuration of kind models with the
+    library, cells, netlists and [spice] options of signoff/notch.toml and no rows of its own (`signoff validate`
+    reads it clean); it is not in signoff/, so neither make signoff nor .ci/run runs it.
+
+Each figure is judged against its row: the cell rows of signoff/ota.toml, ota_d.toml, bias.toml and buf.toml; the
+locked rows of signoff/notch.limits.toml for notch_ac (notch 54 to 66 Hz at mid code, a row held at tt only) and
+trim_ac (attenuation at 60 Hz >= 20 dB, gain at 20 and 200 Hz within +-1 dB); and the project's trim_code_margin
+(at least 2 codes from either end). Wall time is each run's, from its run folder's first file to its last.
+
+| bench (row) | slow_cold: ss, 1.08 V, 0 C, passives wcs | fast_hot at 1.08 V: ff, 70 C, passives bcs | fast_hot_wcs: ff, 1.32 V, 70 C, passives wcs | slow_cold_bcs: ss, 1.08 V, 0 C, passives bcs |
+|---|---|---|---|---|
+| ota_gm (7 to 11 nS) | 10.051 nS, met (0.6 s) | 7.925 nS, met (0.4 s) | 7.961 nS, met (0.6 s) | 10.051 nS, met (0.6 s) |
+| ota_d_gm (3.1 to 4.9 nS) | 4.407 nS, met (0.5 s) | 3.220 nS, met, 0.12 nS above the floor (0.4 s) | 3.225 nS, met (0.4 s) | 4.407 nS, met (0.4 s) |
+| bias_tail (0.56 to 0.62 nA) | 0.5893 nA, met (1.2 s) | 0.5728 nA, met, 0.013 nA (2.3 %) above the floor (1.3 s) | 0.5813 nA, met (4.9 s) | 0.5893 nA, met (1.2 s) |
+| buf_ol, pm_deg (60 to 85 deg) | 74.11 deg, met; ugf 47.6 kHz, a0 102.2 dB (0.6 s) | 70.64 deg, met; ugf 56.9 kHz, a0 90.9 dB (0.5 s) | 73.02 deg, met; ugf 47.3 kHz, a0 91.0 dB (0.5 s) | 71.88 deg, met; ugf 57.6 kHz, a0 102.2 dB (0.6 s) |
+| notch_ac, f_notch_hz at mid code (54 to 66 Hz, row at tt only) | 55.91 Hz, inside; depth 48.2 dB (13.1 s) | 64.77 Hz, inside; depth 52.5 dB (10.4 s) | **53.75 Hz, 0.25 Hz under the band**; depth 48.5 dB (9.1 s) | **68.24 Hz, 2.24 Hz over the band**; depth 45.5 dB (13.2 s) |
+| trim_ac, atten_60_db (>= 20 dB) | 43.47 dB, met (48.2 s) | 25.59 dB, met (50.7 s) | 28.72 dB, met (39.4 s) | 25.83 dB, met (59.1 s) |
+| trim_ac, gain_20_rel_db / gain_200_rel_db (+-1 dB) | -0.252 / -0.254 dB, met | -0.242 / -0.281 dB, met | -0.245 / -0.260 dB, met | -0.249 / -0.272 dB, met |
+| trim_ac, codes high / low and code_margin (>= 2) | 21 / 21, margin 10, met | 11 / 12, margin 11, met | 24 / 25, margin 6, met | 8 / 9, margin 8, met |
+| trim_ac, the worse code's f_pole, f_zero, Q, e | 59.907 Hz, 60.103 Hz, 1.522, -0.263 % | 60.749 Hz, 61.028 Hz, 1.546, +0.189 % | 60.487 Hz, 60.710 Hz, 1.547, +0.190 % | 60.770 Hz, 61.006 Hz, 1.529, -0.342 % |
+
+Every block works at every crossing: each run converged (trim_ac's op_retries 0 in all four) and each cell row and
+each trimmed row is met. What the run shows:
+- **The untrimmed notch leaves 54 to 66 Hz at both passives crossings**: 53.75 Hz at fast_hot_wcs and 68.24 Hz at
+  slow_cold_bcs (mid code). The locked row notch_centre_untrimmed binds at tt only, so no row is missed; what the
+  spread costs is trim range. There the trim codes sit nearest the range's ends of all four crossings: 24 and 25 at
+  fast_hot_wcs (6 codes from 31) and 8 and 9 at slow_cold_bcs. At the locked extremes the capacitors' +-10 % (the
+  kit's cap_bcs is 0.9 times typical, wcs 1.1) partly offsets the Gm's move with temperature (ota's Gm is 10.05 nS
+  cold, 7.9 nS hot in these runs); at the crossings the two add: high Gm with small capacitors at slow_cold_bcs,
+  low Gm with large ones at fast_hot_wcs.
+- **Low supply at fast_hot** moves the untrimmed notch to 64.77 Hz and the codes to 11 and 12; it leaves the least
+  margins of the cell rows: ota_d's Gm 3.9 % and bias's tail copy 2.3 % above their floors (the copy loses about
+  1.5 % from fast_hot's 1.32 V, where the check run below gives 0.5813 nA).
+- ota_gm, ota_d_gm and bias_tail have no kit passive in their decks (the extracted capacitances are plain C), so
+  their slow_cold_bcs figures equal slow_cold's; the cap corner reaches buf_ol through Cc (a cap_cmim) and the IP
+  through C1, C2 and Cc.
+- bias_tail's operating point at fast_hot_wcs was found by source stepping after both gmin steppings failed (its
+  run.log). The same happens at the locked fast_hot (check run: `signoff sim signoff/bias.toml bias_tail --corner
+  fast_hot`, same commit and day, 0.5813 nA): it is the bias deck's at ff, 70 C, 1.32 V, not the crossing's.
+
+Proposed for the lead (nothing fixed here): the trim range under mismatch at the passives' crossings is not shown by
+these nominal runs. make mismatch (above, commit 562d544) spread the codes found over 8 to 11 codes at each locked
+corner (6 to 14 at fast_hot, 15 to 26 at slow_cold); half of such a spread above fast_hot_wcs's 24 and 25 reaches
+code 29 or 30, at or under the 2 codes that trim_code_margin asks (an estimate from those runs, not a run at the
+crossing). A pending entry until it is run could say:
+`review:D9_trim_margin_crossings  trim_ac with samples at fast_hot_wcs and slow_cold_bcs (benches/crossings.toml)
+not run; nominal code margins 6 and 8 (make crossings, commit f2655fb)`. Once run, keeping it as a row like
+trim_code_margin_corners at those two corners needs the crossed corners in a configuration that CI runs.
+
+Not run, and why:
+- tmsw's own row: it is being drawn elsewhere (design-review D4), with its configuration; notch_ac and trim_ac run
+  tmsw from its schematic, so signoff prints their rows "met on the schematic".
+- Mismatch samples at any crossing: D9 asks the shortest benches once; the sampled trim range is proposed above.
+- The other benches (buf_loop, testmode, noise, offset and the rest) and other crossings (ss at 1.32 V, ff at 0 C):
+  not among D9's shortest benches and crossings.
