@@ -6,7 +6,7 @@
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
 # make records    the recorded benches (vcm_ac, F5; powerup; buf_noise) at every corner; headroom (F10) at its row's slow_cold
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
-# make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode_vin20) at every corner
+# make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode, testmode_vin20, tone) at every corner
 # make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_CELL.png (KLayout)
 # make extract    the drawn cells' C-only netlists (signoff extract, Magic) into build/extracted/, which
 #                 signoff/notch.toml's rows simulate
@@ -71,7 +71,7 @@ records: extract
 	signoff sim signoff/notch.toml headroom --samples 0 --out build/records_headroom
 
 mismatch: extract
-	signoff sim signoff/notch.toml trim_ac offset testmode_vin20 --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch
+	signoff sim signoff/notch.toml trim_ac offset testmode testmode_vin20 tone --corner tt,slow_cold,fast_hot --samples 30 --out build/mismatch
 
 # design-review D9: each block's shortest bench, nominal, at the crossings the specification's ranges allow: slow
 # and cold (the locked slow_cold); fast and hot at low supply (fast_hot with vdd at 1.08 V, iptat staying at 70 C's;

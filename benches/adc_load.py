@@ -8,16 +8,20 @@ Mid code 16, normal mode, vin = vcm + a 10 Hz sine of 50 mV pk-pk (the port's fu
 deterministic and share every element but the load, so the fixed run is the switched run's reference.
 (One deck with both instances found no operating point at slow_cold, docs/failures.md, entry 21.)
 
-Prints err_uv: the signed worst of sample - fixed output at the ends of 10 windows spread over one period of
-the 10 Hz signal (51, 61, ..., 141 ms), after 50 ms of windows for the filter to settle (its slowest time
-constant is about 8 ms); err_y_uv, node y's part of it in the same window; each window's error; op_retries.
-1 LSB of 12 bits over 1.2 V is 293 uV."""
+Prints err_uv: the signed worst of sample - fixed output at the ends of 11 windows, 5 ms apart, over the half
+period of the 10 Hz signal from its trough (11.05 ms) to its peak (61.05 ms), so the samples span the output's
+whole range and its steepest rise; the sine's phase puts the trough there. Ten windows come first: node y's
+share of the error, the load's charge kicked into the loop, reached its level within 5 windows when every window
+from the first was read (tt, docs/review.md, "adc_load from a settled start"). Also err_y_uv, node y's part of the
+worst window; each window's error; op_retries. 1 LSB of 12 bits over 1.2 V is 293 uV."""
 
 from notch.fixture import FIXED_LOAD, TRAN_OPTIONS, run, start
 from notch.spice import Setting
 
-VIN = "sin({vcm} 0.025 10)"            # 50 mV pk-pk at 10 Hz about vcm
-ENDS = [51e-3 + k * 10e-3 + 50e-6 for k in range(10)]   # the windows' ends (s)
+ENDS = [11e-3 + k * 5e-3 + 50e-6 for k in range(11)]   # the read windows' ends (s): 11.05 to 61.05 ms
+PHASE = -90 - 360 * 10 * ENDS[0]       # degrees at t = 0, so that the sine's trough falls at the first read window
+VIN = f"sin({{vcm}} 0.025 10 0 0 {PHASE:.6g})"   # 50 mV pk-pk at 10 Hz about vcm
+T_STOP = 62e-3                         # s: just past the last read window
 ADC = """\
 cadc  sadc 0 2p                  ; sampling capacitor
 sacq  out sadc acq 0 swacq       ; acquisition switch: 1 kohm on
@@ -30,8 +34,8 @@ vrst  rst 0 pulse(1 0 {1m - 20u} 10n 10n 90u 1m)    ; off from 20 us before to 7
 
 
 def levels(setting, name, node, load=FIXED_LOAD):
-    """node's and y's voltages at the windows' ends, from one 142 ms transient."""
-    control = TRAN_OPTIONS + start(setting.vdd, save=f"{node} v(xdut.y)") + "tran 1u 142m 0 20u\n"
+    """node's and y's voltages at the read windows' ends, from one transient to T_STOP."""
+    control = TRAN_OPTIONS + start(setting.vdd, save=f"{node} v(xdut.y)") + f"tran 1u {T_STOP:.6g} 0 20u\n"
     for k, t in enumerate(ENDS):
         control += f"meas tran v{k} find {node} at={t:.9g}\nmeas tran y{k} find v(xdut.y) at={t:.9g}\n"
     values = run(setting, name, VIN, control + ".endc", load=load)

@@ -463,3 +463,31 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   and 600m (the pseudo-transient stops with "timestep too small" and NaN). Not found: why Newton does not converge at
   1e-15 S near a solution that exists. Fewer stack nodes (elements of a longer L that still leak less than the branch
   at fast_hot, entry 1) is the change this points to; not tried.
+
+## 29. tmsw's pass bench read round-off, then signoff refused its figure
+- **Failed:** the first deck of signoff/tmsw.toml read g3p and g3n as levels; `meas` keeps seven digits, so a 0.4 V
+  level hides anything under about 0.1 uV and the figure was round-off (5.6e-11 V or 0.1 uV). Then signoff refused the
+  true figure, 0.074 uV against a 100 uV limit, as "not printed in uV" (its check for a missing unit prefix).
+- **Fix:** the deck measures each output minus the source it should follow, in uV (benches/tmsw_pass.sp); the bench
+  lists err_uv in as_printed, with the reason beside it (signoff/tmsw.toml).
+
+## 30. A bias deck needed source stepping at ff, 70 C
+- **Seen:** bias_tail at the crossing of ff devices with wcs capacitors, and at the locked fast_hot alike
+  (`signoff sim signoff/bias.toml bias_tail --corner fast_hot`), finds its operating point only by source stepping
+  after both gmin steppings fail; the figure (0.5813 nA) is the same at both and within its row.
+- **Not changed:** the deck's operating point is found and the row is met; recorded in docs/review.md, "Corner
+  crossings (design-review D9)".
+
+## 31. The sampled rows ran every sample while a bench was being designed
+- **Failed:** with the tone and count rows sampled (issue 12), `signoff sim signoff/notch.toml tone --corner tt` ran
+  the ten samples too, eight at once, beside other runs, and oversubscribed the machine's cores; the runs were stopped.
+- **Fix:** single-corner design runs pass `--samples 0` (or the count wanted) and `-j`; `make crossings` does so.
+
+## 32. adc_load took 24 to 27 minutes a corner in CI (design-review D8)
+- **Cause, from a run:** every window of the switched load costs about 8 s of the step control (four switch edges and
+  the buffer's recovery), and the bench ran 142 windows, the first 50 only to let the load's disturbance settle. Read at
+  every window from the first (tt, a one-off run outside the project), node y's share of the error reached its level,
+  3 to 4.5 uV, within 5 windows, and the whole error stayed within 0.5 to 3.7 uV from there on.
+- **Fix:** the same load, window and signal (the row's conditions); 10 windows first, then 11 windows read 5 ms apart
+  over the half period from the sine's trough to its peak, its phase chosen so: 62 ms in place of 142 ms
+  (benches/adc_load.py; docs/review.md, "adc_load from a settled start").
