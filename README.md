@@ -7,14 +7,14 @@ pins; a test-mode pin turns the biquad into a slow oscillator at its pole freque
 counts the frequency instead of sweeping it. A two-stage Miller buffer drives the ADC's 2 pF. The main
 figure: at least 20 dB at 60 Hz after trim, at every corner and under mismatch.
 
-Status: the whole circuit as transistors, its bias chain redesigned for matching and supply (issue 6, Part
-A; design-review.md, "Review of the first cut"), every sampled row run at every corner. ota (g1, g2), ota_d
-(g3), bias and buf are drawn with gdstk (layout/draw.py), each signed off alone (signoff/ota.toml, ota_d.toml,
-bias.toml, buf.toml: SIGNOFF PASS), and every row of signoff/notch.toml runs on their C-only extracted
-netlists (`make extract`); tmsw (ten minimum switches, optional) runs from its schematic, and C1, C2 and Cc
-from cells/notch.sp. The Verilog-A model is not built. signoff/pending lists what is open. The test-mode count
-under mismatch misses +-0.5 % in some samples; its cause and the changes tried for it (ota as a multi-tanh doublet,
-larger mirrors, a smaller ota_d pair; each kept in its branch, not merged) are docs/failures.md, entries 24 to 28.
+Status: the whole circuit as transistors, every leaf cell drawn and extracted. ota (g1, g2), ota_d (g3), bias, tmsw
+and buf are drawn with gdstk (layout/draw.py), each signed off alone (signoff/ota.toml, ota_d.toml, bias.toml,
+tmsw.toml, buf.toml: SIGNOFF PASS), and every row of signoff/notch.toml runs on their C-only extracted netlists
+(`make extract`), with C1, C2 and Cc from cells/notch.sp; no row is judged on a schematic cell. layout/rules.py
+measures two of the kit's rules on every drawn cell (LU.b's tie distance, the wide-line spacing) as a bench with
+rows. The tone and the test-mode count are sampled at every corner (design-review D1, D2). The Verilog-A model is
+not built. signoff/pending lists what is open: the test-mode count under mismatch misses +-0.5 % in some samples;
+its cause and the changes tried for it are docs/failures.md, entries 24 to 28.
 
 ## Block diagram
 
@@ -44,12 +44,13 @@ architecture.md, "Ports".
 
 The drawn cells (layout/draw.py; pictures by layout/plot.py with KLayout, `make layout`): ota, ota_d, bias
 (217.9 x 150.5 um: the NMOS unit arrays, vbp3's diode, the trim DAC's 143 units and its reference in one
-mirror-symmetric row, vbp's and vbpb's diodes) and buf.
+mirror-symmetric row, vbp's and vbpb's diodes), tmsw (5.45 x 5.64 um) and buf.
 
 ![ota, drawn](docs/plots/layout_ota.png)
 ![ota_d, drawn](docs/plots/layout_ota_d.png)
 ![bias, drawn](docs/plots/layout_bias.png)
 ![buf, drawn](docs/plots/layout_buf.png)
+![tmsw, drawn](docs/plots/layout_tmsw.png)
 
 ## Results
 
