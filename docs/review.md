@@ -1,13 +1,65 @@
 # daymark-notch: design-review findings and review cases, with their runs
 
-Each finding of design-review.md (F1 to F10, and R1 to R8 of its review of the first cut) and each case of
-the second review of the plan, with the test or run that shows it closed, its result, and the run that made
-the result. Since commit 0864c94 the IP's rows run on the C-only extracted ota, ota_d, bias and buf (`make
-extract`), with tmsw from its schematic and C1, C2 and Cc from cells/notch.sp; figures of earlier runs are on
-the schematic and say so.
+Each finding of design-review.md (F1 to F10, R1 to R8 of its review of the first cut, and D1 to D9 of its review of
+the drawn core) and each case of the second review of the plan, with the test or run that shows it closed, its result,
+and the run that made the result. doc/design_review.rst is the short table of the same findings (case, severity,
+fix, test or run). Since issue 12 every leaf cell (ota, ota_d, bias, tmsw, buf) is drawn, and the IP's rows run on
+their C-only extracted netlists (`make extract`) with C1, C2 and Cc from cells/notch.sp; from commit 0864c94 to
+then, tmsw ran from its schematic; figures of earlier runs are on the schematic and say so.
 
-The first part, "The redesign (issue 6)", holds this issue's runs, newest first. The parts after it are the record of the
-first cut (commit 6c760aa and before), kept as they were: their figures are that circuit's.
+The first part, "The drawn core's review (issue 12)", holds that issue's runs; "The redesign (issue 6)" the runs
+before it, newest first. The parts after them are the record of the first cut (commit 6c760aa and before), kept as
+they were: their figures are that circuit's. "Corner crossings (design-review D9)" closes the file.
+
+# The drawn core's review (issue 12)
+
+## tmsw drawn (D4)
+
+- **Run**: `signoff run signoff/tmsw.toml` on branch wip-tmsw (commit 095297f, merged), 2026-12-26: SIGNOFF PASS (DRC
+  no violation, LVS 10 devices and 7 ports matched, C-only extraction, 6.04 fF of wiring). Row tmsw_pass (g3p and g3n
+  against the source each should follow, vcm 0.38 V and y 0.42 V, tm low then high, each loaded by a gate of ota_d's
+  pair): 0.0069 / 0.0033 / 0.074 uV at tt / slow_cold / fast_hot against 100 uV; g3p and g3n swapped at the cell gave
+  40000 uV. The cell is 5.45 x 5.64 um.
+- **notch_ac on the extracted tmsw** (`signoff sim signoff/notch.toml notch_ac --corner tt` after `make extract`,
+  same commit): notch 60.584 Hz, depth 49.076 dB. notch.toml keeps no schematic cell, so its rows print "met" or
+  "missed" and the rows that the specification judges extracted are judged so (CI run below).
+
+## The kit's two rules measured (D5)
+
+- **Run**: `python3 layout/rules.py build/gds` after `make gds` (commit 3cca4de's drawing; the bench rules of
+  signoff/notch.toml runs the same, `signoff sim signoff/notch.toml rules`, all ten rows met), 2026-12-26:
+
+| cell | LU.b: farthest N+ outside an n-well to a substrate tie (limit 20 um) | wide-line spacing: least space beside a wide Metal1 line over a run above 1 um (limit 0.22 um) |
+|---|---|---|
+| ota | 3.101 um | 0.950 um |
+| ota_d | 2.301 um | 0.870 um |
+| bias | 19.901 um (the nt group's N+ row at y 41.9 to 42.9 um, between its two tie strips) | 0.290 um (1.6 um run, the cascode column) |
+| buf | 4.901 um | 0.640 um |
+| tmsw | 1.511 um | 0.220 um (3.05 um run): at the limit |
+
+  No cell has a wide line on Metal2 to Metal5 or TopMetal2; the script prints -999 and says so for each.
+- **Cross-checks, by hand, not committed** (on branch wip-rules): a brute-force sampling of the N+ areas on a 0.05 um
+  grid gave the same LU.b distances for ota, ota_d, bias and buf; KLayout's own space operation, as the kit's deck
+  writes M1.e, gave the same least spaces.
+- **Tests**: tests/test_rules.py, 31 cases on both sides of each limit (a tie at 19.9 and 20.1 um, with the farthest
+  point mid-edge too; a 0.31 um Metal1 line with a neighbour at 0.21 and 0.23 um over 1.1 and 0.9 um of run; the
+  10 um width-and-run threshold; Metal2's and TopMetal2's thresholds; a missing file, no Activ, no Metal1, no pSD, no
+  top cell, a folder missing a cell): 31 passed.
+- **Reading**: the script's LU.b is stricter than the deck's (its tie needs a contact); signoff's DRC stays the
+  sign-off.
+
+## adc_load from a settled start (D8)
+
+- **Every window read** (a one-off run of benches/adc_load.py's two transients with the read windows at every window
+  end from 1.05 to 70.05 ms, tt, extracted cells of commit 3cca4de, outside the project, 2026-12-26): node y's share of
+  the error rose from 0 at the first window to 3 to 4.5 uV by the fifth and stayed within 2.4 to 4.5 uV to 70 ms; the
+  whole error stayed within 0.5 to 3.7 uV from the third window on (-1.7 and -0.6 uV at the first two).
+- **The bench before** (`signoff sim signoff/notch.toml adc_load --corner tt`, commit d386361's bench, 2026-12-26,
+  one run at a time): 10 windows read from 51 to 141 ms, err_uv 2.3 uV (0.7 to 2.3), node y 2.4 to 4.1 uV; 560 s
+  (fixed run 84 s, switched run 476 s). In CI's runs of commit 849502c the bench took 24 to 27 minutes a corner.
+- **The bench now** (commit 0cfbede, the same run): 10 windows, then 11 read 5 ms apart over the half period from the
+  sine's trough (11.05 ms) to its peak (61.05 ms): err_uv 2.5 uV (0.9 to 2.5), node y 1.9 to 4.0 uV; 234 s. The row's
+  conditions (2 pF reset to vss, 1 kohm, 50 us each 1 ms, 10 Hz 50 mV pk-pk) are unchanged.
 
 # The redesign (issue 6)
 
