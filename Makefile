@@ -89,8 +89,9 @@ crossings: extract
 	$(call crossing,signoff/ota_d.toml ota_d_gm $(LOW_SUPPLY),ota_d)
 	$(call crossing,signoff/bias.toml bias_tail $(LOW_SUPPLY),bias)
 	$(call crossing,signoff/buf.toml buf_ol $(LOW_SUPPLY),buf)
+	$(call crossing,signoff/tmsw.toml tmsw_pass $(LOW_SUPPLY),tmsw)
 	$(call crossing,signoff/notch.toml notch_ac trim_ac $(LOW_SUPPLY),notch)
-	$(call crossing,benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol --samples 0 -j 3,passives)
+	$(call crossing,benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol tmsw_pass --samples 0 -j 3,passives)
 
 plots: response
 	mkdir -p docs/plots

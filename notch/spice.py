@@ -28,7 +28,8 @@ class SpiceError(RuntimeError):
 class OperatingPointError(SpiceError):
     """Newton, gmin and source stepping all failed, and ngspice fell back to a transient operating point.
     That fallback runs 10 us by default, far short of this circuit's settling, so the run counts as failed
-    (known-traps.md, "ngspice"; docs/failures.md, entry 6)."""
+    (known-traps.md, "ngspice"; docs/failures.md, entry 6), and so does a fallback that itself stopped with
+    "timestep too small" (entry 29): either way the operating point's search failed from this start."""
 
 
 @dataclass(frozen=True)
@@ -119,10 +120,12 @@ class Setting:
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if ERRORS.search(line)]
+        if FALLBACK.search(log):
+            # before the errors: a fallback that stopped leaves errors after it, and is still the search's failure
+            raise OperatingPointError(f"ngspice fell back to a transient operating point on {deck}"
+                                      + (f" and stopped: {bad[0].strip()}" if bad else ""))
         if done.returncode or bad:
             raise SpiceError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-        if FALLBACK.search(log):
-            raise OperatingPointError(f"ngspice fell back to a transient operating point on {deck}")
         return {m[1].lower(): float(m[2]) for m in map(VALUE.match, log.splitlines()) if m}
 
 

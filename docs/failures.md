@@ -463,3 +463,19 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   and 600m (the pseudo-transient stops with "timestep too small" and NaN). Not found: why Newton does not converge at
   1e-15 S near a solution that exists. Fewer stack nodes (elements of a longer L that still leak less than the branch
   at fast_hot, entry 1) is the change this points to; not tried.
+
+## 29. A transient fallback that stopped was not given the second start
+- **Failed:** `make crossings` of 2026-12-26 (the first run of design-review D9 with tmsw extracted, the Makefile and
+  benches/crossings.toml of this entry's commit and notch/spice.py before it): trim_ac at slow_cold_bcs (ss, 1.08 V,
+  0 C, passives bcs; benches/crossings.toml) stopped at code 10 of its search with "Transient op failed, timestep too
+  small"; codes 15, 7, 11, 9 and 8 had converged.
+- **Cause:** the operating point's search failed as in entry 28 (NaN at ibias on the first Newton iteration; dynamic
+  gmin, true gmin and source stepping failed), and the transient fallback then stopped too. notch/spice.py read a
+  fallback as OperatingPointError only where no error followed it, so this case was a plain SpiceError and
+  notch/fixture.run never ran the deck from ngspice's own start, as entry 6's fix means it to. Hand runs of that
+  deck (the run folder copied, 2026-12-26): from the nodeset it stopped the same way again after 3 min 23 s; without
+  the nodeset it converged by dynamic gmin stepping in 5.3 s.
+- **Fix:** a log in which the transient fallback started is an OperatingPointError whether the fallback converged
+  or stopped (notch/spice.py, Setting.run), so the second start runs; a second failure still stands.
+  tests/test_spice_log.py reads logs shortened from these runs (tests/cases/spice_log_cases.json). The crossing
+  runs after the fix: docs/review.md, "Corner crossings (design-review D9)".
