@@ -246,71 +246,130 @@ not added. The margin at slow_cold is 1.3 dB.
 Placed at the end of this record, outside the first cut's part. D9 asks each block's shortest bench to run once,
 outside CI, at the crossings that the specification's ranges allow: slow and cold (the locked slow_cold); fast and
 hot at low supply (ff, 70 C, 1.08 V); the passives against the transistors (capacitors wcs with ff devices, bcs with
-ss devices). Nominal runs only (no mismatch samples); every figure below is from the one run named here.
+ss devices). The table is of nominal runs; the trim range under mismatch at the passives' crossings is the sampled
+run below it. Every figure below is from one of the runs named here; this part replaces the figures of an earlier
+crossings run (commit f2655fb, tmsw from its schematic), which the runs here repeat with all five cells extracted.
 
-Run named in this part:
-- **Crossings run**: `make crossings`, 2026-12-26, 02:37:16 to 02:39:39 UTC (2 min 23 s with `make extract`), commit
-  f2655fb in a worktree of that commit, on the extracted ota, ota_d, bias and buf (tmsw from its schematic; C1, C2
-  and Cc the kit's cap_cmim in cells/notch.sp), at most 3 ngspice runs at once, one thread each, on a machine
-  shared with other runs. The target runs, each into build/crossings/NAME/ with its printout in NAME.txt:
+Runs named in this part, all 2026-12-26, commit b0fe6ee in a worktree of that commit with nothing uncommitted, on
+the extracted ota, ota_d, bias, buf and tmsw (`make extract`, which `make crossings` runs first; C1, C2 and Cc the
+kit's cap_cmim in cells/notch.sp), at most 3 ngspice runs at once, one thread each, on a machine shared with
+other runs:
+- **Crossings run**: `make crossings`, 02:54:05 to 02:59:34 UTC (5 min 29 s with `make extract`). The target runs,
+  each into build/crossings/NAME/ with its printout in NAME.txt:
   - `signoff sim signoff/CONFIG.toml BENCH --corner slow_cold,fast_hot --at vdd=1.08 --samples 0 -j 3` for ota_gm
-    (ota.toml), ota_d_gm (ota_d.toml), bias_tail (bias.toml), buf_ol (buf.toml), and notch_ac and trim_ac
-    (notch.toml). slow_cold's supply is 1.08 V already, so that column is the locked slow_cold itself; at fast_hot the
-    supply alone moves: iptat stays 22.87 nA (70 C) and the passives bcs, as the run's header shows.
-  - `signoff sim benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol --samples 0 -j 3`:
-    fast_hot_wcs (ff, 1.32 V, 70 C, iptat 22.87 nA, res, cap and hbt wcs) and slow_cold_bcs (ss, 1.08 V, 0 C,
+    (ota.toml), ota_d_gm (ota_d.toml), bias_tail (bias.toml), buf_ol (buf.toml), tmsw_pass (tmsw.toml), and
+    notch_ac and trim_ac (notch.toml). slow_cold's supply is 1.08 V already, so that column is the locked slow_cold
+    itself; at fast_hot the supply alone moves: iptat stays 22.87 nA (70 C) and the passives bcs.
+  - `signoff sim benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol tmsw_pass --samples 0 -j
+    3`: fast_hot_wcs (ff, 1.32 V, 70 C, iptat 22.87 nA, res, cap and hbt wcs) and slow_cold_bcs (ss, 1.08 V, 0 C,
     iptat 18.20 nA, res, cap and hbt bcs). benches/crossings.toml is a configuration of kind models with the
     library, cells, netlists and [spice] options of signoff/notch.toml and no rows of its own (`signoff validate`
-    reads it clean); it is not in signoff/, so neither make signoff nor .ci/run runs it.
+    reads it clean); it is not in signoff/, so neither make signoff nor .ci/run runs it. It now takes tmsw from its
+    extracted netlist like the other cells, and runs tmsw_pass as it runs the other cells' benches.
+- **Passives samples**: `signoff sim benches/crossings.toml trim_ac --corner fast_hot_wcs,slow_cold_bcs --samples 10
+  -j 3 --out build/crossings/passives_samples`, 02:59:51 to 03:05:03 UTC (5 min 12 s): 10 mismatch samples (seeds
+  1 to 10, the kit's *_mismatch sections, cap_wcs_mismatch and cap_bcs_mismatch among them) at each of the two
+  corners, 20 runs. `--corner` is needed: with no row, signoff sim samples a bench at one corner only, the typical
+  one, or where none is typical the first listed. Checked by `signoff sim benches/crossings.toml tmsw_pass --samples
+  2 -j 2` (same commit, into a scratch folder under build/): both samples ran at fast_hot_wcs, none at
+  slow_cold_bcs.
+- **First crossings run**: `make crossings`, 02:44:09 to 02:49:36 UTC, on the Makefile and benches/crossings.toml
+  of commit b0fe6ee and the notch/spice.py before it: trim_ac at slow_cold_bcs stopped at code 10 with "Transient op
+  failed, timestep too small" and gave no value; every other run gave the figures below, digit for digit. Cause
+  and fix, with two hand runs of that deck: docs/failures.md, entry 29 (the fallback's failure now gets the second
+  start from ngspice's own start, as entry 6 meant).
 
-Each figure is judged against its row: the cell rows of signoff/ota.toml, ota_d.toml, bias.toml and buf.toml; the
-locked rows of signoff/notch.limits.toml for notch_ac (notch 54 to 66 Hz at mid code, a row held at tt only) and
-trim_ac (attenuation at 60 Hz >= 20 dB, gain at 20 and 200 Hz within +-1 dB); and the project's trim_code_margin
-(at least 2 codes from either end). Wall time is each run's, from its run folder's first file to its last.
+Each figure is judged against its row: the cell rows of signoff/ota.toml, ota_d.toml, bias.toml, buf.toml and
+tmsw.toml; the locked rows of signoff/notch.limits.toml for notch_ac (notch 54 to 66 Hz at mid code, a row held at
+tt only) and trim_ac (attenuation at 60 Hz >= 20 dB, gain at 20 and 200 Hz within +-1 dB); and the project's
+trim_code_margin (at least 2 codes from either end). Wall time is each run's, from its run folder's first file to
+its last.
+
+Crossings run (nominal):
 
 | bench (row) | slow_cold: ss, 1.08 V, 0 C, passives wcs | fast_hot at 1.08 V: ff, 70 C, passives bcs | fast_hot_wcs: ff, 1.32 V, 70 C, passives wcs | slow_cold_bcs: ss, 1.08 V, 0 C, passives bcs |
 |---|---|---|---|---|
-| ota_gm (7 to 11 nS) | 10.051 nS, met (0.6 s) | 7.925 nS, met (0.4 s) | 7.961 nS, met (0.6 s) | 10.051 nS, met (0.6 s) |
-| ota_d_gm (3.1 to 4.9 nS) | 4.407 nS, met (0.5 s) | 3.220 nS, met, 0.12 nS above the floor (0.4 s) | 3.225 nS, met (0.4 s) | 4.407 nS, met (0.4 s) |
-| bias_tail (0.56 to 0.62 nA) | 0.5893 nA, met (1.2 s) | 0.5728 nA, met, 0.013 nA (2.3 %) above the floor (1.3 s) | 0.5813 nA, met (4.9 s) | 0.5893 nA, met (1.2 s) |
+| ota_gm (7 to 11 nS) | 10.051 nS, met (0.6 s) | 7.925 nS, met (0.5 s) | 7.961 nS, met (0.4 s) | 10.051 nS, met (0.5 s) |
+| ota_d_gm (3.1 to 4.9 nS) | 4.407 nS, met (0.4 s) | 3.220 nS, met, 0.12 nS above the floor (0.4 s) | 3.225 nS, met (0.4 s) | 4.407 nS, met (0.4 s) |
+| bias_tail (0.56 to 0.62 nA) | 0.5893 nA, met (1.2 s) | 0.5728 nA, met, 0.013 nA (2.3 %) above the floor (1.3 s) | 0.5813 nA, met (4.6 s) | 0.5893 nA, met (1.2 s) |
 | buf_ol, pm_deg (60 to 85 deg) | 74.11 deg, met; ugf 47.6 kHz, a0 102.2 dB (0.6 s) | 70.64 deg, met; ugf 56.9 kHz, a0 90.9 dB (0.5 s) | 73.02 deg, met; ugf 47.3 kHz, a0 91.0 dB (0.5 s) | 71.88 deg, met; ugf 57.6 kHz, a0 102.2 dB (0.6 s) |
-| notch_ac, f_notch_hz at mid code (54 to 66 Hz, row at tt only) | 55.91 Hz, inside; depth 48.2 dB (13.1 s) | 64.77 Hz, inside; depth 52.5 dB (10.4 s) | **53.75 Hz, 0.25 Hz under the band**; depth 48.5 dB (9.1 s) | **68.24 Hz, 2.24 Hz over the band**; depth 45.5 dB (13.2 s) |
-| trim_ac, atten_60_db (>= 20 dB) | 43.47 dB, met (48.2 s) | 25.59 dB, met (50.7 s) | 28.72 dB, met (39.4 s) | 25.83 dB, met (59.1 s) |
-| trim_ac, gain_20_rel_db / gain_200_rel_db (+-1 dB) | -0.252 / -0.254 dB, met | -0.242 / -0.281 dB, met | -0.245 / -0.260 dB, met | -0.249 / -0.272 dB, met |
+| tmsw_pass, err_uv (at most 100 uV) | 0.0033 uV, met (0.6 s) | 0.137 uV, met (0.6 s) | 0.074 uV, met (0.6 s) | 0.0033 uV, met (0.6 s) |
+| notch_ac, f_notch_hz at mid code (54 to 66 Hz, row at tt only) | 55.91 Hz, inside; depth 48.2 dB (12.7 s) | 64.77 Hz, inside; depth 52.5 dB (9.8 s) | **53.74 Hz, 0.26 Hz under the band**; depth 48.4 dB (9.6 s) | **68.23 Hz, 2.23 Hz over the band**; depth 45.5 dB (12.7 s) |
+| trim_ac, atten_60_db (>= 20 dB) | 43.26 dB, met (45.5 s) | 25.70 dB, met (47.5 s) | 28.68 dB, met (37.0 s) | 25.73 dB, met (246.7 s, of which 191.5 s the first start at code 10) |
+| trim_ac, gain_20_rel_db / gain_200_rel_db (+-1 dB) | -0.252 / -0.255 dB, met | -0.242 / -0.281 dB, met | -0.245 / -0.260 dB, met | -0.250 / -0.272 dB, met |
 | trim_ac, codes high / low and code_margin (>= 2) | 21 / 21, margin 10, met | 11 / 12, margin 11, met | 24 / 25, margin 6, met | 8 / 9, margin 8, met |
-| trim_ac, the worse code's f_pole, f_zero, Q, e | 59.907 Hz, 60.103 Hz, 1.522, -0.263 % | 60.749 Hz, 61.028 Hz, 1.546, +0.189 % | 60.487 Hz, 60.710 Hz, 1.547, +0.190 % | 60.770 Hz, 61.006 Hz, 1.529, -0.342 % |
+| trim_ac, the worse code's f_pole, f_zero, Q, e | 59.911 Hz, 60.107 Hz, 1.522, -0.263 % | 60.735 Hz, 61.014 Hz, 1.546, +0.190 % | 60.489 Hz, 60.712 Hz, 1.548, +0.190 % | 60.781 Hz, 61.018 Hz, 1.530, -0.342 % |
+| trim_ac, op_retries | 0 | 0 | 0 | 1 (code 10, entry 29) |
 
-Every block works at every crossing: each run converged (trim_ac's op_retries 0 in all four) and each cell row and
-each trimmed row is met. What the run shows:
-- **The untrimmed notch leaves 54 to 66 Hz at both passives crossings**: 53.75 Hz at fast_hot_wcs and 68.24 Hz at
+Passives samples (trim_ac, 10 mismatch samples at each passives crossing; codes high / low, code_margin the least
+distance of the two from code 0 or 31):
+
+| sample (seed) | fast_hot_wcs: atten_60_db, codes, code_margin | slow_cold_bcs: atten_60_db, codes, code_margin |
+|---|---|---|
+| 1 | 31.74 dB, 21 / 22, 9 | 35.76 dB, 6 / 6, 6 |
+| 2 | 31.17 dB, 25 / 26, 5 | 34.25 dB, 10 / 10, 10 |
+| 3 | 27.97 dB, 24 / 25, 6 | 44.63 dB, 8 / 8, 8 |
+| 4 | 37.37 dB, 23 / 23, 8 | 42.11 dB, 7 / 7, 7 |
+| 5 | 29.84 dB, 19 / 20, 11 | **25.77 dB, 3 / 4, 3** |
+| 6 | 30.72 dB, 26 / 27, **4** | 27.97 dB, 10 / 11, 10 |
+| 7 | **25.29 dB**, 23 / 24, 7 | 36.06 dB, 7 / 7, 7 |
+| 8 | 33.23 dB, 24 / 25, 6 | 30.84 dB, 8 / 9, 8 |
+| 9 | 27.25 dB, 24 / 25, 6 | 37.38 dB, 8 / 8, 8 |
+| 10 | 31.70 dB, 26 / 27, **4** | 29.92 dB, 10 / 11, 10 |
+| least (row) | 25.29 dB (>= 20, met); codes 19 to 27; margin 4 (>= 2, met) | 25.77 dB (>= 20, met); codes 3 to 11; margin 3 (>= 2, met) |
+
+In the same samples: gain at 20 and 200 Hz after trim -0.289 to -0.160 dB (fast_hot_wcs) and -0.325 to -0.130 dB
+(slow_cold_bcs), met; Q at the worse code 1.43 to 1.90 and 1.34 to 2.10, 3 and 4 samples outside design-review
+R3's 1.3 to 1.7 (a target already missed at the locked corners and pending as review:R3_q_spread; 2.10 is above
+make mismatch's 2.08 at slow_cold); e +0.149 to +0.241 % and -0.434 to -0.298 %; every run gave a value,
+op_retries 0 in all 20; wall time 29 to 48 s a sample at fast_hot_wcs and 39 to 59 s at slow_cold_bcs.
+
+Every block works at every crossing: each run of the crossings run converged (trim_ac at slow_cold_bcs at the
+second start of one code, entry 29) and each cell row, tmsw's among them, and each trimmed row is met. What the runs
+show:
+- **tmsw**'s largest error at any crossing is 0.137 uV, under a seven-hundredth of its 100 uV limit, at fast_hot at
+  1.08 V (0.074 uV at 1.32 V, fast_hot_wcs, whose devices are fast_hot's): the lower supply drives the on switches'
+  gates less (a reading, not checked by a run). Its deck has no kit passive, so slow_cold_bcs gives slow_cold's
+  figure.
+- **The untrimmed notch leaves 54 to 66 Hz at both passives crossings**: 53.74 Hz at fast_hot_wcs and 68.23 Hz at
   slow_cold_bcs (mid code). The locked row notch_centre_untrimmed binds at tt only, so no row is missed; what the
-  spread costs is trim range. There the trim codes sit nearest the range's ends of all four crossings: 24 and 25 at
-  fast_hot_wcs (6 codes from 31) and 8 and 9 at slow_cold_bcs. At the locked extremes the capacitors' +-10 % (the
-  kit's cap_bcs is 0.9 times typical, wcs 1.1) partly offsets the Gm's move with temperature (ota's Gm is 10.05 nS
-  cold, 7.9 nS hot in these runs); at the crossings the two add: high Gm with small capacitors at slow_cold_bcs,
-  low Gm with large ones at fast_hot_wcs.
+  spread costs is trim range. At the locked extremes the capacitors' +-10 % (the kit's cap_bcs is 0.9 times
+  typical, wcs 1.1) partly offsets the Gm's move with temperature (ota's Gm is 10.05 nS cold, 7.9 nS hot in these
+  runs); at the crossings the two add: high Gm with small capacitors at slow_cold_bcs, low Gm with large ones at
+  fast_hot_wcs.
+- **The trim range under mismatch there holds**: over 10 samples a crossing the codes found are 19 to 27
+  (fast_hot_wcs) and 3 to 11 (slow_cold_bcs), the least margin 4 and 3 codes (the row asks 2), the least trimmed
+  attenuation 25.29 and 25.77 dB. The 10 samples spread the margin with a sigma of 2.2 codes about a mean of 6.6
+  (fast_hot_wcs) and 7.7 (slow_cold_bcs); three such sigmas under those means is -0.1 and 1.2 codes, under the row's 2
+  (an estimate from these 10 samples, not a run). make mismatch gave 5 and 6 at the locked slow_cold and fast_hot over
+  30 samples; 30 samples at the crossings were not run.
 - **Low supply at fast_hot** moves the untrimmed notch to 64.77 Hz and the codes to 11 and 12; it leaves the least
   margins of the cell rows: ota_d's Gm 3.9 % and bias's tail copy 2.3 % above their floors (the copy loses about
-  1.5 % from fast_hot's 1.32 V, where the check run below gives 0.5813 nA).
-- ota_gm, ota_d_gm and bias_tail have no kit passive in their decks (the extracted capacitances are plain C), so
-  their slow_cold_bcs figures equal slow_cold's; the cap corner reaches buf_ol through Cc (a cap_cmim) and the IP
-  through C1, C2 and Cc.
+  1.5 % from fast_hot's 1.32 V; fast_hot_wcs, whose devices and supply are fast_hot's, gives 0.5813 nA).
+- With tmsw extracted, trim_ac moves by at most 0.22 dB against the earlier run on its schematic (43.26 against
+  43.47 dB at slow_cold) and finds the same codes at every crossing; notch_ac's centre moves by at most 0.011 Hz, and
+  the cells' own benches give the same figures.
+- ota_gm, ota_d_gm, bias_tail and tmsw_pass have no kit passive in their decks (the extracted capacitances are plain
+  C), so their slow_cold_bcs figures equal slow_cold's; the cap corner reaches buf_ol through Cc (a cap_cmim) and
+  the IP through C1, C2 and Cc.
 - bias_tail's operating point at fast_hot_wcs was found by source stepping after both gmin steppings failed (its
-  run.log). The same happens at the locked fast_hot (check run: `signoff sim signoff/bias.toml bias_tail --corner
-  fast_hot`, same commit and day, 0.5813 nA): it is the bias deck's at ff, 70 C, 1.32 V, not the crossing's.
+  run.log), as in the earlier run, which found the same at the locked fast_hot: it is the bias deck's at ff, 70 C,
+  1.32 V, not the crossing's.
 
-Proposed for the lead (nothing fixed here): the trim range under mismatch at the passives' crossings is not shown by
-these nominal runs. make mismatch (above, commit 562d544) spread the codes found over 8 to 11 codes at each locked
-corner (6 to 14 at fast_hot, 15 to 26 at slow_cold); half of such a spread above fast_hot_wcs's 24 and 25 reaches
-code 29 or 30, at or under the 2 codes that trim_code_margin asks (an estimate from those runs, not a run at the
-crossing). A pending entry until it is run could say:
-`review:D9_trim_margin_crossings  trim_ac with samples at fast_hot_wcs and slow_cold_bcs (benches/crossings.toml)
-not run; nominal code margins 6 and 8 (make crossings, commit f2655fb)`. Once run, keeping it as a row like
-trim_code_margin_corners at those two corners needs the crossed corners in a configuration that CI runs.
+The earlier run's proposal (a pending entry review:D9_trim_margin_crossings, for the trim range under mismatch at
+the passives' crossings) is answered by the passives samples: every sample holds the code margin and the trimmed
+attenuation, so no pending entry is needed for it. Its estimate, codes up to 29 or 30 at fast_hot_wcs, was not borne
+out (27 the highest); slow_cold_bcs, at code 3, came nearer its end. The samples are records, not rows: keeping them as a
+row like trim_code_margin_corners needs the crossed corners in a configuration that CI runs.
 
 Not run, and why:
-- tmsw's own row: it is being drawn elsewhere (design-review D4), with its configuration; notch_ac and trim_ac run
-  tmsw from its schematic, so signoff prints their rows "met on the schematic".
-- Mismatch samples at any crossing: D9 asks the shortest benches once; the sampled trim range is proposed above.
+- Mismatch samples of any bench but trim_ac, and of trim_ac at the low-supply crossing (fast_hot at 1.08 V; the
+  locked slow_cold's are make mismatch's, commit 562d544, on the cells before tmsw was extracted): D9 asks the
+  shortest benches once; the open question was the trim range at the passives' crossings.
+- 30 samples at the passives' crossings, as make mismatch runs at the locked corners: 10 were asked for.
 - The other benches (buf_loop, testmode, noise, offset and the rest) and other crossings (ss at 1.32 V, ff at 0 C):
   not among D9's shortest benches and crossings.
+
+pytest after the change to notch/spice.py, same commit: 147 passed without the integration test (`python3 -m pytest
+-q tests -k "not integration"`), and the integration test (tests/test_trim_integration.py, schematic at tt) passed
+alone in 7 min 12 s, 03:06 to 03:13 UTC.
