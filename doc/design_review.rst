@@ -226,17 +226,18 @@ Status, first in the last column:
        release.
      - high
      - tmsw drawn (layout/draw.py), with its own configuration of kind analog and one row.
-     - **Closed for the cell; the IP's run not yet recorded.** signoff/tmsw.toml, row ``tmsw_pass``
-       (bench tmsw_pass), SIGNOFF PASS at its landing (commit 095297f); signoff/notch.toml runs tmsw from
-       its extracted netlist, no schematic cell left. No sign-off run of notch.toml since is recorded.
+     - **Closed.** signoff/tmsw.toml, row ``tmsw_pass`` (bench tmsw_pass): SIGNOFF PASS; signoff/notch.toml
+       runs tmsw from its extracted netlist, no schematic cell left, so its rows print "met" or "missed".
+       docs/review.md: "tmsw drawn (D4)" and "The sampled tone and count rows" (the CI run).
    * - D5
      - The specification's two kit rules (LU.b; wide-line spacing on Metal1 to Metal5 and TopMetal2) not
        measured by the project's own script.
      - low
      - layout/rules.py measures both on every drawn GDS, with its tests.
-     - **Built, not yet recorded in CI.** Bench rules in signoff/notch.toml, rows
-       ``latchup_tie_distance_CELL`` and ``wide_line_space_margin_CELL`` for ota, ota_d, bias, buf and
-       tmsw; tests/test_rules.py (both sides of each limit; a missing or garbled file fails).
+     - **Closed.** Bench rules in signoff/notch.toml, rows ``latchup_tie_distance_CELL`` and
+       ``wide_line_space_margin_CELL`` for ota, ota_d, bias, buf and tmsw, run in CI; tests/test_rules.py
+       (both sides of each limit; a missing or garbled file fails). docs/review.md: "The kit's two rules
+       measured (D5)".
    * - D6
      - The benches drive vin and vcm from ideal sources; the undrawn top carries no wire capacitance.
      - high
@@ -254,18 +255,19 @@ Status, first in the last column:
    * - D8
      - CI past its 30-minute aim; adc_load's two long transients take most of it.
      - low
-     - A shorter adc_load (fewer windows from a settled start), the same row: not made; adc_load is as it
-       was.
-     - **Open, not in signoff/pending.** CI's time in the README ("Sign-off"), from the final CI run; the
-       README's line is still that of the CI run of commit 849502c, past the aim.
+     - A shorter adc_load: the same row and conditions, 10 windows to settle, then 11 read over the half
+       period from trough to peak (62 ms in place of 142 ms); the tone's 50 mV run shortened to 120 ms; the
+       count's transient to 0.26 s unless its count needs the full 0.42 s.
+     - **See the README** ("Sign-off"): CI's time from the final CI run, with each bench's share. docs/review.md:
+       "adc_load from a settled start (D8)" and "CI's time (D8)"; docs/failures.md, entry 32.
    * - D9
      - The specification's crossing runs (slow and cold; fast and hot at low supply; passives against the
        transistors) never made.
      - high
      - Run once, outside CI: make crossings (benches/crossings.toml).
-     - **Closed.** make crossings; docs/review.md: "Corner crossings (design-review D9)" (crossings run). A
-       sampled trim-margin run at the passives' crossings is proposed there: not run, not in
-       signoff/pending.
+     - **Closed.** make crossings (tmsw's row included) and trim_ac with 10 samples at each passives
+       crossing; docs/review.md: "Corner crossings (design-review D9)". Every row met there; docs/failures.md,
+       entry 33 (a fallback not given its second start, fixed).
    * - V1
      - A doublet for g1 and g2 fails the operating point by itself; the specification names 5T OTAs.
      - high

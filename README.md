@@ -111,6 +111,11 @@ docs/failures.md the failures met; docs/datasheet.md the datasheet.
 
 ## Commands
 
+Both commands below do all the set-up on a fresh machine, with an empty HOME: their first step, `make setup`,
+installs the Python packages of pyproject.toml (numpy, scipy, matplotlib, gdstk, pytest) from the registry once,
+and stops with a message if $PDK_ROOT (the folder holding the kit ihp-sg13g2), $PYTHON_EXE (the Python with
+KLayout's module) or ngspice is missing. They need ngspice and the kit; `make signoff` needs `signoff` too.
+
 The main job, the filter at the typical corner: the trimmed code from a bisection search on the AC pole frequency,
 then the response from 1 Hz to 1 kHz at mid code and at the trimmed code, with its plot in
 build/response_tt.png:
@@ -131,7 +136,8 @@ Other targets: `make tables` (gm/ID tables from ngspice sweeps of the kit's mode
 corners, into build/tables/), `make size` (the sizing script's choices and predicted figures), `make
 signoff` (`signoff run` on every configuration in signoff/), `make records` (the recorded benches with no
 row: vcm_ac, headroom, the power-up transient and buf_noise at every corner), `make mismatch` (30 mismatch
-samples of trim_ac, offset and testmode_vin20 at every corner; recorded in docs/review.md), `make plots`
+samples of trim_ac, offset, testmode, testmode_vin20 and tone at every corner; recorded in docs/review.md), `make
+crossings` (each block's shortest bench at the crossings of the specification's ranges), `make plots`
 (refreshes docs/plots/ from the main job), `make extract` (the drawn cells' C-only netlists, which the rows
 simulate).
 .ci/run is the whole CI: it installs what it uses, builds the tables and the sizing, runs `make test` beside
@@ -153,9 +159,16 @@ three corners, its Gm at a 0.58 nA tail (benches/ota_gm.sp), held to 7 to 11 nS.
 mirror element left out) is caught by LVS. signoff/ota_d.toml does the same for ota_d (its Gm at a 0.26 nA tail,
 benches/ota_d_gm.sp, 3.1 to 4.9 nS), signoff/bias.toml for bias (one tail unit's current, benches/bias_tail.sp,
 0.56 to 0.62 nA) and signoff/buf.toml for buf (its loop phase margin into 2 pF with a 35 x 35 um cap_cmim as Cc,
-benches/buf_ol.sp, 60 to 85 deg). Each ends SIGNOFF PASS; their figures are in the CI log named below. `make
-signoff` builds the GDS and the extracted netlists first (`make extract`), since every row of signoff/notch.toml
-simulates those.
+benches/buf_ol.sp, 60 to 85 deg) and signoff/tmsw.toml for tmsw (g3p and g3n against the sources each should
+follow in both modes, benches/tmsw_pass.sp, at most 100 uV). Each ends SIGNOFF PASS; their figures are in the CI
+log named below. `make signoff` builds the GDS and the extracted netlists first (`make extract`), since every row of
+signoff/notch.toml simulates those.
+
+The bench rules (layout/rules.py, run by signoff/notch.toml with no corner) measures two of the kit's rules on every
+drawn cell with a script of the project's own, as the specification asks: LU.b (the farthest N+ outside an n-well
+from a substrate tie, at most 20 um) and the wide-line spacing on Metal1 to Metal5 and TopMetal2; signoff's DRC with
+the kit's deck stays the sign-off. `make crossings` (outside CI) runs each block's shortest bench at the crossings
+of the specification's ranges (design-review D9; docs/review.md, "Corner crossings (design-review D9)").
 
 The check's logic parts (a self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
 fault) have nothing to judge here: the IP has no logic. The trim and test-mode pins are static levels that
@@ -172,10 +185,11 @@ docs/review.md.
 | path | what |
 |---|---|
 | cells/ | one block a file: ota (g1, g2), ota_d (g3), bias, tmsw, buf, and notch (the top, with C1, C2, Cc) |
-| benches/ | plain ngspice decks, and command benches where a trim search is needed |
-| signoff/ | notch.toml (benches, cells, the project's own rows, faults), notch.limits.toml (locked), ota.toml, ota_d.toml, bias.toml, buf.toml (the drawn cells alone), pending |
+| benches/ | plain ngspice decks, and command benches where a trim search is needed; crossings.toml (make crossings, outside CI) |
+| signoff/ | notch.toml (benches, cells, the project's own rows, faults), notch.limits.toml (locked), ota.toml, ota_d.toml, bias.toml, tmsw.toml, buf.toml (the drawn cells alone), pending |
 | notch/ | Python: ngspice runs, the AC biquad fit, the AC trim search, the tester's procedure, the main job, the README's results table (results.py) |
 | sizing/ | gm/ID tables and the sizing script |
 | tests/ | pytest; tests/cases/ holds the synthetic records the project writes, tests/faults/ the planted faults' patches |
-| layout/ | draw.py (gdstk: one function a drawn cell: ota, ota_d, bias, buf), plot.py (the layouts' pictures, KLayout) |
+| layout/ | draw.py (gdstk: one function a drawn cell: ota, ota_d, bias, tmsw, buf), rules.py (the kit's two rules measured), plot.py (the layouts' pictures, KLayout) |
+| doc/ | design_review.rst: the design review's short table (finding, severity, fix, test or run) |
 | docs/ | review.md (design-review findings and review cases, with their runs), failures.md, datasheet.md, plots/ |

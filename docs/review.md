@@ -48,6 +48,21 @@ they were: their figures are that circuit's. "Corner crossings (design-review D9
 - **Reading**: the script's LU.b is stricter than the deck's (its tie needs a contact); signoff's DRC stays the
   sign-off.
 
+## A fresh machine (D7)
+
+- **Run**: a clean clone of commit 5bc088a with ../shared beside it, an empty HOME, and a new Python virtual
+  environment first on PATH, made without the system's packages (`import numpy` failed in it), so that nothing the
+  project uses was installed; then the README's two commands, 2026-12-26, 03:05 to 03:16 UTC:
+  - `make`: `make setup` installed the pyproject's packages, then the main job ran; exit 0 in 74 s. At mid code
+    16 (also the code found): notch 60.456 Hz, depth 49.60 dB, 32.66 dB at 60 Hz, -0.245 dB at 20 Hz, -0.240 dB
+    at 200 Hz (schematic cells, as the main job runs them).
+  - `make test`: 140 passed in 605 s (the integration run of the tester's procedure among them); exit 0.
+- **Machine paths**: `git grep` for absolute paths of this machine finds none in the project's files (the Makefile's
+  and layout/plot.py's fallbacks removed, layout/draw.py's and docs/review.md's references rewritten); the Makefile's
+  setup and layout/plot.py stop with a message naming $PDK_ROOT or $PYTHON_EXE when one is missing.
+- **Not run**: a machine on which ngspice, the kit or signoff is missing (they are the machine's; the set-up stops
+  with a message for ngspice and the kit, and .ci/run for signoff).
+
 ## adc_load from a settled start (D8)
 
 - **Every window read** (a one-off run of benches/adc_load.py's two transients with the read windows at every window
