@@ -3,9 +3,9 @@ kick null (notch.tester.null_kick: vin's DC set so that raising tm alone leaves 
 the kick nulled under 0.1 mV);
 then a transient from the settled normal-mode state in which tm rises and vin steps by 1 mV at the same
 instant (design-review F3), counted by the tester's counter (notch.tester.count_frequency): five periods
-from the first swing above 5 mV pk-pk. The transient runs to notch.fixture.T_FIRST, and again to T_END when the
-count does not complete by then (a slow start after a well-nulled kick); the same deck but for its end, so the
-count of a record that completes is the same in both.
+from the first swing above 5 mV pk-pk. The transient runs to notch.fixture.T_FIRST, and again to T_END and then to
+T_LONG when the count does not complete by then (a slow start after a well-nulled kick); the same deck but for its
+end, so the count of a record that completes is the same in each.
 
     python3 benches/testmode.py [--vin-offset V]   vin starts V above vcm (default 0; the port allows 20 mV)
 
@@ -16,7 +16,7 @@ after it (kick_pp_mv), the entries it took, the counted run's end (t_end_ms), an
 
 import argparse
 
-from notch.fixture import T_END, T_FIRST, T_SWITCH, run_testmode
+from notch.fixture import T_END, T_FIRST, T_LONG, T_SWITCH, run_testmode
 from notch.spice import Setting
 from notch.tester import TesterError, count_frequency, null_kick
 from notch.trim import sweep
@@ -31,13 +31,13 @@ def main():
     code = found.nearest(1.0)
     f_pole = found.poles[code].f_pole
     null = null_kick(lambda dc: run_testmode(setting, code, start + dc, 0.0, T_SWITCH + 4 / 60)[:3])
-    for t_end in (T_FIRST, T_END):
+    for t_end in (T_FIRST, T_END, T_LONG):
         t, v, v_settled, values = run_testmode(setting, code, start + null.vin_dc, t_end=t_end)
         try:
             count = count_frequency(t, v, v_settled)
             break
         except TesterError:
-            if t_end == T_END:
+            if t_end == T_LONG:
                 raise
     i3n, i3t = abs(values["i3_normal"]), abs(values["i3_test"])
     print(f"code = {code}")

@@ -76,6 +76,8 @@ T_END = 0.42      # s: about 24 periods after the switch: a well-nulled start of
 T_FIRST = 0.26    # s: the count's first, shorter run (benches/testmode.py): 14 periods after the switch, where an
                   # entry with the kick of tm and the 1 mV step starts counting within about 5 periods (79 ms at tt)
                   # and ends 5 periods later; a count that does not complete in it runs again to T_END
+T_LONG = 0.7      # s: the count's last run, where it does not complete by T_END either: fast_hot sample 7 at vin = vcm
+                  # started counting at 0.34 s after a well-nulled kick (docs/failures.md, entry 35)
 EDGE = 10e-6      # s: the tm ramp and the input step, together; tm then passes the driver in circuit(). 100 us
                   # stalled the step control at ibias in most slow_cold samples with vin 20 mV from vcm; 10 us stalls
                   # too, in other runs (the nominal slow_cold entry): not a fix (docs/failures.md, entry 20)

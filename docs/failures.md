@@ -507,3 +507,24 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   or stopped (notch/spice.py, Setting.run), so the second start runs; a second failure still stands.
   tests/test_spice_log.py reads logs shortened from these runs (tests/cases/spice_log_cases.json). The crossing
   runs after the fix: docs/review.md, "Corner crossings (design-review D9)".
+
+## 34. The locked test-mode row missed at slow_cold once tmsw was drawn
+- **Failed:** in the CI run of commit 5bc088a, the first with tmsw extracted, testmode at slow_cold gave -0.5077 %
+  against +-0.5 % (-0.4915 % in every earlier run, tmsw schematic); tt -0.4174 % (-0.4342 before), fast_hot
+  -0.2204 % (-0.1884).
+- **Cause, in part:** the same bench at slow_cold, nominal, once on the extracted tmsw and once on a copy of
+  signoff/notch.toml that keeps tmsw schematic (both with the count's 0.26 s run), gave -0.5077 % and -0.4915 %:
+  the drawn switch cell moves the count by -0.016 % (f_pole +0.007 %, f_test -0.010 %). The extraction adds the
+  devices' junction areas (zero in the schematic) and 6 fF of wiring, a few tens of aF of it unequal on g3p and g3n
+  (g3p to tmb 88 aF, g3n to tmb 32 aF). How these move the count is not traced; the row had 0.01 % of margin.
+- **Not fixed here:** the issue changes no circuit; the row stands in signoff/pending. The test-mode budget's fix,
+  the thick-oxide mirrors with 0.1 % of room at every corner, is the next issue's.
+
+## 35. A count at vin = vcm did not complete within its 0.42 s record
+- **Failed:** in the CI run of commit 5bc088a, testmode at fast_hot sample 7 (vin at vcm, the kick nulled first) gave
+  no value: the oscillation's first swing above 5 mV pk-pk came at 0.3425 s, and the record ended at 0.42 s with four
+  rising and five falling crossings of the six each that five periods need (TesterError). A kick nulled well leaves
+  the 1 mV step a small start, which grows about 1.3 times a period.
+- **Fix:** benches/testmode.py runs the entry a third time, to notch.fixture.T_LONG (0.7 s), when the count does not
+  complete by 0.42 s; the deck is the same but for its end. The rerun: docs/review.md, "The sampled tone and count
+  rows".
