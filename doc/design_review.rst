@@ -201,18 +201,20 @@ Status, first in the last column:
      - high
      - Rows sampled at every corner: built. Tighter spreads and the zero above the pole (architecture.md,
        "Revision after the drawn core", "The tone at the rated input"): not yet built.
-     - **Built, not yet recorded.** Rows ``attenuation_60hz_tone_mismatch`` (10 at tt),
-       ``attenuation_60hz_tone_corners`` (10 at slow_cold, fast_hot), bench tone; make mismatch (30 a
-       corner). docs/review.md: "The sampled tone and count rows" (being written). Not in signoff/pending.
+     - **Open.** Rows ``attenuation_60hz_tone_mismatch`` (10 at tt) and ``attenuation_60hz_tone_corners`` (10 at
+       slow_cold, fast_hot), bench tone, run in CI: missed at tt and slow_cold, in signoff/pending under both
+       keys; make mismatch runs 30 a corner. docs/review.md: "The sampled tone and count rows (D1, D2)".
    * - D2
      - The count at the specification's own entry (vin at vcm, 1 mV step) misses under mismatch; nothing
        sampled it there.
      - high
      - Sampled test-mode rows at vin = vcm: built. g3's offset narrowed by ota_d's matched mirror
        (architecture.md, "The count under mismatch"): not yet built.
-     - **Built, not yet recorded.** Rows ``testmode_error_mismatch``, ``testmode_swing_mismatch``,
-       ``testmode_error_corners``, ``testmode_swing_corners`` (bench testmode, vin at vcm, 10 a corner);
-       the vin20 rows as in C1. docs/review.md: "The sampled tone and count rows" (being written).
+     - **Open.** Rows ``testmode_error_mismatch``, ``testmode_swing_mismatch``, ``testmode_error_corners``,
+       ``testmode_swing_corners`` (bench testmode, vin at vcm, 10 a corner), run in CI: the error rows missed at
+       tt and slow_cold, the swing rows met; signoff/pending, ``notch:spec:testmode_error_*``; the nominal row at
+       slow_cold since tmsw is drawn, ``notch:spec:testmode_frequency_error``. docs/review.md: "The sampled tone
+       and count rows (D1, D2)", with the 30-sample count run and the trim's allowance beside the worst counts.
    * - D3
      - Mirrors as series stacks of minimum-length sg13_lv_nmos: the operating point fails at slow_cold
        when an OTA changes; their matching costs node capacitance.
@@ -250,8 +252,8 @@ Status, first in the last column:
      - low
      - make setup: make and make test install the pyproject's packages and require $PDK_ROOT,
        $PYTHON_EXE and ngspice; machine paths removed.
-     - **Built, not yet recorded.** make, then make test, on a clean clone with an empty HOME.
-       docs/review.md: "A fresh machine" (being written).
+     - **Closed.** make, then make test, on a clean clone with an empty HOME and a Python with none of the
+       project's packages: both passed. docs/review.md: "A fresh machine (D7)".
    * - D8
      - CI past its 30-minute aim; adc_load's two long transients take most of it.
      - low
@@ -302,10 +304,10 @@ Status, first in the last column:
 
 Notes on the table:
 
-- "The sampled tone and count rows" (D1, D2) and "A fresh machine" (D7) are being written and are not yet
-  in docs/review.md at commit 3cca4de.
-- make mismatch, as the Makefile has it at commit 3cca4de, runs trim_ac, offset and testmode_vin20; the
-  tone and testmode benches of D1 and D2 are not yet among its runs.
+- make mismatch runs trim_ac, offset, testmode, testmode_vin20 and tone at every corner (30 samples); the whole
+  target last ran at commit 562d544, before testmode and tone were among its benches; the testmode part ran again
+  with this issue (docs/review.md, "The sampled tone and count rows (D1, D2)", the count samples run); the tone's
+  30 a corner have not run.
 - "make mismatch" in the table is the make target; where a row cites what it showed, that is docs/review.md's
   run "make mismatch, extracted" (commit 562d544). "extracted run" is docs/review.md's "Extracted run"
   (commit 0864c94).

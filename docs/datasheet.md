@@ -4,9 +4,8 @@ A 60 Hz power-line notch for the analog front end of an ECoG acquisition chip, o
 (sg13_lv devices): a symmetric Gm-C biquad of weak-inversion five-transistor OTAs on cap_cmim integrators,
 PTAT-biased, trimmed by five static pins, with a test mode in which the biquad oscillates at its pole
 frequency for a tester to count. Every figure here is from a transistor-level simulation and names the run
-that made it. ota, ota_d, bias and buf are drawn and signed off alone, and the IP's figures are on their C-only
-extracted netlists, with tmsw (ten minimum switches) from its schematic and C1, C2 and Cc from cells/notch.sp,
-unless a figure says otherwise. What is not met or not built stands in signoff/pending.
+that made it. Every leaf cell (ota, ota_d, bias, tmsw, buf) is drawn and signed off alone, and the IP's figures
+are on their C-only extracted netlists, with C1, C2 and Cc from cells/notch.sp, unless a figure says otherwise. What is not met or not built stands in signoff/pending.
 
     H(s) = (s^2 + w0^2) / (s^2 + s g3/C2 + w0^2),  w0 = sqrt(g1 g2 / (C1 C2)),  Q = 1.5,  DC gain 0 dB
 
@@ -43,34 +42,42 @@ fast_hot (ff, 1.32 V, 70 C, bcs).
 
 ## Results
 
-The sign-off run: `signoff run signoff/notch.toml` inside CI on a clean clone of commit 01f1d24, 2026-12-25, 15:26
-to 16:09 UTC (SIGNOFF OPEN; every row and its samples in README.md, "Results"). Samples: 30 at tt, 10 at slow_cold
-and at fast_hot for the trimmed response and the offset; 8 at tt and 10 at each other corner for the test-mode
-entry with vin 20 mV from vcm. make mismatch ran 30 of each at every corner (commit 562d544; docs/review.md, "make
-mismatch on the extracted cells").
+The sign-off run: `signoff run signoff/notch.toml` inside CI on a clean clone of commit 5bc088a, 2026-12-26, 03:04
+to 04:00 UTC, the first with tmsw drawn (every row and its samples in README.md, "Results"). Samples: 30 at tt and
+10 at slow_cold and at fast_hot for the trimmed response and the offset; 10 at each corner for the 50 mV tone and
+for the test-mode entry at vin = vcm; 8 at tt and 10 at each other corner for the entry with vin 20 mV from vcm.
+The count at vin = vcm ran 30 samples a corner once more (the count samples run, commit eba0ae8; docs/review.md,
+"The sampled tone and count rows"); make mismatch ran 30 of the trimmed response, offset and vin-20 mV entry at
+every corner at commit 562d544 (docs/review.md, "make mismatch on the extracted cells", tmsw then schematic).
 
 Main figures, sign-off run (nominal at each corner unless samples are named):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| untrimmed notch centre, mid code | 54 to 66 Hz (tt) | 60.56 Hz | 55.91 Hz (extracted run of docs/review.md, commit 0864c94) | 65.60 Hz (the same run) |
+| untrimmed notch centre, mid code | 54 to 66 Hz (tt) | 60.58 Hz | 55.91 Hz (make crossings, commit b0fe6ee) | 65.60 Hz (extracted run of docs/review.md, commit 0864c94, tmsw schematic) |
 | untrimmed depth, mid code | >= 40 dB (stretch, tt) | 49.1 dB | | |
-| attenuation at 60 Hz after trim, nominal | >= 20 dB | 30.6 dB | 43.5 dB | 27.5 dB |
-| the same, worst sample (sign-off run: 30 / 10 / 10) | >= 20 dB | 25.4 dB | 25.4 dB | 25.5 dB |
-| the same, worst of 30 samples a corner (make mismatch) | >= 20 dB | 25.4 dB | 25.4 dB | 25.5 dB |
+| attenuation at 60 Hz after trim, nominal | >= 20 dB | 30.8 dB | 43.3 dB | 27.6 dB |
+| the same, worst sample (30 / 10 / 10) | >= 20 dB | 25.3 dB | 25.4 dB | 25.5 dB |
 | gain at 20 / 200 Hz after trim, nominal | +-1 dB | -0.25 / -0.26 dB | -0.25 / -0.25 dB | -0.24 / -0.28 dB |
-| output offset, 30 samples a corner (make mismatch) | +-15 mV | -8.6 to +6.7 mV | -9.3 to +7.1 mV | -8.7 to +6.6 mV |
-| output noise 0.5 to 500 Hz | <= 200 uV rms | 67.5 | 63.6 | 75.2 |
-| test-mode error, nominal | +-0.5 % | -0.434 % | -0.492 % | -0.188 % |
-| test-mode error, vin 20 mV from vcm, samples (sign-off run) | +-0.5 % | -0.513 to +0.186 % (8) | -0.615 to +0.423 % (10) | -0.272 to +0.315 % (10) |
+| output offset, samples (30 / 10 / 10) | +-15 mV | -8.6 to +6.7 mV | -9.3 to +1.9 mV | -8.7 to +1.4 mV |
+| output noise 0.5 to 500 Hz | <= 200 uV rms | 67.6 | 63.6 | 75.2 |
+| test-mode error, nominal | +-0.5 % | -0.417 % | **-0.508 %** | -0.220 % |
+| test-mode error at vin = vcm, 10 samples | +-0.5 % | **-0.531** to +0.203 % | **-0.614** to +0.456 % | see the count samples run |
+| test-mode error, vin 20 mV from vcm, samples (8 / 10 / 10) | +-0.5 % | **-0.535** to +0.197 % | **-0.618** to +0.458 % | -0.277 to +0.312 % |
+| test-mode swing at the window's end, every entry above | <= 30 mV pk-pk | 14.4 to 24.8 mV | 13.4 to 27.9 mV | 7.7 to 13.8 mV |
+| 50 mV pk-pk tone at 60 Hz, trimmed, nominal | >= 20 dB (project row) | 20.5 dB | 21.2 dB | 23.7 dB |
+| the same, 10 samples | >= 20 dB (project row) | **18.6** to 25.1 dB | **16.7** to 23.1 dB | 21.4 to 26.2 dB |
 | supply power, normal mode | <= 0.8 uW (tt) | 0.483 uW | | |
 | buffer phase margin into 2 pF | >= 45 deg | 71.9 | 74.1 | 70.7 |
 
-The test-mode error under mismatch misses the locked +-0.5 % in tt sample 3 and in four slow_cold samples
-(signoff/pending). Its cause (docs/failures.md, entry 24): the count follows the normal-mode pole at the nulled vin,
-and that pole moves from its value at vin = vcm with g3's and g1's offsets (-0.25 to +0.58 % in the six samples
-run there; the counts of make mismatch reach -1.07 %); a tester that trims
-this IP should allow for it until the fix (entries 26 to 28) lands.
+Figures in bold miss their limit; each stands in signoff/pending with its cause. The test-mode count misses the
+locked +-0.5 % at slow_cold nominal since tmsw is drawn (-0.508 %; -0.492 % with tmsw schematic: docs/failures.md,
+entry 34) and in some samples at tt and slow_cold. Under mismatch its cause (entry 24): the count follows the
+normal-mode pole at the nulled vin, and that pole moves from its value at vin = vcm with g3's and g1's offsets (-0.25
+to +0.58 % in the six samples run there). The 50 mV tone misses 20 dB in 2 of 10 tt samples and 6 of 10 slow_cold
+samples: the tone compresses g1 and g2 and moves the notch down with its amplitude, and a sample whose trimmed pole
+sits low at a high Q misses (architecture.md, "The tone at the rated input"). The fixes of both (thick-oxide mirrors,
+the zero placed above the pole) change the circuit and are the next step of architecture.md, "Build order".
 
 ## Trim
 
@@ -79,8 +86,8 @@ Code c on t4..t0 scales the tails of g1, g2 and g3 by (48 + c)/64: about -25 % t
 found (sign-off run, trim_ac and notch_ac): codes 15 and 16 at tt, 21 at slow_cold, 10 and 11 at fast_hot. Under 30
 mismatch samples at each corner (make mismatch) the codes found span 11 to 20 (tt), 15 to 26 (slow_cold) and 6 to
 14 (fast_hot): at least 5 codes are left at either end in every sample. The trim DAC steers each bit's units
-either into the sum or to vss, so no node floats; its steps at the major carry (code 15 to 16) are 1.59 / 1.54 /
-1.53 %, and 1.54 / 1.57 / 1.45 % from code 16 to 17, at tt / slow_cold / fast_hot, against 1/63 = 1.587 % (tails,
+either into the sum or to vss, so no node floats; its steps at the major carry (code 15 to 16) are 1.57 / 1.57 /
+1.51 %, and 1.57 / 1.56 / 1.44 % from code 16 to 17, at tt / slow_cold / fast_hot, against 1/63 = 1.587 % (tails,
 sign-off run).
 
 **The tester's procedure** (notch/tester.py, `trim_procedure`):
@@ -105,19 +112,37 @@ target outside the trim range, and a kick that cannot be nulled.
 
 tm = 1 reverses g3's inputs (tmsw) and steers 7/8 of g3's bias branch to vdd inside bias (a pair of
 cascodes, one gated by tm, at the nA level): the biquad is negatively damped and oscillates at its pole
-frequency, growing about 1.3 times a period. The count over five periods reads 0.434 % (tt), 0.492 %
-(slow_cold) and 0.188 % (fast_hot) below the AC pole frequency (testmode, sign-off run); about 0.25 % of it at tt
+frequency, growing about 1.3 times a period. The count over five periods reads 0.417 % (tt), 0.508 %
+(slow_cold) and 0.220 % (fast_hot) below the AC pole frequency (testmode, sign-off run); about 0.25 % of it at tt
 is small-signal (the frequency while the swing is under 5 mV) and the rest the OTAs' tanh compression as the swing
-grows to 20 mV over the count (docs/failures.md, entry 24). g3's tail in test mode is 0.1243 / 0.1242 / 0.1247 of
+grows to 20 mV over the count (docs/failures.md, entry 24). g3's tail in test mode is 0.1243 / 0.1242 / 0.1246 of
 its normal-mode current (F7). The tm edge as simulated: a 10 us ramp through the tester's driver, 1 Mohm into
 20 pF. Leaving test mode (testmode_exit, sign-off run): tm falls 1 ms after the count's window; the output is back
-within 1 mV of its normal-mode level 14.3 / 14.7 / 13.5 ms later, and settles 0.003 / 0.002 / 0.001 mV from it; the
-largest swing while tm was high, 20.2 / 22.4 / 11.4 mV pk-pk (tt / slow_cold / fast_hot).
+within 1 mV of its normal-mode level 14.4 / 14.7 / 13.5 ms later, and settles 0.003 / 0.002 / 0.003 mV from it; the
+largest swing while tm was high, 20.5 / 22.9 / 11.6 mV pk-pk (tt / slow_cold / fast_hot).
 
-Under mismatch, with vin starting 20 mV from vcm and the kick null, the count is off by -0.513 to +0.186 % at tt
-(8 samples), -0.615 to +0.423 % at slow_cold and -0.272 to +0.315 % at fast_hot (10 each, sign-off run); make
-mismatch's 30 a corner: -0.779 to +0.185 %, -1.069 to +0.423 % and -0.357 to +0.315 %. The locked +-0.5 % is
-missed in those samples: signoff/pending.
+Under mismatch, with vin starting 20 mV from vcm and the kick null, the count is off by -0.535 to +0.197 % at tt
+(8 samples), -0.618 to +0.458 % at slow_cold and -0.277 to +0.312 % at fast_hot (10 each, sign-off run); make
+mismatch's 30 a corner (commit 562d544, tmsw schematic): -0.779 to +0.185 %, -1.069 to +0.423 % and -0.357 to
++0.315 %. At the specification's own entry (vin at vcm, the 1 mV step), 30 samples a corner (the count samples run, commit
+eba0ae8): -0.782 to +0.203 % at tt (3 beyond 0.5 %), -1.064 to +0.456 % at slow_cold (8 beyond) and -0.362 to
++0.261 % at fast_hot, with swings at the window's end up to 29.6, 34.3 and 15.2 mV pk-pk (3 slow_cold samples over
+30 mV). The locked +-0.5 % is missed in
+those samples: signoff/pending.
+
+**The trim's allowance for the count.** The benches pick each sample's code from its AC pole frequency offset by
+0.5 % up and down (notch/trim.py, TEST_ERROR: the locked test-mode limit), and judge the worse code. The counts
+measured reach further than that, at each corner the worst of 30 samples:
+
+| entry | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| nominal (sign-off run) | -0.417 % | -0.508 % | -0.220 % |
+| vin at vcm (count samples run, commit eba0ae8) | -0.782 % | -1.064 % | -0.362 % |
+| vin 20 mV from vcm (make mismatch, commit 562d544, tmsw schematic) | -0.779 % | -1.069 % | -0.357 % |
+
+A tester trimming by the count sees these errors as the pole's; where one exceeds 0.5 % the trimmed notch can sit
+that much further from 60 Hz than the benches assume (the trimmed attenuation's budget, design-review F4, holds 0.5 %
+for it).
 
 ## Drift once trimmed, supply rejection, input range
 
@@ -151,8 +176,9 @@ slow_cold / fast_hot, buf_loop); phase margin 71.9 / 74.1 / 70.7 deg and unity g
 
 Supply power in normal mode, with the 20 nA input: 0.483 uW at tt (power, sign-off run; 383 nA of supply current:
 the buffer 282 nA, the rest the bias and the tails). Area (signoff's figures of the drawn cells, in the same CI
-run): ota 1672 um2 (two instances, g1 and g2), ota_d 3754 um2, bias 32782 um2, buf 1392 um2, 41 272 um2 of
-devices in all; the capacitors about 0.055 mm2 (C1, C2 and Cc, cap_cmim, not drawn); tmsw not drawn.
+run of commit 01f1d24): ota 1672 um2 (two instances, g1 and g2), ota_d 3754 um2, bias 32782 um2, buf 1392 um2,
+tmsw 31 um2 (signoff run signoff/tmsw.toml, commit 095297f), 41 303 um2 of devices in all; the capacitors about
+0.055 mm2 (C1, C2 and Cc, cap_cmim, not drawn).
 
 ## Power-up
 
@@ -169,7 +195,7 @@ All bias comes from ibias; no block is self-biased. With vdd, ibias and the trim
 - Design-review R1 and R3 targets (pole spread at mid code, Q within 1.3 to 1.7 in every sample): missed; the
   trimmed attenuation they protect holds (signoff/pending).
 - The power-up transient, vcm_ac (F5) and the buffer's noise were last recorded on the schematic (make records);
-  tmsw and the top's capacitors are not drawn; no top-level layout.
+  the top's capacitors are not drawn; no top-level layout.
 
 ## Plots
 

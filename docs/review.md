@@ -48,6 +48,59 @@ they were: their figures are that circuit's. "Corner crossings (design-review D9
 - **Reading**: the script's LU.b is stricter than the deck's (its tie needs a contact); signoff's DRC stays the
   sign-off.
 
+## The sampled tone and count rows (D1, D2)
+
+Runs named in this part:
+- **CI run of 5bc088a**: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 5bc088a with ../shared
+  beside it, 2026-12-26, 03:04 to 04:00 UTC: the first sign-off with tmsw drawn and the tone and count rows sampled
+  (10 a corner). bias and buf SIGNOFF PASS; notch SIGNOFF FAIL, as the new misses below were not yet in
+  signoff/pending (`make signoff` then stopped, so ota, ota_d and tmsw were not run in it); 140 tests passed.
+- **Count samples run**: `signoff sim signoff/notch.toml testmode --corner tt,slow_cold,fast_hot --samples 30 -j 8`,
+  commit eba0ae8 (the count's third, 0.7 s run added), 2026-12-26, from 04:00 UTC: the testmode part of make
+  mismatch.
+- **Tone length check**: the nominal tt tone run's 300 ms record (commit d386361's bench, 2026-12-26) refitted over
+  windows of two and six periods ending at 0.08 to 0.3 s.
+- **tmsw pair**: testmode at slow_cold, nominal, on the extracted tmsw and on a copy of notch.toml that keeps tmsw
+  schematic, commit eba0ae8's benches (docs/failures.md, entry 34).
+
+| Finding | Result | Run |
+|---|---|---|
+| D1: the tone's length | The 60 Hz gain for the 50 mV tone, fitted over two periods ending at 0.10 and 0.12 s: -20.573 and -20.575 dB, against -20.571 dB over six periods ending at 0.3 s. The bench now ends its 50 mV runs at 0.12 s (two periods fitted); its 5 and 20 mV records keep 0.3 s, in nominal runs only. tt samples 1 to 7 gave 20.50, 25.12, 21.57, 21.21, 21.70, 20.46, 18.59 dB, against 20.46, 25.18, 21.58, 21.18, 21.71, 20.44, 18.56 dB in the review's 300 ms runs (tmsw schematic there) | tone length check; CI run of 5bc088a |
+| D1: the tone under mismatch | Nominal 20.55 / 21.23 / 23.66 dB (tt / slow_cold / fast_hot). 10 samples: tt 18.59 to 25.11 dB, under 20 dB in samples 7 (18.59, code 14) and 9 (19.87); slow_cold 16.65 to 23.11 dB, under 20 dB in samples 1, 3, 5, 6, 7, 9 (17.96, 19.34, 18.55, 19.68, 16.65, 18.38); fast_hot 21.38 to 26.16 dB. **Missed**: signoff/pending, attenuation_60hz_tone_mismatch and _corners. Its fix (spreads and the zero's place) is the next issue's | CI run of 5bc088a |
+| D2: the count at vin = vcm, 10 samples a corner | tt -0.531 to +0.203 %, beyond 0.5 % in samples 3 (-0.531) and 10 (-0.501); slow_cold -0.614 to +0.456 %, beyond in samples 3, 5, 6, 10 (-0.583, -0.533, -0.543, -0.614); fast_hot: sample 7 gave no value (its count started at 0.34 s, after the 0.42 s record's reach: docs/failures.md, entry 35), the others -0.244 to +0.191 %. Swings at the window's end 14.4 to 27.9 mV pk-pk, all under 30. The kick null ran in most samples (2 or 3 entries): g3's offset alone kicks more than 5 mV pk-pk at tm's edge | CI run of 5bc088a |
+| D2: the count at vin = vcm, 30 samples a corner | tt -0.782 to +0.203 %, beyond 0.5 % in samples 3, 10, 17 (-0.531, -0.501, -0.782); slow_cold -1.064 to +0.456 %, beyond in samples 3, 5, 6, 10, 17, 19, 27, 28 (-0.583, -0.533, -0.543, -0.614, -1.064, -0.541, -0.598, -0.635); fast_hot -0.362 to +0.261 %. Swings at the window's end 14.4 to 29.6 (tt), 14.1 to 34.3 (slow_cold: samples 15, 17 and 30 over 30 mV: 33.96, 34.25, 31.73) and 8.3 to 15.2 mV (fast_hot). Every run gave a value: the count's record ended at 0.26 s in 75 of 90 samples, 0.42 s in 14, and 0.7 s in fast_hot sample 7 (its count started at 0.33 s; +0.261 %). Samples 1 to 10 repeat the CI run's figures to the last digit | count samples run |
+| D2: the nominal count, tmsw drawn | -0.4174 / **-0.5077** / -0.2204 % (tt / slow_cold / fast_hot), against -0.4342 / -0.4915 / -0.1884 % with tmsw schematic; the pair at slow_cold: -0.5077 % extracted, -0.4915 % schematic (f_pole 59.911 and 59.907 Hz, f_test 59.607 and 59.613 Hz). **Missed** at slow_cold: signoff/pending, testmode_frequency_error | CI run of 5bc088a; tmsw pair |
+| D2: the vin-20 mV entry | tt -0.535 to +0.197 % (8), slow_cold -0.618 to +0.458 %, fast_hot -0.277 to +0.312 % (10 each): as before within 0.03 %; swings 7.7 to 27.9 mV | CI run of 5bc088a |
+| The count's shorter run | The count's first run ends at 0.26 s, then 0.42 s and 0.7 s where the count does not complete: the same deck but for its end. testmode at tt nominal gave -0.4342 % and 20.21 mV both at 0.26 s and at 0.42 s (tmsw schematic), and at slow_cold -0.4915 % as every earlier 0.42 s run | hand runs of `signoff sim ... testmode --corner tt` (commit c7b6a75) and the tmsw pair |
+
+**The trim's allowance for the count.** notch/trim.py picks each sample's codes for its AC pole frequency offset by
+0.5 % up and down (TEST_ERROR, the locked test-mode limit) and the benches judge the worse. The worst counts
+measured at each corner, of 30 samples: tt -0.782 % (vin at vcm) and -0.779 % (vin 20 mV from vcm, make mismatch of
+commit 562d544, tmsw schematic); slow_cold -1.064 % and -1.069 %; fast_hot -0.362 % and -0.357 %; nominal -0.417 /
+-0.508 / -0.220 %. At tt and slow_cold the counts reach further than the 0.5 % the benches allow, so a part trimmed
+by its count can sit up to about 0.3 % (tt) and 0.6 % (slow_cold) further from 60 Hz than the trimmed rows assume.
+The datasheet states it ("Test mode").
+
+## CI's time (D8)
+
+What was measured and cut, each on the extracted cells at tt, one run at a time unless said (2026-12-26):
+- **adc_load**: 560 s before, 234 s now ("adc_load from a settled start (D8)", below).
+- **tone**: a 300 ms transient took 153 s, the 120 ms one 66 s; a sampled run makes two (one a code) and skips the
+  5 and 20 mV records: about 170 s a sample on an idle core against about 10 minutes before.
+- **testmode**: the count's transient to 0.26 s took 62 s against 93 s to 0.42 s (tt nominal: 121 s against 150 s
+  for the whole bench, the same figures).
+- **Tried, not kept**: the tone's transient with a 50 us step limit in place of 20 us took 59 s against 66 s under the
+  same load and read 0.015 to 0.038 dB lower in tt samples 1 to 3 (the integrator's frequency warping, 0.012 % at
+  50 us): the step limit is not what sets its time.
+- **The trim search**: one code's AC run takes 5.6 s, of which 2.1 s is ngspice's start-up and the rest the operating
+  point (an AC run of 1 point or 451 points alike; three codes in one ngspice run 14 s). A search whose next code is
+  guessed from the pole's law (I_t = iptat (48 + code)/64) would need about four codes instead of six, but it
+  evaluates other codes than the bisection, and tests/cases/trim_table_cases.json holds a case whose error is expected
+  where the bisection's path meets it: not changed.
+- **CI runs**: 41 minutes for commit 849502c (before this issue, without the sampled tone and count rows, tmsw
+  schematic); 56 minutes for commit 5bc088a (its make signoff stopped after notch, so ota, ota_d and tmsw, about
+  half a minute, did not run). Each bench's share: README.md, "Sign-off".
+
 ## A fresh machine (D7)
 
 - **Run**: a clean clone of commit 5bc088a with ../shared beside it, an empty HOME, and a new Python virtual
@@ -162,7 +215,8 @@ Runs named in this part:
 - **Sign-off run**: the `signoff run signoff/notch.toml` inside CI on a clean clone, 2026-12-25, from 08:49 UTC, commit
   7640550: every bench at tt, slow_cold and fast_hot; samples: 30 at tt (trim_ac, offset), 8 at tt
   (testmode_vin20), 10 at slow_cold and at fast_hot (trim_ac, offset, testmode_vin20), and 10 at slow_cold of the
-  tone, a row since dropped (below). Its table is the README's.
+  tone, a row then dropped (below) and sampled again at every corner since issue 12 ("The sampled tone and count
+  rows (D1, D2)"). Its table was the README's then.
 - **make mismatch** (`make mismatch`: `signoff sim signoff/notch.toml trim_ac offset testmode_vin20 --corner
   tt,slow_cold,fast_hot --samples 30 --out build/mismatch`), 2026-12-25, 07:14 to 08:48 UTC, commit e71745f
   (the circuit of the sign-off run but for test mode's entry edge, 100 us then, 10 us now): 30 samples of
@@ -222,7 +276,7 @@ of ota's drawing), caught by LVS in `signoff run signoff/ota.toml`.
 | F5 | vcm_ac | -0.040 (tt), -0.025 (slow_cold), -0.103 dB (fast_hot) least gain over 0.5 to 500 Hz (hand-started signoff sim of vcm_ac, commit e71745f, 07:11 UTC); F5 asks +-0.1 dB: missed at fast_hot by 0.003 dB (signoff/pending) | CI's make records |
 | F6 | buf_loop on the shipped buf and Cc | phase margin 70.7 / 73.1 / 69.4 deg (limit 45) into 2 pF | sign-off run |
 | F7 | testmode prints g3's tail in normal and test mode | g3's tail in test mode over normal mode 0.1247 (signoff sim testmode, commit 9cd4eb8, the same bias; F7 band 0.1125 to 0.1375) | sign-off run |
-| F8 | tone (5, 20, 50 mV pk-pk at 60 Hz) and vin_offset (R4) | tone at 5 / 20 / 50 mV pk-pk: 31.2 / 28.1 / 19.9 dB (tt), 42.2 / 33.2 / 20.4 dB (slow_cold), 48.0 / 42.2 / 25.0 dB (fast_hot): the project's 50 mV row **misses** at tt (signoff/pending); the tone under mismatch at slow_cold was a row in commit 7640550 and is dropped from the sign-off, not run to its end (issue 6, item 6, not done); vin_offset as R4 | sign-off run |
+| F8 | tone (5, 20, 50 mV pk-pk at 60 Hz) and vin_offset (R4) | tone at 5 / 20 / 50 mV pk-pk: 31.2 / 28.1 / 19.9 dB (tt), 42.2 / 33.2 / 20.4 dB (slow_cold), 48.0 / 42.2 / 25.0 dB (fast_hot): the project's 50 mV row **misses** at tt (signoff/pending); the tone under mismatch at slow_cold was a row in commit 7640550 and was dropped from the sign-off, not run to its end (issue 6, item 6, not done; sampled again at every corner since issue 12: "The sampled tone and count rows (D1, D2)"); vin_offset as R4 | sign-off run |
 | F9 | noise | 67.6 / 63.7 / 75.4 uV rms (limit 200); shares at tt g2 52 %, g1 24 %, g3 23 %, buffer 0.4 % | sign-off run |
 | F10 | headroom, the row ota_vds_margin_slow_cold | least margin at slow_cold 124.1 mV (g3; the row holds it >= 0); at fast_hot g1's and g2's output devices sit 14 mV and g3's 46 mV under 4 U_T + 50 mV (headroom, a hand-started `make records` of commit 7640550, 08:59 UTC), where the wells on the tails leave them the pair's Vsg; `make records` now runs headroom at its row's corner only, since the row judged the other corners too and failed the target | sign-off run; CI's make records |
 
