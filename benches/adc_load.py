@@ -12,7 +12,7 @@ Prints err_uv: the signed worst of sample - fixed output at the ends of 11 windo
 period of the 10 Hz signal from its trough (11.05 ms) to its peak (61.05 ms), so the samples span the output's
 whole range and its steepest rise; the sine's phase puts the trough there. Ten windows come first: node y's
 share of the error, the load's charge kicked into the loop, reached its level within 5 windows when every window
-from the first was read (tt, docs/review.md, "adc_load from a settled start"). Also err_y_uv, node y's part of the
+from the first was read (tt, docs/review.md, "adc_load from a settled start (D8)"). Also err_y_uv, node y's part of the
 worst window; each window's error; op_retries. 1 LSB of 12 bits over 1.2 V is 293 uV."""
 
 from notch.fixture import FIXED_LOAD, TRAN_OPTIONS, run, start

@@ -8,7 +8,7 @@ envelope decays with 2Q / w0, 8 ms at Q 1.5 and 11 ms at Q 2: from 87 ms on it i
 hundredths of a dB on a 20 dB residual. The 5 and 20 mV records, 30 to 45 dB down, keep a 300 ms run and a
 six-period fit. The nominal tt run's 300 ms record gave the same gain to 0.004 dB for a
 two-period fit ending at 0.12 s as for the six periods ending at 0.3 s (docs/review.md, "The sampled tone and
-count rows"). Prints atten_50mv_db, the worse code's gain at DC minus its gain at 60 Hz for the tone; in a
+count rows (D1, D2)"). Prints atten_50mv_db, the worse code's gain at DC minus its gain at 60 Hz for the tone; in a
 nominal run also, recorded at that code, the same for 5 and 20 mV pk-pk (F8; a mismatch sample skips them, the
 row judges 50 mV); and op_retries (design-review R7)."""
 

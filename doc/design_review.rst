@@ -230,7 +230,7 @@ Status, first in the last column:
      - tmsw drawn (layout/draw.py), with its own configuration of kind analog and one row.
      - **Closed.** signoff/tmsw.toml, row ``tmsw_pass`` (bench tmsw_pass): SIGNOFF PASS; signoff/notch.toml
        runs tmsw from its extracted netlist, no schematic cell left, so its rows print "met" or "missed".
-       docs/review.md: "tmsw drawn (D4)" and "The sampled tone and count rows" (the CI run).
+       docs/review.md: "tmsw drawn (D4)" and "The sampled tone and count rows (D1, D2)" (the CI run).
    * - D5
      - The specification's two kit rules (LU.b; wide-line spacing on Metal1 to Metal5 and TopMetal2) not
        measured by the project's own script.

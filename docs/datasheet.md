@@ -42,12 +42,13 @@ fast_hot (ff, 1.32 V, 70 C, bcs).
 
 ## Results
 
-The sign-off run: `signoff run signoff/notch.toml` inside CI on a clean clone of commit 5bc088a, 2026-12-26, 03:04
-to 04:00 UTC, the first with tmsw drawn (every row and its samples in README.md, "Results"). Samples: 30 at tt and
+The sign-off run: `signoff run signoff/notch.toml` inside CI on a clean clone of commit ad3746d, 2026-12-26, 04:38
+to 05:35 UTC (SIGNOFF OPEN; every row and its samples in README.md, "Results"); its figures are those of the CI run
+of commit 5bc088a, the first with tmsw drawn, but for the count's corner rows, complete here. Samples: 30 at tt and
 10 at slow_cold and at fast_hot for the trimmed response and the offset; 10 at each corner for the 50 mV tone and
 for the test-mode entry at vin = vcm; 8 at tt and 10 at each other corner for the entry with vin 20 mV from vcm.
 The count at vin = vcm ran 30 samples a corner once more (the count samples run, commit eba0ae8; docs/review.md,
-"The sampled tone and count rows"); make mismatch ran 30 of the trimmed response, offset and vin-20 mV entry at
+"The sampled tone and count rows (D1, D2)"); make mismatch ran 30 of the trimmed response, offset and vin-20 mV entry at
 every corner at commit 562d544 (docs/review.md, "make mismatch on the extracted cells", tmsw then schematic).
 
 Main figures, sign-off run (nominal at each corner unless samples are named):
@@ -62,7 +63,7 @@ Main figures, sign-off run (nominal at each corner unless samples are named):
 | output offset, samples (30 / 10 / 10) | +-15 mV | -8.6 to +6.7 mV | -9.3 to +1.9 mV | -8.7 to +1.4 mV |
 | output noise 0.5 to 500 Hz | <= 200 uV rms | 67.6 | 63.6 | 75.2 |
 | test-mode error, nominal | +-0.5 % | -0.417 % | **-0.508 %** | -0.220 % |
-| test-mode error at vin = vcm, 10 samples | +-0.5 % | **-0.531** to +0.203 % | **-0.614** to +0.456 % | see the count samples run |
+| test-mode error at vin = vcm, 10 samples | +-0.5 % | **-0.531** to +0.203 % | **-0.614** to +0.456 % | -0.272 to +0.261 % |
 | test-mode error, vin 20 mV from vcm, samples (8 / 10 / 10) | +-0.5 % | **-0.535** to +0.197 % | **-0.618** to +0.458 % | -0.277 to +0.312 % |
 | test-mode swing at the window's end, every entry above | <= 30 mV pk-pk | 14.4 to 24.8 mV | 13.4 to 27.9 mV | 7.7 to 13.8 mV |
 | 50 mV pk-pk tone at 60 Hz, trimmed, nominal | >= 20 dB (project row) | 20.5 dB | 21.2 dB | 23.7 dB |

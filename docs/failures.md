@@ -490,7 +490,7 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   3 to 4.5 uV, within 5 windows, and the whole error stayed within 0.5 to 3.7 uV from there on.
 - **Fix:** the same load, window and signal (the row's conditions); 10 windows first, then 11 windows read 5 ms apart
   over the half period from the sine's trough to its peak, its phase chosen so: 62 ms in place of 142 ms
-  (benches/adc_load.py; docs/review.md, "adc_load from a settled start").
+  (benches/adc_load.py; docs/review.md, "adc_load from a settled start (D8)").
 
 ## 33. A transient fallback that stopped was not given the second start
 - **Failed:** `make crossings` of 2026-12-26 (the first run of design-review D9 with tmsw extracted, the Makefile and
@@ -527,4 +527,4 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   the 1 mV step a small start, which grows about 1.3 times a period.
 - **Fix:** benches/testmode.py runs the entry a third time, to notch.fixture.T_LONG (0.7 s), when the count does not
   complete by 0.42 s; the deck is the same but for its end. The rerun: docs/review.md, "The sampled tone and count
-  rows".
+  rows (D1, D2)".

@@ -67,7 +67,7 @@ Runs named in this part:
 |---|---|---|
 | D1: the tone's length | The 60 Hz gain for the 50 mV tone, fitted over two periods ending at 0.10 and 0.12 s: -20.573 and -20.575 dB, against -20.571 dB over six periods ending at 0.3 s. The bench now ends its 50 mV runs at 0.12 s (two periods fitted); its 5 and 20 mV records keep 0.3 s, in nominal runs only. tt samples 1 to 7 gave 20.50, 25.12, 21.57, 21.21, 21.70, 20.46, 18.59 dB, against 20.46, 25.18, 21.58, 21.18, 21.71, 20.44, 18.56 dB in the review's 300 ms runs (tmsw schematic there) | tone length check; CI run of 5bc088a |
 | D1: the tone under mismatch | Nominal 20.55 / 21.23 / 23.66 dB (tt / slow_cold / fast_hot). 10 samples: tt 18.59 to 25.11 dB, under 20 dB in samples 7 (18.59, code 14) and 9 (19.87); slow_cold 16.65 to 23.11 dB, under 20 dB in samples 1, 3, 5, 6, 7, 9 (17.96, 19.34, 18.55, 19.68, 16.65, 18.38); fast_hot 21.38 to 26.16 dB. **Missed**: signoff/pending, attenuation_60hz_tone_mismatch and _corners. Its fix (spreads and the zero's place) is the next issue's | CI run of 5bc088a |
-| D2: the count at vin = vcm, 10 samples a corner | tt -0.531 to +0.203 %, beyond 0.5 % in samples 3 (-0.531) and 10 (-0.501); slow_cold -0.614 to +0.456 %, beyond in samples 3, 5, 6, 10 (-0.583, -0.533, -0.543, -0.614); fast_hot: sample 7 gave no value (its count started at 0.34 s, after the 0.42 s record's reach: docs/failures.md, entry 35), the others -0.244 to +0.191 %. Swings at the window's end 14.4 to 27.9 mV pk-pk, all under 30. The kick null ran in most samples (2 or 3 entries): g3's offset alone kicks more than 5 mV pk-pk at tm's edge | CI run of 5bc088a |
+| D2: the count at vin = vcm, 10 samples a corner | tt -0.531 to +0.203 %, beyond 0.5 % in samples 3 (-0.531) and 10 (-0.501); slow_cold -0.614 to +0.456 %, beyond in samples 3, 5, 6, 10 (-0.583, -0.533, -0.543, -0.614); fast_hot: sample 7 gave no value (its count started at 0.34 s, after the 0.42 s record's reach: docs/failures.md, entry 35), the others -0.272 to +0.191 %; in the CI run of ad3746d, with the count's 0.7 s run, -0.272 to +0.261 %, sample 7 among them. Swings at the window's end 14.4 to 27.9 mV pk-pk, all under 30. The kick null ran in most samples (2 or 3 entries): g3's offset alone kicks more than 5 mV pk-pk at tm's edge | CI run of 5bc088a |
 | D2: the count at vin = vcm, 30 samples a corner | tt -0.782 to +0.203 %, beyond 0.5 % in samples 3, 10, 17 (-0.531, -0.501, -0.782); slow_cold -1.064 to +0.456 %, beyond in samples 3, 5, 6, 10, 17, 19, 27, 28 (-0.583, -0.533, -0.543, -0.614, -1.064, -0.541, -0.598, -0.635); fast_hot -0.362 to +0.261 %. Swings at the window's end 14.4 to 29.6 (tt), 14.1 to 34.3 (slow_cold: samples 15, 17 and 30 over 30 mV: 33.96, 34.25, 31.73) and 8.3 to 15.2 mV (fast_hot). Every run gave a value: the count's record ended at 0.26 s in 75 of 90 samples, 0.42 s in 14, and 0.7 s in fast_hot sample 7 (its count started at 0.33 s; +0.261 %). Samples 1 to 10 repeat the CI run's figures to the last digit | count samples run |
 | D2: the nominal count, tmsw drawn | -0.4174 / **-0.5077** / -0.2204 % (tt / slow_cold / fast_hot), against -0.4342 / -0.4915 / -0.1884 % with tmsw schematic; the pair at slow_cold: -0.5077 % extracted, -0.4915 % schematic (f_pole 59.911 and 59.907 Hz, f_test 59.607 and 59.613 Hz). **Missed** at slow_cold: signoff/pending, testmode_frequency_error | CI run of 5bc088a; tmsw pair |
 | D2: the vin-20 mV entry | tt -0.535 to +0.197 % (8), slow_cold -0.618 to +0.458 %, fast_hot -0.277 to +0.312 % (10 each): as before within 0.03 %; swings 7.7 to 27.9 mV | CI run of 5bc088a |
@@ -99,7 +99,9 @@ What was measured and cut, each on the extracted cells at tt, one run at a time 
   where the bisection's path meets it: not changed.
 - **CI runs**: 41 minutes for commit 849502c (before this issue, without the sampled tone and count rows, tmsw
   schematic); 56 minutes for commit 5bc088a (its make signoff stopped after notch, so ota, ota_d and tmsw, about
-  half a minute, did not run). Each bench's share: README.md, "Sign-off".
+  half a minute, did not run); 56 minutes for commit ad3746d (2026-12-26, 04:38 to 05:35 UTC, green: every
+  configuration run, notch's spec check 3268 s, 148 tests in 9.1 minutes beside it). Each bench's share: README.md,
+  "Sign-off".
 
 ## A fresh machine (D7)
 
