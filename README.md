@@ -13,8 +13,11 @@ tmsw.toml, buf.toml: SIGNOFF PASS), and every row of signoff/notch.toml runs on 
 (`make extract`), with C1, C2 and Cc from cells/notch.sp; no row is judged on a schematic cell. layout/rules.py
 measures two of the kit's rules on every drawn cell (LU.b's tie distance, the wide-line spacing) as a bench with
 rows. The tone and the test-mode count are sampled at every corner (design-review D1, D2). The Verilog-A model is
-not built. signoff/pending lists what is open: the test-mode count under mismatch misses +-0.5 % in some samples;
-its cause and the changes tried for it are docs/failures.md, entries 24 to 28.
+not built. signoff/pending lists what is open. The test-mode count misses +-0.5 % at slow_cold (-0.508 % nominal
+since tmsw is drawn, docs/failures.md, entry 34) and in some samples at tt and slow_cold; its cause and the changes
+tried for it are docs/failures.md, entries 24 to 28. The 50 mV pk-pk tone misses 20 dB in 2 of 10 tt and 6 of 10
+slow_cold samples. Their fixes change the OTAs' mirrors and the zero's place, the next step of architecture.md,
+"Build order".
 
 ## Block diagram
 
