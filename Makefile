@@ -3,6 +3,7 @@
 # make test       pytest: the tester's procedure, the sizing, one integration run at tt
 # make tables     gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the locked corners (build/tables/)
 # make size       the sizing script's choices and predicted figures (needs the tables)
+# make model      model/notch.va compiled by OpenVAF into build/model/notch.osdi (make signoff builds it first)
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
 # make records    the recorded benches (vcm_ac, F5; powerup; buf_noise) at every corner; headroom (F10) at its row's slow_cold
 # make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
@@ -16,7 +17,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup response test tables size signoff records mismatch crossings plots layout gds extract clean
+.PHONY: all setup response test tables size model signoff records mismatch crossings plots layout gds extract clean
 
 all: response
 
@@ -45,7 +46,16 @@ tables: $(SETUP)
 size: tables
 	$(PYTHON) -m sizing.size
 
-signoff: extract
+# The Verilog-A model, compiled from source by OpenVAF: signoff/notch.toml's [spice] osdi loads it in every run, and
+# notch.spice loads it outside signoff.
+MODEL_OSDI = build/model/notch.osdi
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/notch.va
+	@command -v openvaf >/dev/null || { echo "make: openvaf is not on PATH (the model's compiler)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+signoff: extract model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \

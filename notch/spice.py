@@ -67,9 +67,13 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
+MODEL_OSDI = ROOT / "build/model/notch.osdi"  # model/notch.va compiled by `make model` (OpenVAF)
+
+
 def spiceinit(folder):
-    """The start-up file: the kit's compiled device models, one thread."""
-    osdi = sorted((pdk() / "osdi").glob("*.osdi"))
+    """The start-up file: the kit's compiled device models and, once built, the IP's Verilog-A model; one thread.
+    (Under signoff, its own start-up file loads the same: signoff/notch.toml's [spice] osdi.)"""
+    osdi = sorted((pdk() / "osdi").glob("*.osdi")) + ([MODEL_OSDI] if MODEL_OSDI.is_file() else [])
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {p}\n" for p in osdi))
 
 
