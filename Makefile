@@ -5,7 +5,9 @@
 # make size       the sizing script's choices and predicted figures (needs the tables)
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)
 # make records    the recorded benches (vcm_ac, F5; powerup; buf_noise) at every corner; headroom (F10) at its row's slow_cold
-# make plots      refreshes the committed plots in docs/plots/ from the main job and the sign-off run
+# make plots      refreshes the committed plots in docs/plots/: response_tt.png from the main job, and from a sign-off
+#                 run's folder (RUN, default build/signoff/notch) the datasheet's plots of notch/plots.py, each naming
+#                 the run: make plots RUN=build/signoff/notch RUN_NAME="CI run of commit f7b5b3b"
 # make mismatch   30 mismatch samples of every sampled row (trim_ac, offset, testmode, testmode_vin20, tone) at every corner
 # make layout     the drawn cells (layout/draw.py, gdstk) into build/gds/, and docs/plots/layout_CELL.png (KLayout)
 # make extract    the drawn cells' C-only netlists (signoff extract, Magic) into build/extracted/, which
@@ -93,9 +95,19 @@ crossings: extract
 	$(call crossing,signoff/notch.toml notch_ac trim_ac $(LOW_SUPPLY),notch)
 	$(call crossing,benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol tmsw_pass --samples 0 -j 3,passives)
 
+# The sign-off run's folder that the plots read, and its name as the plots give it (required: no name is guessed).
+RUN ?= build/signoff/notch
+RUN_NAME ?=
+ifneq ($(filter plots,$(MAKECMDGOALS)),)
+ifeq ($(strip $(RUN_NAME)),)
+$(error make plots needs RUN_NAME, the run the plots come from, e.g. RUN_NAME="CI run of commit f7b5b3b")
+endif
+endif
+
 plots: response
 	mkdir -p docs/plots
 	cp build/response_tt.png docs/plots/response_tt.png
+	$(PYTHON) -m notch.plots "$(RUN)" docs/plots "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 """Command bench noise: the code from the AC pole frequency (notch.trim), then .noise at out from 0.5 to 500 Hz
-for each code a tester could choose; prints the worse as vn_out_uvrms, and the largest contributors by block
-(design-review F9) as the share of each block in the sum of squares of ngspice's per-device integrated noise,
-and op_retries (design-review R7)."""
+for each code a tester could choose, each code's output noise density (V/sqrt(Hz): columns f, onoise_spectrum)
+written to noise_codeN_onoise.txt for the plots (notch/plots.py); prints the worse as vn_out_uvrms, and the
+largest contributors by block (design-review F9) as the share of each block in the sum of squares of ngspice's
+per-device integrated noise, and op_retries (design-review R7)."""
 
 import collections
 import re
@@ -19,7 +20,9 @@ def main():
     worst = None
     for code in dict.fromkeys(sweep(setting).codes()):
         control = start(setting.vdd, code, "all")
-        control += "noise v(out) vin dec 50 0.5 500 1\nsetplot noise2\nlet vn_uvrms = 1e6 * onoise_total\nprint vn_uvrms\nprint all\n.endc"
+        control += "noise v(out) vin dec 50 0.5 500 1\n"
+        control += f"setplot noise1\nwrdata noise_code{code}_onoise.txt onoise_spectrum\n"
+        control += "setplot noise2\nlet vn_uvrms = 1e6 * onoise_total\nprint vn_uvrms\nprint all\n.endc"
         values = run(setting, f"noise_code{code}", "dc {vcm} ac 1", control)
         vn = values["vn_uvrms"]
         if worst is None or vn > worst[0]:

@@ -157,9 +157,10 @@ corners, into build/tables/), `make size` (the sizing script's choices and predi
 signoff` (`signoff run` on every configuration in signoff/), `make records` (the recorded benches with no
 row: vcm_ac, headroom, the power-up transient and buf_noise at every corner), `make mismatch` (30 mismatch
 samples of trim_ac, offset, testmode, testmode_vin20 and tone at every corner; recorded in docs/review.md), `make
-crossings` (each block's shortest bench at the crossings of the specification's ranges), `make plots`
-(refreshes docs/plots/ from the main job), `make extract` (the drawn cells' C-only netlists, which the rows
-simulate).
+crossings` (each block's shortest bench at the crossings of the specification's ranges), `make plots
+RUN=build/signoff/notch RUN_NAME="..."` (refreshes docs/plots/: response_tt.png from the main job, and the
+datasheet's plots from a sign-off run's folder, notch/plots.py, each naming the run), `make extract` (the drawn
+cells' C-only netlists, which the rows simulate).
 .ci/run is the whole CI: it installs what it uses, builds the tables and the sizing, runs `make test` beside
 `make signoff` (the tests take one core), and prints signoff/pending. `make records` is not part of it.
 
@@ -222,7 +223,7 @@ cut to the least simulation that shows their figures (docs/review.md, "CI's time
 | cells/ | one block a file: ota (g1, g2), ota_d (g3), bias, tmsw, buf, and notch (the top, with C1, C2, Cc) |
 | benches/ | plain ngspice decks, and command benches where a trim search is needed; crossings.toml (make crossings, outside CI) |
 | signoff/ | notch.toml (benches, cells, the project's own rows, faults), notch.limits.toml (locked), ota.toml, ota_d.toml, bias.toml, tmsw.toml, buf.toml (the drawn cells alone), pending |
-| notch/ | Python: ngspice runs, the AC biquad fit, the AC trim search, the tester's procedure, the main job, the README's results table (results.py) |
+| notch/ | Python: ngspice runs, the AC biquad fit, the AC trim search, the tester's procedure, the main job, the README's results table (results.py), the datasheet's plots of a sign-off run (plots.py) |
 | sizing/ | gm/ID tables and the sizing script |
 | tests/ | pytest; tests/cases/ holds the synthetic records the project writes, tests/faults/ the planted faults' patches |
 | layout/ | draw.py (gdstk: one function a drawn cell: ota, ota_d, bias, tmsw, buf), rules.py (the kit's two rules measured), plot.py (the layouts' pictures, KLayout) |
