@@ -39,7 +39,7 @@ $(SETUP): pyproject.toml
 response: $(SETUP)
 	$(PYTHON) -m notch.response build/response_tt.png
 
-test: $(SETUP)
+test: $(SETUP) model
 	$(PYTHON) -m pytest -q tests
 
 tables: $(SETUP)

@@ -2,9 +2,10 @@
 mid code 16 (specification.md: "must match the transistors' notch centre within 2%"; the locked row
 model_notch_centre_match).
 
-The model's parameters come from block runs made here, at this corner and code (notch.model.tails for the bias's levels, notch.model.nominal); the
-transistors' response is the whole IP's AC at the same code, as benches/notch_ac.sp makes it. Each notch centre is
-the frequency of |H|'s minimum (notch.acfit.minimum) over 30 to 120 Hz in 0.015 Hz steps. Prints
+The model's parameters come from block runs made here, at this corner and code (notch.model.tails for the bias's
+levels, notch.model.nominal); the transistors' response is the whole IP's AC at the same code, as benches/notch_ac.sp
+makes it. Each notch centre is the frequency of |H|'s minimum (notch.acfit.minimum) over 30 to 120 Hz in 0.015 Hz
+steps. Prints
 f_notch_err_pct = 100 (f_model / f_transistors - 1), both centres, both fitted biquads, and the model's parameters."""
 
 import sys

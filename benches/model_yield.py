@@ -65,7 +65,8 @@ def main():
         poles = {c: acfit.fit(f, h[base + j]) for j, c in enumerate(codes)}
         mid_poles.append(poles[16].f_pole)
         high, low = Sweep(poles).codes()
-        atten = {c: 20 * np.log10(abs(h0[base + codes.index(c)]) / abs(h[base + codes.index(c), i60])) for c in (high, low)}
+        atten = {c: 20 * np.log10(abs(h0[base + codes.index(c)]) / abs(h[base + codes.index(c), i60]))
+                 for c in (high, low)}
         worst = min(atten, key=atten.get)
         qs.append(poles[worst].q)
         rows.append((k + 1, high, low, atten[worst]))

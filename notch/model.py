@@ -28,14 +28,13 @@ No figure is typed in and nothing is kept between benches: each model bench call
 
 import math
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from notch import acfit
 from notch.fixture import VCM, bits
-from notch.spice import ROOT, SpiceError, read_ac
+from notch.spice import ROOT, OperatingPointError, SpiceError
 
 SWEEP, STEP = 0.3, 0.01   # V: the OTAs' differential input, swept over +-SWEEP, where the tail current has all gone
                            # one way (about 4.6 VL)
@@ -135,7 +134,8 @@ class Params:
         """An ngspice line of the model (OSDI instances start with n, model card MODEL_CARD); g1, g2, g3, c1, c2
         replace the nominal ones (g2 is g1's cell)."""
         g1, g2, g3 = g1 or self.g1, g2 or self.g1, g3 or self.g3
-        values = dict(gm1=g1.gm, vl1=g1.vl, go1=self.go_n1 * g1.go / self.g1.go, vos1=g1.vos, gm2=g2.gm, vl2=g2.vl, go2=g2.go, vos2=g2.vos,
+        values = dict(gm1=g1.gm, vl1=g1.vl, go1=self.go_n1 * g1.go / self.g1.go, vos1=g1.vos,
+                      gm2=g2.gm, vl2=g2.vl, go2=g2.go, vos2=g2.vos,
                       gm3=g3.gm, vl3=g3.vl, go3=g3.go, vos3=g3.vos, gm3t=self.g3t.gm, vl3t=self.g3t.vl,
                       go3t=self.g3t.go, vos3t=self.g3t.vos, c1=c1 or self.c1, c2=c2 or self.c2, cpy=self.cpy,
                       cpn1=self.cpn1, vosb=self.vosb, fb=self.fb)
@@ -144,7 +144,8 @@ class Params:
     def printout(self, prefix=""):
         """The parameters as 'name = value' lines (a bench prints them beside its figures)."""
         rows = [("gm1_ns", 1e9 * self.g1.gm), ("vl1_mv", 1e3 * self.g1.vl), ("vos1_mv", 1e3 * self.g1.vos),
-                ("go1_ps", 1e12 * self.g1.go), ("go_n1_ps", 1e12 * self.go_n1), ("gm3_ns", 1e9 * self.g3.gm), ("vl3_mv", 1e3 * self.g3.vl),
+                ("go1_ps", 1e12 * self.g1.go), ("go_n1_ps", 1e12 * self.go_n1), ("gm3_ns", 1e9 * self.g3.gm),
+                ("vl3_mv", 1e3 * self.g3.vl),
                 ("vos3_mv", 1e3 * self.g3.vos), ("go3_ps", 1e12 * self.g3.go), ("gm3t_ns", 1e9 * self.g3t.gm),
                 ("vl3t_mv", 1e3 * self.g3t.vl), ("vos3t_mv", 1e3 * self.g3t.vos), ("c1_pf", 1e12 * self.c1),
                 ("c2_pf", 1e12 * self.c2), ("cpy_ff", 1e15 * self.cpy), ("cpn1_ff", 1e15 * self.cpn1),
@@ -194,6 +195,20 @@ def pins(vdd, code):
 
 def set_code(code, vdd):
     return "".join(f"alter vt{k} dc={b * vdd:.6g}\n" for k, b in enumerate(bits(code)))
+
+
+def run_twice(setting, name, deck):
+    """setting.run(name, deck); where its operating point falls back, the same deck once more without its nodesets
+    (ngspice's own start), as notch.fixture.run does for the whole IP, counted in setting.op_retries; a second
+    failure stands. Ten buffers under mismatch at slow_cold fell back from a nodeset of their outputs at vcm and
+    converged from ngspice's own start in 6.8 s (docs/failures.md, entry 37)."""
+    try:
+        return setting.run(name, deck)
+    except OperatingPointError:
+        setting.op_retries += 1
+        bare = "".join(line for line in deck.splitlines(keepends=True) if not line.lower().startswith(".nodeset"))
+        bare = re.sub(r"(?m)^\+ v\(.*\n", "", bare)  # a nodeset's continuation lines
+        return setting.run(f"{name}_nonodeset", bare)
 
 
 def values_at(values, *names):
@@ -280,7 +295,7 @@ vbi bi 0 dc {VCM} ac 1
 def nominal(setting, levels):
     """Params at the code whose bias levels (Tails.levels[code]) are given, from one nominal run of the blocks in
     setting's folder."""
-    values = setting.run("model_blocks", nominal_deck(setting.vdd, levels))
+    values = run_twice(setting, "model_blocks", nominal_deck(setting.vdd, levels))
     dc = np.vstack([table(setting.folder / f"model_dc_{half}.txt", 3, 2) for half in ("up", "down")])
     vd = dc[:, 0]
     # ngspice's i(v) is the current into the source's + node: the current that the OTA drives into its output
@@ -357,7 +372,7 @@ vhx3 hx3 0 {TAIL_LEVEL}
         for name, src in (("i1", "vd1"), ("i3", "vd3"), ("i3t", "vd3t"), ("i1x", "vhx1"), ("i3x", "vhx3")):
             deck += f"let {name}_c{code} = abs(i({src}))\nprint {name}_c{code}\n"
         deck += "".join(f"let {n}_c{code} = v({n})\nprint {n}_c{code}\n" for n in LEVELS)
-    values = setting.run("model_tails", deck + ".endc\n")
+    values = run_twice(setting, "model_tails", deck + ".endc\n")
     i1, i3, i3t = {}, {}, {}
     for code in codes:
         i1[code], i3[code], i3t[code] = values_at(values, f"i1_c{code}", f"i3_c{code}", f"i3t_c{code}")
@@ -418,51 +433,69 @@ class Sigmas:
     c2: float     # relative
 
     def printout(self):
-        rows = [("sigma_gm1_pct", 100 * self.gm1), ("sigma_vos1_mv", 1e3 * self.vos1), ("sigma_gm3_pct", 100 * self.gm3),
-                ("sigma_vos3_mv", 1e3 * self.vos3), ("sigma_bias1_pct", 100 * math.sqrt(self.bias[0, 0])),
+        rows = [("sigma_gm1_pct", 100 * self.gm1), ("sigma_vos1_mv", 1e3 * self.vos1),
+                ("sigma_gm3_pct", 100 * self.gm3), ("sigma_vos3_mv", 1e3 * self.vos3),
+                ("sigma_bias1_pct", 100 * math.sqrt(self.bias[0, 0])),
                 ("sigma_bias3_pct", 100 * math.sqrt(self.bias[1, 1])),
                 ("rho_bias", self.bias[0, 1] / math.sqrt(self.bias[0, 0] * self.bias[1, 1])),
                 ("sigma_vosb_mv", 1e3 * self.vosb), ("sigma_c1_pct", 100 * self.c1), ("sigma_c2_pct", 100 * self.c2)]
         return "".join(f"{k} = {v:.5g}\n" for k, v in rows) + f"block_samples = {self.n}\n"
 
 
+GROUP = 10      # instances a run: ten of one block converge in 500 to 1400 iterations at slow_cold, while 30 of
+                # each block in one run had not converged after 8 minutes
+
+
 def sigmas(setting, p, t, code=16, n=SAMPLES):
-    """The blocks' mismatch spreads at `code`: p from nominal() at that code, t from tails() (its d ln I / dV)."""
-    ms = replace(setting, header=mismatch_header(setting))
-    # the OTAs and the buffer at the nominal run's gate voltages; the bias instances in a run of their own (in one
-    # run with the others, operating points fell back at slow_cold, as nominal()'s did)
-    deck = f"vdd vdd 0 {{vdd}}\nvcm vcm 0 {VCM}\nvdp dp vcm dc 0\n"
-    deck += f"vg1 g1 0 {p.vbp:.7g}\nvg3 g3 0 {p.vbp3:.7g}\nvgb gb 0 {p.vbpb:.7g}\n"
-    for k in range(n):
-        deck += (f"xa{k} dp vcm oa{k} g1 vdd 0 ota\nva{k} oa{k} 0 dc {VCM}\n"
-                 f"xd{k} dp vcm od{k} g3 vdd 0 ota_d\nvd{k} od{k} 0 dc {VCM}\n"
-                 f"xf{k} vcm bo{k} bo{k} bc{k} gb vdd 0 buf\nxfc{k} bc{k} bo{k} cap_cmim w={{cc_side}} l={{cc_side}}\n"
-                 f"cf{k} bo{k} 0 2p\n")
-    deck += tail_nodeset([f"x{c}{k}" for k in range(n) for c in "ad"])
+    """The blocks' mismatch spreads at `code`: p from nominal() at that code, t from tails() (its d ln I / dV).
+    Each run holds GROUP instances of one block, with a seed of its own (runs with one seed draw alike)."""
+    groups = [range(k, min(k + GROUP, n)) for k in range(0, n, GROUP)]
+    seeds = iter(range(SEED, SEED + 100))
     steps = round(2 * NARROW / STEP)
-    middle = steps // 2
-    deck += f".control\nset num_threads=1\ndc vdp {-NARROW} {NARROW} {STEP}\n"
-    deck += "wrdata model_ms_ota.txt " + " ".join(f"i(va{k})" for k in range(n)) + "\n"
-    deck += "wrdata model_ms_otad.txt " + " ".join(f"i(vd{k})" for k in range(n)) + "\n"
-    deck += "".join(f"let vosb{k} = v(bo{k})[{middle}] - {VCM}\nprint vosb{k}\n" for k in range(n))
-    vosb = values_at(ms.run("model_mismatch", deck + ".endc\n"), *(f"vosb{k}" for k in range(n)))
-    deck = f"vdd vdd 0 {{vdd}}\n" + pins(setting.vdd, code) + "vtm0 tm0 0 0\n"
-    for k in range(n):
-        deck += (f"ib{k} vdd ibias{k} {{iptat}}\nxb{k} ibias{k} t0 t1 t2 t3 t4 tm0 bp{k} bp3{k} bpb{k} vdd 0 bias\n"
-                 + bias_nodeset(k, f"bp{k}", f"bp3{k}", f"bpb{k}"))
-    deck += ".control\nset num_threads=1\nop\n" + "".join(
-        f"let bp{k}_v = v(bp{k})\nprint bp{k}_v\nlet bp3{k}_v = v(bp3{k})\nprint bp3{k}_v\n" for k in range(n))
-    values = ms.run("model_mismatch_bias", deck + ".endc\n")
-    b = np.array([values_at(values, f"bp{k}_v", f"bp3{k}_v") for k in range(n)])
     vd = np.linspace(-NARROW, NARROW, steps + 1)
-    a = table(setting.folder / "model_ms_ota.txt", n, 2)
-    d = table(setting.folder / "model_ms_otad.txt", n, 2)
-    if len(a) != steps + 1 or len(d) != steps + 1:
-        raise SpiceError("the mismatch run's sweep does not hold its points")
-    fa = np.array([tanh_fit(vd, a[:, 2 * k + 1])[::2] for k in range(n)])  # (Gm, Vos) of each instance
-    fd = np.array([tanh_fit(vd, d[:, 2 * k + 1])[::2] for k in range(n)])
+
+    def run(name, deck):
+        ms = replace(setting, header=mismatch_header(setting, next(seeds)))
+        values = run_twice(ms, name, deck + ".endc\n")
+        setting.op_retries += ms.op_retries
+        return values
+
+    fits = {}
+    for cell, gate in (("ota", p.vbp), ("ota_d", p.vbp3)):
+        # the OTAs at the nominal run's gate voltage, outputs held, the input swept about the centre
+        fits[cell] = []
+        for j, group in enumerate(groups):
+            deck = f"vdd vdd 0 {{vdd}}\nvcm vcm 0 {VCM}\nvdp dp vcm dc 0\nvg g 0 {gate:.7g}\n"
+            deck += "".join(f"x{k} dp vcm o{k} g vdd 0 {cell}\nv{k} o{k} 0 dc {VCM}\n" for k in group)
+            deck += tail_nodeset([f"x{k}" for k in group])
+            deck += f".control\nset num_threads=1\ndc vdp {-NARROW} {NARROW} {STEP}\n"
+            deck += f"wrdata model_ms_{cell}_{j}.txt " + " ".join(f"i(v{k})" for k in group) + "\n"
+            run(f"model_ms_{cell}_{j}", deck)
+            data = table(setting.folder / f"model_ms_{cell}_{j}.txt", len(group), 2)
+            if len(data) != steps + 1:
+                raise SpiceError(f"model_ms_{cell}_{j}.txt holds {len(data)} points of the sweep, not {steps + 1}")
+            fits[cell] += [tanh_fit(vd, data[:, 2 * i + 1])[::2] for i in range(len(group))]  # (Gm, Vos)
+    vosb, levels = [], []
+    for j, group in enumerate(groups):
+        # the buffer in unity gain into the ADC's 2 pF at the nominal vbpb: its offset
+        deck = f"vdd vdd 0 {{vdd}}\nvi i 0 {VCM}\nvg g 0 {p.vbpb:.7g}\n"
+        deck += "".join(f"x{k} i o{k} o{k} c{k} g vdd 0 buf\nxc{k} c{k} o{k} cap_cmim w={{cc_side}} l={{cc_side}}\n"
+                        f"cl{k} o{k} 0 2p\n" for k in group)
+        deck += ".control\nset num_threads=1\nop\n"
+        deck += "".join(f"let vosb{k} = v(o{k}) - {VCM}\nprint vosb{k}\n" for k in group)
+        vosb += values_at(run(f"model_ms_buf_{j}", deck), *(f"vosb{k}" for k in group))
+        # bias at the code: its outputs
+        deck = "vdd vdd 0 {vdd}\n" + pins(setting.vdd, code) + "vtm0 tm0 0 0\n"
+        deck += "".join(f"ib{k} vdd ibias{k} {{iptat}}\n"
+                        f"xb{k} ibias{k} t0 t1 t2 t3 t4 tm0 bp{k} bp3{k} bpb{k} vdd 0 bias\n"
+                        + bias_nodeset(k, f"bp{k}", f"bp3{k}", f"bpb{k}") for k in group)
+        deck += ".control\nset num_threads=1\nop\n" + "".join(
+            f"let bp{k}_v = v(bp{k})\nprint bp{k}_v\nlet bp3{k}_v = v(bp3{k})\nprint bp3{k}_v\n" for k in group)
+        values = run(f"model_ms_bias_{j}", deck)
+        levels += [values_at(values, f"bp{k}_v", f"bp3{k}_v") for k in group]
+    fa, fd, b = np.array(fits["ota"]), np.array(fits["ota_d"]), np.array(levels)
     errors = np.column_stack([t.dlni1 * (b[:, 0] - b[:, 0].mean()), t.dlni3 * (b[:, 1] - b[:, 1].mean())])
-    c = caps_mismatch(ms, n)
+    c = caps_mismatch(replace(setting, header=mismatch_header(setting, next(seeds))), n)
     return Sigmas(n=n, gm1=float(np.std(fa[:, 0]) / np.mean(fa[:, 0])), vos1=float(np.std(fa[:, 1])),
                   gm3=float(np.std(fd[:, 0]) / np.mean(fd[:, 0])), vos3=float(np.std(fd[:, 1])),
                   bias=np.cov(errors.T), vosb=float(np.std(vosb)), c1=c[0], c2=c[1])

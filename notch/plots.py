@@ -6,12 +6,12 @@ RUN is a sign-off run's folder, build/signoff/notch of a project tree after `sig
 spec/values.csv and the benches' run folders spec/BENCH/CORNER[_sample_N]/. Each plot names the run (the name
 given, e.g. "CI run of commit f7b5b3b") and its inputs, relative to RUN, in a footnote.
 
-- response_corners.png: |H| at mid code 16 (notch_ac, notch_ac_band.txt, 30 to 120 Hz) and at the trimmed code
-  (trim_ac: trimmed_codeN.txt, 10 to 250 Hz, N its command.log's code_worst, the code of the row's figure), nominal
-  runs at each corner.
+- response_corners.png: |H| at mid code 16, of the transistors and of the model (model_match:
+  match_transistors.txt and match_model.raw, 30 to 120 Hz), and at the trimmed code (trim_ac: trimmed_codeN.txt,
+  10 to 250 Hz, N its command.log's code_worst, the code of the row's figure), nominal runs at each corner.
 - atten_samples.png: the trimmed 60 Hz attenuation of every mismatch sample (values.csv, rows
   attenuation_60hz_trimmed and attenuation_60hz_trimmed_corners) at each corner against the 20 dB limit, beside the
-  model's 500 samples (model_yield/CORNER/model_yield_samples.csv, column atten_db) where the run holds them.
+  model's 500 samples (model_yield/CORNER/model_yield_samples.csv, column atten_db).
 - testmode_record.png: the counted test-mode record at tt (testmode/tt/: command.log, the record and its log's
   v_settled), with the count window that notch.tester.count_frequency finds in it.
 - noise_density.png: the output noise density at each corner (noise/CORNER/noise_codeN_onoise.txt, N the
@@ -20,9 +20,8 @@ given, e.g. "CI run of commit f7b5b3b") and its inputs, relative to RUN, in a fo
 - offset_spread.png: the untrimmed output offset of every sample (values.csv, rows offset_untrimmed and
   offset_untrimmed_corners) at each corner against +-15 mV.
 
-A missing input stops the generator with a message naming the file. The only inputs a run may lack and the plots
-say so in the figure: the model's samples (no bench writes them yet), the noise density (runs made before the bench
-wrote it), and notch_ac at slow_cold and fast_hot (signoff/notch.toml runs it where its rows are, at tt only).
+A missing input stops the generator with a message naming the file. The only input a run may lack and the plot
+says so in the figure: the noise density (runs made before the bench wrote it).
 """
 
 import argparse
@@ -142,26 +141,26 @@ def db(h):
 
 
 def response_corners(run):
-    """|H| at mid code (notch_ac) and at the trimmed code (trim_ac), nominal runs at each corner: 10 to 250 Hz on
-    the left, 52 to 70 Hz on the right, where the corners' notches part."""
+    """|H| at mid code 16 (model_match's run of the transistors, and the model beside it) and at the trimmed code
+    (trim_ac), nominal runs at each corner: 10 to 250 Hz on the left, 52 to 70 Hz on the right, where the corners'
+    notches part."""
+    from notch.model import read_raw
+
     fig, (wide, zoom) = figure(2)
-    absent = []
     for corner in corners():
         colour = COLOURS.get(corner)
         code = int(run.value(f"trim_ac/{corner}/command.log", "code_worst", "the trimmed code of the row's figure"))
         data = run.table(f"trim_ac/{corner}/trimmed_code{code}.txt", f"trim_ac's response at {corner}", 3)
-        curves = [(data, "-", 1.1, f"{corner}, trimmed code {code}")]
-        mid = f"notch_ac/{corner}/notch_ac_band.txt"
-        if corner != "tt" and not run.path(mid).is_file():
-            absent.append(corner)  # notch_ac's rows are at tt only: signoff runs it there alone
-        else:
-            data = run.table(mid, f"notch_ac's response at mid code, {corner}", 3)
-            same = " (the trimmed code too)" if code == MID_CODE else ""
-            curves.append((data, "--", 0.9, f"{corner}, mid code {MID_CODE}{same}"))
-        for data, style, width, label in curves:
+        curves = [(data[:, 0], data[:, 1] + 1j * data[:, 2], "-", 1.1, f"{corner}, trimmed code {code}")]
+        mid = run.table(f"model_match/{corner}/match_transistors.txt", f"the response at mid code, {corner}", 3)
+        same = " (trimmed too)" if code == MID_CODE else ""
+        curves.append((mid[:, 0], mid[:, 1] + 1j * mid[:, 2], "--", 0.9, f"{corner}, mid code {MID_CODE}{same}"))
+        raw = run.need(f"model_match/{corner}/match_model.raw", f"the model's response at mid code, {corner}")
+        names, values = read_raw(raw)
+        curves.append((values[:, 0].real, values[:, names.index("v(o0)")], ":", 0.9, f"{corner}, model, mid code"))
+        for f, h, style, width, label in curves:
             for ax in (wide, zoom):
-                ax.plot(data[:, 0], db(data[:, 1] + 1j * data[:, 2]), color=colour, lw=width, ls=style,
-                        label=label)
+                ax.plot(f, db(h), color=colour, lw=width, ls=style, label=label)
     for ax in (wide, zoom):
         ax.axvline(60, color="grey", lw=0.6, ls=":")
         ax.axhline(-ATTEN_MIN_DB, color="grey", lw=0.6, ls="--")
@@ -170,14 +169,10 @@ def response_corners(run):
     wide.set(xlabel="frequency (Hz)", ylabel="|H|, vin to out (dB)", xlim=(10, 250), ylim=(-60, 3))
     wide.set_xticks([10, 20, 30, 60, 100, 200], ["10", "20", "30", "60", "100", "200"])
     zoom.set(xlabel="frequency (Hz)", xlim=(52, 70), ylim=(-60, 3))
-    zoom.legend(loc="lower right", fontsize=6.5)
-    fig.suptitle("Response at mid code and at the trimmed code, nominal corners", fontsize=11)
-    if absent:
-        wide.text(0.02, 0.03, f"mid code at {' and '.join(absent)}:\nnot in this run (signoff runs\n"
-                  "notch_ac at tt only, where\nits rows are)", transform=wide.transAxes, ha="left", va="bottom",
-                  fontsize=6.5)
-    return finish(fig, run, "notch_ac/CORNER/notch_ac_band.txt; trim_ac/CORNER/command.log (code_worst) and "
-                  "trim_ac/CORNER/trimmed_codeN.txt")
+    zoom.legend(loc="lower right", fontsize=5.5)
+    fig.suptitle("Response at mid code (transistors, model) and at the trimmed code", fontsize=11)
+    return finish(fig, run, "model_match/CORNER/match_transistors.txt and match_model.raw (mid code, 30 to 120 Hz); "
+                  "trim_ac/CORNER/command.log (code_worst) and trimmed_codeN.txt")
 
 
 def strip(ax, x, values, colour, size=14, alpha=0.8, seed=0):
@@ -188,11 +183,8 @@ def strip(ax, x, values, colour, size=14, alpha=0.8, seed=0):
 
 
 def model_samples(run, corner):
-    """The model's samples' attenuation at a corner, or None where the run holds no such file."""
-    relative = f"model_yield/{corner}/model_yield_samples.csv"
-    path = run.path(relative)
-    if not path.is_file():
-        return None
+    """The model's samples' attenuation at a corner (model_yield's model_yield_samples.csv)."""
+    path = run.need(f"model_yield/{corner}/model_yield_samples.csv", f"the model's samples at {corner}")
     with open(path, newline="") as handle:
         lines = list(csv.DictReader(handle))
     if not lines or "atten_db" not in lines[0]:
@@ -201,25 +193,23 @@ def model_samples(run, corner):
 
 
 def atten_samples(run):
-    """The trimmed 60 Hz attenuation of every sample at each corner, beside the model's samples where present."""
+    """The trimmed 60 Hz attenuation of every sample at each corner, beside the model's samples."""
     found = run.samples(ATTEN_ROWS, "the trimmed attenuation's samples")
     fig, ax = figure()
     names = list(found)
     models = {c: model_samples(run, c) for c in names}
-    absent = [c for c, m in models.items() if m is None]
     low = min(min(v) for v in found.values())
     for i, corner in enumerate(names):
-        x = i - 0.2 if models[corner] is not None else i
+        x = i - 0.2
         strip(ax, x, found[corner], COLOURS.get(corner, "black"), seed=i)
         ax.annotate(f"{len(found[corner])} samples\nleast {min(found[corner]):.1f} dB", (x, min(found[corner])),
                     xytext=(0, -10), textcoords="offset points", ha="center", va="top", fontsize=7)
-        if models[corner] is not None:
-            model = models[corner]
-            strip(ax, i + 0.2, model, "tab:green", size=4, alpha=0.35, seed=10 + i)
-            ax.annotate(f"model, {len(model)} samples\nleast {min(model):.1f} dB", (i + 0.2, min(model)),
-                        xytext=(0, -10), textcoords="offset points", ha="center", va="top", fontsize=7,
-                        color="tab:green")
-            low = min(low, min(model))
+        model = models[corner]
+        strip(ax, i + 0.2, model, "tab:green", size=4, alpha=0.35, seed=10 + i)
+        ax.annotate(f"model, {len(model)} samples\nleast {min(model):.1f} dB", (i + 0.2, min(model)),
+                    xytext=(0, -10), textcoords="offset points", ha="center", va="top", fontsize=7,
+                    color="tab:green")
+        low = min(low, min(model))
     ax.axhline(ATTEN_MIN_DB, color="tab:red", lw=0.9, ls="--")
     ax.text(len(names) - 0.45, ATTEN_MIN_DB - 0.4, f"limit {ATTEN_MIN_DB:g} dB", color="tab:red", fontsize=7,
             ha="right", va="top")
@@ -228,12 +218,8 @@ def atten_samples(run):
            ylabel="gain at DC minus gain at 60 Hz (dB)", title="Trimmed attenuation at 60 Hz under mismatch")
     ax.set_xticks(range(len(names)), names)
     ax.grid(True, axis="y", lw=0.3)
-    if absent:
-        ax.text(0.99, 0.99, f"model's 500 samples: absent from this run at {', '.join(absent)}\n"
-                "(model_yield/CORNER/model_yield_samples.csv)", transform=ax.transAxes, ha="right", va="top",
-                fontsize=7, color="tab:green")
     return finish(fig, run, f"values.csv, rows {' and '.join(ATTEN_ROWS)} (trim_ac.atten_60_db); "
-                  "model_yield/CORNER/model_yield_samples.csv where present")
+                  "model_yield/CORNER/model_yield_samples.csv")
 
 
 def counted_record(run, corner="tt"):

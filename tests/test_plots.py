@@ -1,8 +1,6 @@
 """notch.plots: the datasheet's plots from a sign-off run's folder, here a small synthetic run written into tmp_path
 (values.csv with two samples a corner, the benches' wrdata files and logs under the names the benches give them)."""
 
-import shutil
-
 import numpy as np
 import pytest
 from matplotlib.text import Text
@@ -26,6 +24,15 @@ def biquad(f, f0=60.0, q=1.5):
 def wrdata(path, columns):
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+
+
+def rawfile(path, f, h):
+    """An ngspice binary rawfile of one complex vector v(o0) over f, as the model benches write them."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header = ("Title: t\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\n"
+              f"No. Points: {len(f)}\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tv(o0)\tvoltage\nBinary:\n")
+    values = np.stack([np.column_stack([f, np.zeros_like(f)]), np.column_stack([h.real, h.imag])], axis=1)
+    path.write_bytes(header.encode() + values.astype("<f8").tobytes())
 
 
 def log(path, **values):
@@ -55,7 +62,12 @@ def run(tmp_path):
         f = np.linspace(10, 250, 2001)
         wrdata(spec / f"trim_ac/{corner}/trimmed_code{CODE}.txt", [f, biquad(f).real, biquad(f).imag])
         f = np.linspace(30, 120, 6001)
-        wrdata(spec / f"notch_ac/{corner}/notch_ac_band.txt", [f, biquad(f, 60.6).real, biquad(f, 60.6).imag])
+        wrdata(spec / f"model_match/{corner}/match_transistors.txt", [f, biquad(f, 60.6).real, biquad(f, 60.6).imag])
+        rawfile(spec / f"model_match/{corner}/match_model.raw", f, biquad(f, 60.7))
+        path = spec / f"model_yield/{corner}/model_yield_samples.csv"
+        path.parent.mkdir(parents=True)
+        path.write_text("sample,code_high,code_low,atten_db\n"
+                        + "".join(f"{n},15,16,{24 + n % 17}\n" for n in range(1, 501)))
         log(spec / f"noise/{corner}/command.log", noise_code=CODE, vn_out_uvrms=67.5)
         log(spec / f"noise/{corner}/noise_code{CODE}.log", vn_uvrms=67.5)
         f = np.logspace(np.log10(0.5), np.log10(500), 151)
@@ -95,7 +107,9 @@ def test_the_run_name_is_in_the_figure(run, name):
     "values.csv",
     "trim_ac/slow_cold/command.log",
     f"trim_ac/fast_hot/trimmed_code{CODE}.txt",
-    "notch_ac/tt/notch_ac_band.txt",
+    "model_match/slow_cold/match_transistors.txt",
+    "model_match/fast_hot/match_model.raw",
+    "model_yield/tt/model_yield_samples.csv",
     "testmode/tt/command.log",
     f"testmode/tt/testmode_code{CODE}_dc0u_step1000u_end260m.log",
     "noise/slow_cold/command.log",
@@ -138,21 +152,12 @@ def test_a_record_that_is_not_the_counted_one_is_refused(run):
         plots.testmode_record(plots.Run(run, NAME))
 
 
-def test_the_model_samples_absent_are_said_and_present_are_drawn(run):
-    assert "model's 500 samples: absent from this run at tt, slow_cold, fast_hot" in texts(
-        plots.atten_samples(plots.Run(run, NAME)))
-    for corner in corners():
-        path = run / f"spec/model_yield/{corner}/model_yield_samples.csv"
-        path.parent.mkdir(parents=True)
-        path.write_text("sample,code_high,code_low,atten_db\n"
-                        + "".join(f"{n},15,16,{24 + n % 17}\n" for n in range(1, 501)))
-    text = texts(plots.atten_samples(plots.Run(run, NAME)))
-    assert "absent" not in text and "model, 500 samples" in text
+def test_the_model_samples_are_drawn(run):
+    assert "model, 500 samples" in texts(plots.atten_samples(plots.Run(run, NAME)))
 
 
 def test_model_samples_without_their_column_are_refused(run):
     path = run / "spec/model_yield/tt/model_yield_samples.csv"
-    path.parent.mkdir(parents=True)
     path.write_text("sample,code_high,code_low\n1,15,16\n")
     with pytest.raises(plots.MissingInput, match=r"model_yield_samples\.csv: no column atten_db"):
         plots.atten_samples(plots.Run(run, NAME))
@@ -174,11 +179,10 @@ def test_the_noise_density_is_drawn_where_present(run):
     assert len(fig.axes[0].lines) == 2 and "no density in this run at fast_hot" in texts(fig)
 
 
-def test_mid_code_at_the_other_corners_may_be_absent_and_is_said(run):
-    for corner in corners():
-        if corner != "tt":
-            shutil.rmtree(run / f"spec/notch_ac/{corner}")
-    assert "mid code at slow_cold and fast_hot" in texts(plots.response_corners(plots.Run(run, NAME)))
+def test_the_response_has_the_model_beside_the_transistors(run):
+    fig = plots.response_corners(plots.Run(run, NAME))
+    labels = [line.get_label() for line in fig.axes[0].lines]
+    assert "slow_cold, model, mid code" in labels and "fast_hot, mid code 16 (trimmed too)" in labels
 
 
 def test_an_empty_run_name_is_refused(run, tmp_path):

@@ -528,3 +528,30 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
 - **Fix:** benches/testmode.py runs the entry a third time, to notch.fixture.T_LONG (0.7 s), when the count does not
   complete by 0.42 s; the deck is the same but for its end. The rerun: docs/review.md, "The sampled tone and count
   rows (D1, D2)".
+
+## 36. The model's notch 2.4 % below the transistors' with Gm from a tanh fitted over the whole sweep
+- **Failed:** model_match at tt (notch/model.py as first written, run by hand outside signoff on the schematic
+  cells, 2026-12-26): the model's notch at 59.02 Hz against the transistors' 60.45 Hz, -2.37 % against +-2 %.
+- **Cause:** each OTA's Gm came from a tanh fitted by least squares to its output current over +-0.3 V. A real
+  5T OTA's curve is not a tanh to the per cent: the fit compromised between centre and knee, and its Gm came out
+  1.9 % below the slope at the centre (g1 8.92 against 9.08 nS; g3 and g3 in test mode likewise), and w0 follows
+  g1 and g2.
+- **Fix:** Gm is the slope where the output current crosses zero, from a cubic through the points within 30 mV of
+  the centre (the small-signal Gm that the filter's AC sees); Vos is that crossing; VL = I_sat / Gm keeps the tanh's
+  saturation at the tail current (notch.model.tanh_fit). model_match then gave +0.12 % (tt), +0.02 % (slow_cold) and
+  +0.20 % (fast_hot) in the same hand runs.
+
+## 37. The model's block runs: operating points that fell back, and runs too slow for CI
+- **Failed:** (a) the nominal block run with the bias instances and every fixture in one deck fell back to a
+  transient operating point at slow_cold and fast_hot, though each part converged alone (7 hand runs at slow_cold:
+  540 to 1261 iterations each); (b) its DC sweep started at -0.3 V, where gmin stepping failed and source stepping
+  took 46 s; (c) ota_d at its 31 pA test-mode tail ran through gmin and source stepping (3733 iterations); (d) the
+  mismatch run with 30 instances of ota, ota_d, buf and bias in one deck took 10 minutes at tt and had not converged
+  after 8 minutes at slow_cold; (e) wrdata took 30 s for each 500 vectors of the yield's 16000 model instances.
+- **Cause:** one Newton iteration over thousands of pA-level nodes: the whole system steps through gmin together,
+  and a part that needs it (ota_d's test-mode tail, a far sweep start) holds up all the others.
+- **Fix:** the bias runs alone (notch.model.tails, every code in one run) and the fixtures take its output voltages
+  from ideal sources; the sweep runs from 0 V up and from 0 V down; every OTA's tail node has a nodeset at 0.6 V (the
+  test-mode ota_d then took 472 iterations); the mismatch runs hold 10 instances of one block each, each with a seed
+  of its own; the model's runs write binary rawfiles (notch.model.read_raw). A whole model_yield took 300 s at tt
+  outside signoff before the mismatch runs were split.
