@@ -3,7 +3,7 @@ the trim pins, test mode, vcm, vin and the ADC's 2 pF (architecture.md, "Ports")
 
 from pathlib import Path
 
-from notch.spice import OperatingPointError
+from notch.spice import OperatingPointError, SpiceError
 
 VCM = 0.4
 
@@ -87,30 +87,39 @@ FALL = 10e-6      # s: tm's fall ramp when the tester leaves test mode, then the
                   # first steering); with the redesigned bias the slow_cold exit stalls again (entry 20)
 
 
-def tail_probe(setting, instance, cell):
-    """The ngspice vector of the tail device's current in xdut.INSTANCE, a CELL (ota or ota_d), as the netlist in
-    use names that device: a PMOS with its gate on vbp between vdd and another net (the schematic's tail unit; an
-    extracted cell's devices are renumbered and may have drain and source swapped, so the sign is the caller's abs;
-    its dummies have drain and source on one net). The first such device of the cell is taken: every tail unit is
-    a copy of the same diode."""
+def subckt(setting, cell):
+    """The text of subcircuit CELL in the netlist in use: setting.netlist's includes, and the files they include in
+    turn (signoff's cells file includes the extracted cells' files)."""
     import re
 
     includes = re.compile(r'^\.include\s+"?([^"\n]+?)"?\s*$', flags=re.M | re.I)
     paths = includes.findall(setting.netlist)
     for path in paths:
         text = Path(path).read_text()
-        # signoff's cells file includes the extracted cells' files in turn
         paths += [str(Path(path).parent / inner) for inner in includes.findall(text)]
         block = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, flags=re.M | re.S | re.I)
-        if not block:
-            continue
-        for line in block.group(0).splitlines():
-            tokens = line.split()
-            if len(tokens) > 5 and tokens[0][0] in "xX" and tokens[2] == "vbp" and tokens[5] == "sg13_lv_pmos" \
-                    and "vdd" in (tokens[1], tokens[3]) and tokens[1] != tokens[3]:
-                return f"@n.xdut.{instance}.{tokens[0].lower()}.nsg13_lv_pmos[ids]"
-        raise RuntimeError(f"no tail device (gate vbp, source vdd) in {cell} of {path}")
-    raise RuntimeError(f"no subcircuit {cell} in the netlist's files")
+        if block:
+            return block.group(0)
+    raise SpiceError(f"no subcircuit {cell} in the netlist's files")
+
+
+def tail_device(setting, cell):
+    """The tokens of CELL's tail device line (ota or ota_d) in the netlist in use: a PMOS with its gate on vbp between
+    vdd and another net (the schematic's tail unit; an extracted cell's devices are renumbered and may have drain
+    and source swapped; its dummies have drain and source on one net). The first such device is taken: every tail
+    unit is a copy of the same diode."""
+    for line in subckt(setting, cell).splitlines():
+        tokens = line.split(";")[0].split()
+        if len(tokens) > 5 and tokens[0][0] in "xX" and tokens[2] == "vbp" and tokens[5] == "sg13_lv_pmos" \
+                and "vdd" in (tokens[1], tokens[3]) and tokens[1] != tokens[3]:
+            return tokens
+    raise SpiceError(f"no tail device (gate vbp, source vdd) in {cell}")
+
+
+def tail_probe(setting, instance, cell):
+    """The ngspice vector of the tail device's current (tail_device) in xdut.INSTANCE, a CELL: the sign is the
+    caller's abs, since an extracted device may have drain and source swapped."""
+    return f"@n.xdut.{instance}.{tail_device(setting, cell)[0].lower()}.nsg13_lv_pmos[ids]"
 
 
 # The transients' options. abstol 5e-14 A: the test-mode branches carry 30 pA, and with the default 1 pA the step

@@ -33,6 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
+from notch import fixture
 from notch.fixture import VCM, bits
 from notch.spice import ROOT, OperatingPointError, SpiceError
 
@@ -74,29 +75,10 @@ def cap_lines(elements, prefix, plus, minus="0"):
     return "".join(f"{name[0]}{prefix}{name[1:]} {plus} {minus} {rest}\n" for name, rest in elements)
 
 
-def subckt(setting, cell):
-    """The text of subcircuit `cell` in the netlist in use (setting.netlist's includes, followed one level on)."""
-    includes = re.compile(r'^\.include\s+"?([^"\n]+?)"?\s*$', flags=re.M | re.I)
-    paths = includes.findall(setting.netlist)
-    for path in paths:
-        text = Path(path).read_text()
-        paths += [str(Path(path).parent / inner) for inner in includes.findall(text)]
-        block = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, flags=re.M | re.S | re.I)
-        if block:
-            return block.group(0)
-    raise SpiceError(f"no subcircuit {cell} in the netlist's files")
-
-
 def tail_device(setting, cell):
-    """(model, parameters) of the cell's tail device: the PMOS with its gate on vbp between vdd and another net
-    (as notch.fixture.tail_probe finds it; the extracted cells keep the schematic's port names)."""
-    text = subckt(setting, cell)
-    for line in text.splitlines():
-        tokens = line.split(";")[0].split()
-        if len(tokens) > 5 and tokens[0][0] in "xX" and tokens[2] == "vbp" and tokens[5] == "sg13_lv_pmos" \
-                and "vdd" in (tokens[1], tokens[3]) and tokens[1] != tokens[3]:
-            return tokens[5], " ".join(tokens[6:])
-    raise SpiceError(f"no tail device (gate vbp, source vdd) in {cell}")
+    """(model, parameters) of the cell's tail device in the netlist in use (notch.fixture.tail_device)."""
+    tokens = fixture.tail_device(setting, cell)
+    return tokens[5], " ".join(tokens[6:])
 
 
 # ---- the parameters -------------------------------------------------------------------------------------------
