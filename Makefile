@@ -12,11 +12,16 @@
 #                 signoff/notch.toml's rows simulate
 # make crossings  design-review D9's crossing runs, once, outside CI (neither make signoff nor .ci/run calls it),
 #                 into build/crossings/
+# make ptat       the PTAT input's error that the trim absorbs (ptat_range: k_low, k_high) at tt, slow_cold and fast_hot,
+#                 nominal, outside CI, into build/ptat/ (a record, no row)
+# make acquisition the ADC acquisition windows from 50 us down to 5 us (acq_window: each window's sample error, the
+#                 shortest within 293 uV) at tt, slow_cold and fast_hot, nominal, outside CI, into build/acquisition/
 
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup response test tables size signoff records mismatch crossings plots layout gds extract clean
+.PHONY: all setup response test tables size signoff records mismatch crossings ptat acquisition plots layout gds
+.PHONY: extract clean
 
 all: response
 
@@ -92,6 +97,19 @@ crossings: extract
 	$(call crossing,signoff/tmsw.toml tmsw_pass $(LOW_SUPPLY),tmsw)
 	$(call crossing,signoff/notch.toml notch_ac trim_ac $(LOW_SUPPLY),notch)
 	$(call crossing,benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol tmsw_pass --samples 0 -j 3,passives)
+
+# Records, not rows (docs/review.md, "PTAT input range and ADC acquisition window (records)"): each corner's printout
+# is kept beside the run folder. At most 3 runs at once (-j 3), one ngspice thread each; ptat_range takes over an
+# hour a corner, acq_window about half an hour.
+RECORD = --corner tt,slow_cold,fast_hot --samples 0 -j 3
+record = signoff sim signoff/notch.toml $(1) $(RECORD) --out build/$(2) > build/$(2).txt 2>&1; rc=$$?; \
+	cat build/$(2).txt; exit $$rc
+
+ptat: extract
+	$(call record,ptat_range,ptat)
+
+acquisition: extract
+	$(call record,acq_window,acquisition)
 
 plots: response
 	mkdir -p docs/plots

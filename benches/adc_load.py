@@ -18,31 +18,48 @@ worst window; each window's error; op_retries. 1 LSB of 12 bits over 1.2 V is 29
 from notch.fixture import FIXED_LOAD, TRAN_OPTIONS, run, start
 from notch.spice import Setting
 
-ENDS = [11e-3 + k * 5e-3 + 50e-6 for k in range(11)]   # the read windows' ends (s): 11.05 to 61.05 ms
+WINDOW = 50e-6                         # s: the ADC's acquisition window (benches/acq_window.py runs shorter ones)
+
+
+def ends(window=WINDOW):
+    """The read windows' ends (s): 11 windows starting 11 ms to 61 ms, 5 ms apart, each ending `window` later."""
+    return [11e-3 + k * 5e-3 + window for k in range(11)]
+
+
+ENDS = ends()                          # 11.05 to 61.05 ms
 PHASE = -90 - 360 * 10 * ENDS[0]       # degrees at t = 0, so that the sine's trough falls at the first read window
 VIN = f"sin({{vcm}} 0.025 10 0 0 {PHASE:.6g})"   # 50 mV pk-pk at 10 Hz about vcm
 T_STOP = 62e-3                         # s: just past the last read window
-ADC = """\
+
+
+def adc(window=WINDOW):
+    """The ADC's input with an acquisition window of `window` (s): reset opens 20 us before the window and closes
+    20 us after it."""
+    on, off = f"{1e6 * window:g}u", f"{1e6 * (window + 40e-6):g}u"
+    return f"""\
 cadc  sadc 0 2p                  ; sampling capacitor
 sacq  out sadc acq 0 swacq       ; acquisition switch: 1 kohm on
 srst  sadc 0 rst 0 swrst         ; reset switch to vss
-vacq  acq 0 pulse(0 1 1m 10n 10n 50u 1m)            ; on from 1 ms to 1.05 ms, every 1 ms
-vrst  rst 0 pulse(1 0 {1m - 20u} 10n 10n 90u 1m)    ; off from 20 us before to 70 us after each window's start
+vacq  acq 0 pulse(0 1 1m 10n 10n {on} 1m)            ; on for the window from 1 ms, every 1 ms
+vrst  rst 0 pulse(1 0 {{1m - 20u}} 10n 10n {off} 1m)    ; off from 20 us before to 20 us after each window
 .model swacq sw vt=0.5 vh=0.1 ron=1k roff=1e15
 .model swrst sw vt=0.5 vh=0.1 ron=1k roff=1e15
 """
 
 
-def levels(setting, name, node, load=FIXED_LOAD):
-    """node's and y's voltages at the read windows' ends, from one transient to T_STOP."""
+ADC = adc()
+
+
+def levels(setting, name, node, load=FIXED_LOAD, at=ENDS):
+    """node's and y's voltages at the times `at` (s; default the read windows' ends), from one transient to T_STOP."""
     control = TRAN_OPTIONS + start(setting.vdd, save=f"{node} v(xdut.y)") + f"tran 1u {T_STOP:.6g} 0 20u\n"
-    for k, t in enumerate(ENDS):
+    for k, t in enumerate(at):
         control += f"meas tran v{k} find {node} at={t:.9g}\nmeas tran y{k} find v(xdut.y) at={t:.9g}\n"
     values = run(setting, name, VIN, control + ".endc", load=load)
-    missing = [key for k in range(len(ENDS)) for key in (f"v{k}", f"y{k}") if key not in values]
+    missing = [key for k in range(len(at)) for key in (f"v{k}", f"y{k}") if key not in values]
     if missing:
         raise RuntimeError(f"{name}: the measures {', '.join(missing)} found nothing")
-    return [values[f"v{k}"] for k in range(len(ENDS))], [values[f"y{k}"] for k in range(len(ENDS))]
+    return [values[f"v{k}"] for k in range(len(at))], [values[f"y{k}"] for k in range(len(at))]
 
 
 def main():

@@ -157,11 +157,14 @@ corners, into build/tables/), `make size` (the sizing script's choices and predi
 signoff` (`signoff run` on every configuration in signoff/), `make records` (the recorded benches with no
 row: vcm_ac, headroom, the power-up transient and buf_noise at every corner), `make mismatch` (30 mismatch
 samples of trim_ac, offset, testmode, testmode_vin20 and tone at every corner; recorded in docs/review.md), `make
-crossings` (each block's shortest bench at the crossings of the specification's ranges), `make plots`
+crossings` (each block's shortest bench at the crossings of the specification's ranges), `make ptat` (the PTAT
+input's error that the trim absorbs, benches/ptat_range.py) and `make acquisition` (the ADC acquisition windows from
+50 us down to 5 us, benches/acq_window.py), both at every corner and recorded in docs/review.md, `make plots`
 (refreshes docs/plots/ from the main job), `make extract` (the drawn cells' C-only netlists, which the rows
 simulate).
 .ci/run is the whole CI: it installs what it uses, builds the tables and the sizing, runs `make test` beside
-`make signoff` (the tests take one core), and prints signoff/pending. `make records` is not part of it.
+`make signoff` (the tests take one core), and prints signoff/pending. `make records`, `make ptat` and `make acquisition` are
+not part of it.
 
 
 ## Sign-off
