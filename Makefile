@@ -99,8 +99,8 @@ crossings: extract
 	$(call crossing,benches/crossings.toml notch_ac trim_ac ota_gm ota_d_gm bias_tail buf_ol tmsw_pass --samples 0 -j 3,passives)
 
 # Records, not rows (docs/review.md, "PTAT input range and ADC acquisition window (records)"): each corner's printout
-# is kept beside the run folder. At most 3 runs at once (-j 3), one ngspice thread each; ptat_range takes over an
-# hour a corner, acq_window about half an hour.
+# is kept beside the run folder. At most 3 runs at once (-j 3), one ngspice thread each; each bench takes under an hour
+# a corner.
 RECORD = --corner tt,slow_cold,fast_hot --samples 0 -j 3
 record = signoff sim signoff/notch.toml $(1) $(RECORD) --out build/$(2) > build/$(2).txt 2>&1; rc=$$?; \
 	cat build/$(2).txt; exit $$rc

@@ -1,10 +1,16 @@
 """Command bench ptat_range (recorded, no row; make ptat): the PTAT input's error that the trim absorbs.
 
 At its corner the bench scales the PTAT input, the corner's {iptat}, by a factor k and finds the two codes a tester
-could choose as trim_ac's search does, from all 32 codes' fitted pole frequencies (notch.trim.sweep_all: one ngspice
-run, the codes set by altering the pins' sources). k steps down from 1 and, in turn, up from 1 in steps of STEP, at
-most STEPS a side, until a code the trim picks reaches an end of the range (code 0 or 31) or 60 Hz leaves the
-range (60 Hz / (1 +- 0.005) outside code 0's to code 31's pole frequency).
+could choose as trim_ac does (notch.trim.sweep: bisection on the fitted pole frequency, each code in its own ngspice
+run with notch.fixture.run's second start, and the picks' neighbours on both sides). k steps down from 1 and, in
+turn, up from 1 in steps of STEP, at most STEPS a side, until a code the trim picks reaches an end of the range (code
+0 or 31). The search takes -1 and 32 as the range's ends, so where 60 Hz / (1 +- 0.005) lies outside code 0's to
+code 31's pole frequency it picks code 0 or 31 too: a pick inside 1..30, with the pole frequency rising over the
+codes evaluated (the search refuses it otherwise), has 60 Hz inside the range.
+
+The 32-code run of notch.trim.sweep_all was this bench's first search: at slow_cold, k = 0.98, its operating point
+failed at code 0 from both starts and the bench stopped (docs/review.md, "PTAT input range and ADC acquisition
+window (records)"); the search evaluates only the codes about its picks.
 
 The scaled input is set in the deck: a line `.param iptat=k iptat_corner` after signoff's header (ngspice takes the
 last .param, as notch.acpoint.at does), with iptat_corner the corner's own value ($SIGNOFF_IPTAT under signoff, the
@@ -12,11 +18,11 @@ locked corner's outside it). Each factor's source value is read back from an ope
 (@iref[dc]), and a run whose value is not k iptat_corner stops the bench. Each factor runs in its own folder,
 k0.98/ and so on, beside the first.
 
-Prints one comment line a factor (its codes, code 0's, 16's and 31's pole frequency), then k_low and k_high, the
-last factors on each side whose two codes both lie in 1..30 with 60 Hz inside the range; the codes there
-(code_high_*, code_low_*: f_pole x (1 + 0.005) and x (1 - 0.005) nearest 60 Hz); k_low_stop and k_high_stop, the
-factors where the range ran out, and their codes; op_retries. A side that does not run out within STEPS steps
-prints its reached flag as 0 and the bench exits non-zero after printing."""
+Prints one comment line a factor (its codes and their pole frequencies, the codes evaluated), then k_low and k_high,
+the last factors on each side whose two codes both lie in 1..30; the codes there (code_high_*, code_low_*: f_pole x
+(1 + 0.005) and x (1 - 0.005) nearest 60 Hz); k_low_stop and k_high_stop, the factors where a code reached 0 or 31,
+and their codes; op_retries. A side that does not run out within STEPS steps prints its reached flag as 0 and the
+bench exits non-zero after printing."""
 
 import dataclasses
 import os
@@ -25,7 +31,7 @@ import sys
 
 from notch.fixture import run, start
 from notch.spice import Setting, corners
-from notch.trim import TARGET_HZ, TEST_ERROR, TOP, check_rising, sweep_all
+from notch.trim import TOP, sweep
 
 STEP = 0.02    # the factor's step: about one code (a code moves the tails by 1.3 to 2.1 %)
 STEPS = 25     # steps a side at most: k from 0.50 to 1.50, past the range's +-25 % about mid code at any corner
@@ -62,20 +68,16 @@ def read_back(setting, k, iptat):
 
 
 def trimmed(setting, k, iptat):
-    """(codes (high, low), inside): the two codes at factor k; inside is True when both lie in 1..TOP - 1 and
-    60 Hz lies within the range's pole frequencies for both scales of the test-mode error."""
+    """(codes (high, low), inside): the two codes at factor k; inside is True when both lie in 1..TOP - 1."""
     at_k = scaled(setting, k, iptat)
     read_back(at_k, k, iptat)
-    found = sweep_all(at_k)
+    found = sweep(at_k)
     setting.op_retries += at_k.op_retries
-    check_rising(found.poles)
     codes = found.codes()
-    f0, f16, f31 = (found.poles[c].f_pole for c in (0, 16, TOP))
-    bracketed = all(f0 <= TARGET_HZ / s <= f31 for s in (1 + TEST_ERROR, 1 - TEST_ERROR))
-    inside = bracketed and all(0 < c < TOP for c in codes)
-    print(f"# k {k:.2f}: iptat {1e9 * k * iptat:.4f} nA, codes {codes[0]} / {codes[1]}, f_pole code 0 {f0:.3f} Hz, "
-          f"code 16 {f16:.3f} Hz, code 31 {f31:.3f} Hz, 60 Hz {'inside' if bracketed else 'outside'} the range, "
-          f"op_retries {at_k.op_retries}", flush=True)
+    inside = all(0 < c < TOP for c in codes)
+    poles = ", ".join(f"code {c} {found.poles[c].f_pole:.3f} Hz" for c in dict.fromkeys(codes))
+    print(f"# k {k:.2f}: iptat {1e9 * k * iptat:.4f} nA, codes {codes[0]} / {codes[1]} ({poles}), codes evaluated "
+          f"{' '.join(map(str, found.poles))}, op_retries {at_k.op_retries}", flush=True)
     return codes, inside
 
 
