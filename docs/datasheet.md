@@ -160,18 +160,23 @@ for it).
 - Signal: up to 50 mV pk-pk. A 60 Hz tone at the trimmed code (tone, sign-off run): 34.9 / 30.3 / 20.6 dB at 5 /
   20 / 50 mV pk-pk at tt, 45.4 / 38.5 / 21.2 dB at slow_cold, 41.8 / 35.0 / 23.6 dB at fast_hot; the 50 mV pk-pk
   row (>= 20 dB) holds by 0.56 dB at tt.
-- The PTAT input's accuracy that the trim absorbs (a run that scales ibias until the code runs out) has not
-  been run (issue 7).
+- The PTAT input's error that the trim absorbs (ptat_range, `make ptat`, commit b7f2ab0, nominal; docs/review.md,
+  "PTAT input range and ADC acquisition window (records)"): ibias scaled in 2 % steps until a trimmed code reaches 0
+  or 31, the codes stay within 1..30 from 18 % low to 30 % high at tt, 10 % low to 40 % high at slow_cold and 24 %
+  low to 20 % high at fast_hot; at all three corners, 10 % low to 20 % high. Mismatch samples were not run.
 
 ## Output into the ADC
 
 Acquisition window supported: 50 us into the ADC's 2 pF, reset to vss before each window and connected through
-1 kohm once every 1 ms. The sample at the window's end is within +2.3 uV (tt), +6.5 uV (slow_cold) and -3.6 uV
-(fast_hot) of the output into a fixed 2 pF (adc_load, sign-off run), worst of the windows over one period of a
-10 Hz, 50 mV pk-pk signal at mid code, against 293 uV (1 LSB of 12 bits over 1.2 V). Shorter windows were not
-run. The buffer: stage 1 at 2 iptat, its class-A output load at 12 iptat (282 / 256 / 326 nA of supply at tt /
-slow_cold / fast_hot, buf_loop); phase margin 71.9 / 74.1 / 70.7 deg and unity gain at 52 / 48 / 57 kHz into 2 pF
-(buf_loop, sign-off run).
+1 kohm once every 1 ms. The sample at the window's end is within +2.5 uV (tt), +7.8 uV (slow_cold) and -3.7 uV
+(fast_hot) of the output into a fixed 2 pF (adc_load, sign-off run), worst of 11 windows over the half period from
+the trough to the peak of a 10 Hz, 50 mV pk-pk signal at mid code, against 293 uV (1 LSB of 12 bits over 1.2 V).
+Shorter windows (acq_window, `make acquisition`, commit b7f2ab0, nominal, mid code; docs/review.md, "PTAT input
+range and ADC acquisition window (records)"): within 293 uV down to 20 us at every corner (-104.2 / -93.9 / -58.6 uV
+at tt / slow_cold / fast_hot), and outside it at 15 us at every corner (-412.9 / +1752 / -823.6 uV); windows
+between 15 and 20 us and mismatch samples were not run. The buffer: stage 1 at 2 iptat, its class-A output load at
+12 iptat (282 / 256 / 326 nA of supply at tt / slow_cold / fast_hot, buf_loop); phase margin 71.9 / 74.1 / 70.7
+deg and unity gain at 52 / 48 / 57 kHz into 2 pF (buf_loop, sign-off run).
 
 ## Power and area
 
@@ -192,7 +197,8 @@ All bias comes from ibias; no block is self-biased. With vdd, ibias and the trim
   (issue 7).
 - The test-mode count under mismatch misses +-0.5 % in some tt and slow_cold samples (signoff/pending; docs/failures.md,
   entries 24 to 28, with the changes tried).
-- The PTAT input's accuracy that the trim absorbs (a run that scales ibias until the code runs out): not run.
+- The PTAT input's error that the trim absorbs and the shorter acquisition windows: nominal runs only, no mismatch
+  samples (docs/review.md, "PTAT input range and ADC acquisition window (records)").
 - Design-review R1 and R3 targets (pole spread at mid code, Q within 1.3 to 1.7 in every sample): missed; the
   trimmed attenuation they protect holds (signoff/pending).
 - The power-up transient, vcm_ac (F5) and the buffer's noise were last recorded on the schematic (make records);

@@ -9,7 +9,8 @@ then, tmsw ran from its schematic; figures of earlier runs are on the schematic 
 
 The first part, "The drawn core's review (issue 12)", holds that issue's runs; "The redesign (issue 6)" the runs
 before it, newest first. The parts after them are the record of the first cut (commit 6c760aa and before), kept as
-they were: their figures are that circuit's. "Corner crossings (design-review D9)" closes the file.
+they were: their figures are that circuit's. "Corner crossings (design-review D9)" and "PTAT input range and ADC
+acquisition window (records)" close the file.
 
 # The drawn core's review (issue 12)
 
@@ -496,3 +497,86 @@ Not run, and why:
 pytest after the change to notch/spice.py, same commit: 147 passed without the integration test (`python3 -m pytest
 -q tests -k "not integration"`), and the integration test (tests/test_trim_integration.py, schematic at tt) passed
 alone in 7 min 12 s, 03:06 to 03:13 UTC.
+
+# PTAT input range and ADC acquisition window (records)
+
+Two records, not rows: benches/ptat_range.py and benches/acq_window.py are [[bench]] entries of signoff/notch.toml
+that no [[spec]] names, so neither `signoff run` nor CI runs them. Both ran nominal at the three locked corners on
+the extracted ota, ota_d, bias, buf and tmsw (`make extract`, which both targets run first; C1, C2 and Cc from
+cells/notch.sp), on 2026-12-26, as one `make ptat acquisition` in a worktree of commit b7f2ab0 with nothing
+uncommitted: at most 3 ngspice runs at once, one thread each, on a machine shared with other runs. Mismatch samples
+of either bench were not run.
+
+## PTAT input range (make ptat)
+
+- **Run**: `make ptat`, that is `signoff sim signoff/notch.toml ptat_range --corner tt,slow_cold,fast_hot --samples 0
+  -j 3 --out build/ptat`, commit b7f2ab0, 09:03 to 09:30 UTC (tt 20 min, slow_cold 26 min, fast_hot 16 min); the
+  printout is build/ptat.txt, each factor's line in build/ptat/spec/ptat_range/CORNER/command.log.
+- **Bench**: the corner's {iptat} scaled by k in the deck (`.param iptat=` k times the corner's value after signoff's
+  header, each factor's source value read back from an operating point of the same deck); at each k the two codes of
+  trim_ac's search (notch.trim.sweep: f_pole (1 + 0.005) and f_pole (1 - 0.005) nearest 60 Hz); k stepped by 2 %
+  down from 1 and up from 1, at most 25 steps a side, until a code reached 0 or 31. k_low and k_high are the last
+  factors whose two codes both lie in 1..30; the figures' resolution is the 2 % step.
+
+| corner | iptat | codes at k = 1 | k_low (codes) | stopped at (codes) | k_high (codes) | stopped at (codes) | op_retries |
+|---|---|---|---|---|---|---|---|
+| tt | 20.00 nA | 15 / 16 | 0.82, -18 % (29 / 30) | 0.80 (31 / 31) | 1.30, +30 % (1 / 1) | 1.32 (0 / 0) | 0 |
+| slow_cold | 18.20 nA | 21 / 21 | 0.90, -10 % (29 / 29) | 0.88 (30 / 31) | 1.40, +40 % (1 / 1) | 1.42 (0 / 1) | 3 |
+| fast_hot | 22.87 nA | 10 / 11 | 0.76, -24 % (28 / 29) | 0.74 (30 / 31) | 1.20, +20 % (1 / 1) | 1.22 (0 / 0) | 0 |
+
+- **What the figures say**: nominal at each corner, the trim absorbs a PTAT input from 18 % low to 30 % high at tt,
+  10 % low to 40 % high at slow_cold and 24 % low to 20 % high at fast_hot; at all three, from 10 % low to 20 % high.
+  The sides are uneven because the code at k = 1 is not mid code at slow_cold (21) and fast_hot (10, 11); the
+  spans k_high / k_low, 1.59 / 1.56 / 1.58, are all near the trim range's own, code 31's pole over code 0's at k =
+  1: 1.62 / 1.61 / 1.59 (the first run below). Held to trim_code_margin's 2 codes in place of 1, the factors are
+  0.84 to 1.26 (tt), 0.90 to 1.38 (slow_cold) and 0.76 to 1.16 (fast_hot), from the same lines.
+- **Not run**: mismatch samples. make mismatch (commit 562d544) found codes 11 to 20 at tt, 15 to 26 at slow_cold and 6
+  to 14 at fast_hot over 30 samples, up to 4, 6 and 4 codes from the nominal run's; k moves by 1.2 to 2.2 % a code in
+  the steps above, so such a sample has up to about 5 to 12 % less room on that side (a reading, not a run).
+- **The first run, and its failure**: `make ptat acquisition` at commit d8ec614, 07:57 to 09:00 UTC, with the bench's
+  first search, all 32 codes in one ngspice run at each factor (notch.trim.sweep_all; its printout is kept as
+  build/ptat_d8ec614.txt; that make was stopped during the ptat runs, which went on to their end, so its acquisition
+  step did not run). At slow_cold the bench stopped at k = 0.98 and exited non-zero: the 32-code run's operating point
+  fell back to a transient one at codes 0, 1, 6 and 13, and code 0, run on its own, fell back again from the nodeset
+  and from ngspice's own start (OperatingPointError; the kind of docs/failures.md, entries 6 and 33). At k = 1 the
+  same run had fallen back at codes 3 and 10, which converged from ngspice's own start. tt and fast_hot ran to the end
+  and found the same two codes as the search of commit b7f2ab0 at every one of their 27 and 25 factors, hence the
+  same k_low and k_high. The bench now uses trim_ac's search, which evaluates only the codes about its picks (commit
+  b7f2ab0); at slow_cold 3 of its codes needed the second start, and none failed from both. That run gives the trim
+  range at k = 1: code 0's to code 31's pole 45.71 to 73.89 Hz (tt), 42.24 to 68.19 Hz (slow_cold), 50.11 to 79.43 Hz
+  (fast_hot).
+
+## ADC acquisition window (make acquisition)
+
+- **Run**: `make acquisition`, that is `signoff sim signoff/notch.toml acq_window --corner tt,slow_cold,fast_hot
+  --samples 0 -j 3 --out build/acquisition`, commit b7f2ab0, 09:30 to 10:03 UTC, after make ptat in the same make;
+  the printout is build/acquisition.txt, each window's line in build/acquisition/spec/acq_window/CORNER/command.log.
+  op_retries 0 at every corner.
+- **Bench**: adc_load's (benches/adc_load.py, whose load, signal, read windows and levels() it imports; adc_load's
+  printout is unchanged): mid code 16 (not the trimmed code), normal mode, vin = vcm + 10 Hz at 50 mV pk-pk; out into
+  the ADC's 2 pF, reset to vss and connected through 1 kohm for a window of W once every 1 ms (reset opens 20 us
+  before the window and closes 20 us after it), against the same IP into a fixed 2 pF; one run of the fixed load read
+  at every window's end, one run of the switched load a window length. The figure is the signed worst of sample -
+  fixed output over the 11 windows read from the sine's trough to its peak, after 10 windows.
+
+| window | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 50 us | +2.5 uV | +7.8 uV | -3.7 uV |
+| 40 us | +9.4 uV | +8.1 uV | +10.5 uV |
+| 30 us | +45.9 uV | -3.0 uV | +71.8 uV |
+| 25 us | +43.1 uV | -31.3 uV | +92.5 uV |
+| 20 us | -104.2 uV | -93.9 uV | -58.6 uV |
+| 15 us | **-412.9 uV** | **+1752 uV** | **-823.6 uV** |
+| 10 us | **+14 210 uV** | **+24 480 uV** | **+2 667 uV** |
+| 5 us | **+55 110 uV** | **+51 590 uV** | **+36 670 uV** |
+| shortest window within 293 uV | 20 us | 20 us | 20 us |
+
+- **What the figures say**: nominal, the buffer settles the ADC's 2 pF to 1 LSB of 12 bits (293 uV) within a 20 us
+  window at every corner, with 189 / 199 / 234 uV to spare at tt / slow_cold / fast_hot; at 15 us every corner misses
+  (bold). Windows between 15 and 20 us were not run. At 50 us the bench gives adc_load's figures of the sign-off run
+  (2.5 / 7.8 / -3.7 uV, README.md, "Results"): the same deck. At 20 us the error moves with the output's level over the
+  half period, from the trough's window to the peak's: -43.5 to -104.2 uV at tt, -90.0 to +43.7 uV at slow_cold, +9.5
+  to -58.6 uV at fast_hot; at slow_cold and fast_hot the worst error's sign also changes between window lengths (30,
+  25 and 20 us). Node y's part of the worst window stays within 1.5 to 3.7 uV from 20 to 50 us, is 0.3 to 7.5 uV at
+  15 us and 14 to 84 uV at 10 and 5 us: at 20 us and longer the load barely moves the loop behind the buffer.
+- **Not run**: mismatch samples; the trimmed codes (mid code 16, as adc_load); windows between 15 and 20 us.
