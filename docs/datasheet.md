@@ -3,9 +3,10 @@
 A 60 Hz power-line notch for the analog front end of an ECoG acquisition chip, on IHP SG13G2 at 1.2 V
 (sg13_lv devices): a symmetric Gm-C biquad of weak-inversion five-transistor OTAs on cap_cmim integrators,
 PTAT-biased, trimmed by five static pins, with a test mode in which the biquad oscillates at its pole
-frequency for a tester to count. Every figure here is from a transistor-level simulation and names the run
-that made it. Every leaf cell (ota, ota_d, bias, tmsw, buf) is drawn and signed off alone, and the IP's figures
-are on their C-only extracted netlists, with C1, C2 and Cc from cells/notch.sp, unless a figure says otherwise. What is not met or not built stands in signoff/pending.
+frequency for a tester to count. Every figure here is from a transistor-level simulation, or from the
+Verilog-A model where it says so, and names the run that made it. Every leaf cell (ota, ota_d, bias, tmsw, buf) is
+drawn and signed off alone, and the IP's figures are on their C-only extracted netlists, with C1, C2 and Cc from
+cells/notch.sp, unless a figure says otherwise. What is not met stands in signoff/pending.
 
     H(s) = (s^2 + w0^2) / (s^2 + s g3/C2 + w0^2),  w0 = sqrt(g1 g2 / (C1 C2)),  Q = 1.5,  DC gain 0 dB
 
@@ -26,6 +27,36 @@ code, tt.
 
 Subcircuit: `.subckt notch vin vcm ibias t0 t1 t2 t3 t4 tm out vdd vss` (cells/notch.sp).
 
+## Block diagram
+
+```
+            +------------------- C2 16 pF (top plate on y, bottom on vin) ----------------+
+            |                                                                           |
+ vin ---+---+--[g1 +]                                                                   |
+        |       [g1 -]--y         n1                                 y                  |
+        |        g1 out ----------+----------[g2 +]                  |                  |
+        |                         |   vcm----[g2 -]   g2 out --------+------------------+--[buf +]--> out
+        |                  C1 36 pF (top on n1,                      |                     [buf -]--out
+        |                   bottom on vcm)          vcm, y --[tmsw]--[g3 +/-]             Miller Cc at top
+        |                                                            |   g3 out --> y
+        +--(C2's bottom plate)
+ ibias, t4..t0, tm --> [bias: cascoded NMOS unit arrays copy ibias into a 64-unit trim reference; the five-bit
+                        steering DAC gives I_t = iptat (48 + code)/64; I_t's array copies it into vbp's diode
+                        (g1, g2) and 8/9 of it into vbp3's (g3), 7/8 of that steered to vdd in test mode]
+                        --> vbp (g1, g2), vbp3 (g3), vbpb (buf)
+```
+
+g1 is both the feedback and the feedforward transconductor (driven by vin and y), so the zero sits on the pole by
+construction; g3 damps y, and in test mode tmsw swaps its inputs while bias cuts its tail to 1/8. No switch touches
+n1 or y.
+
+The drawn cells (layout/draw.py, gdstk; pictures by KLayout, `make layout`): ota (g1 and g2: common-centroid
+PMOS pair as a cross-coupled quad, the two mirror stacks side by side element by element, dummies), ota_d (g3),
+bias, tmsw and buf. C1, C2 and Cc are cap_cmim at the top level, not drawn.
+
+![ota](plots/layout_ota.png) ![ota_d](plots/layout_ota_d.png) ![bias](plots/layout_bias.png)
+![buf](plots/layout_buf.png) ![tmsw](plots/layout_tmsw.png)
+
 ## Operating conditions
 
 | | min | typ | max |
@@ -42,43 +73,79 @@ fast_hot (ff, 1.32 V, 70 C, bcs).
 
 ## Results
 
-The sign-off run: `signoff run signoff/notch.toml` inside CI on a clean clone of commit ad3746d, 2026-12-26, 04:38
-to 05:35 UTC (SIGNOFF OPEN; every row and its samples in README.md, "Results"); its figures are those of the CI run
-of commit 5bc088a, the first with tmsw drawn, but for the count's corner rows, complete here. Samples: 30 at tt and
-10 at slow_cold and at fast_hot for the trimmed response and the offset; 10 at each corner for the 50 mV tone and
-for the test-mode entry at vin = vcm; 8 at tt and 10 at each other corner for the entry with vin 20 mV from vcm.
-The count at vin = vcm ran 30 samples a corner once more (the count samples run, commit eba0ae8; docs/review.md,
-"The sampled tone and count rows (D1, D2)"); make mismatch ran 30 of the trimmed response, offset and vin-20 mV entry at
-every corner at commit 562d544 (docs/review.md, "make mismatch on the extracted cells", tmsw then schematic).
+The sign-off run: `signoff run signoff/notch.toml` inside CI (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean
+clone of commit 8f9a2d2, with ../shared beside it, 2026-12-26, 09:11 to 10:30 UTC: SIGNOFF OPEN (only rows of
+signoff/pending fail), ota, ota_d, bias, tmsw and buf SIGNOFF PASS, both circuit faults caught, CI green. Every
+figure this datasheet calls "sign-off run" is from it. Its spec/values.csv equals that of the CI run of commit ad3746d
+row for row but for the model's rows, which that run did not have: no cell changed between them. Samples: 30 at tt
+and 10 at slow_cold and at fast_hot for the trimmed response and the offset; 10 at each corner for the 50 mV tone
+and for the test-mode entry at vin = vcm; 8 at tt and 10 at each other corner for the entry with vin 20 mV from
+vcm. The table is generated by `python3 -m notch.results` from the run's values.csv and table.md.
 
-Main figures, sign-off run (nominal at each corner unless samples are named):
+<!-- results table: generated by python3 -m notch.results; do not edit by hand -->
+From the sign-off run (CI run of commit 8f9a2d2): build/signoff/notch/spec/values.csv and table.md.
 
-| figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| untrimmed notch centre, mid code | 54 to 66 Hz (tt) | 60.58 Hz | 55.91 Hz (make crossings, commit b0fe6ee) | 65.60 Hz (extracted run of docs/review.md, commit 0864c94, tmsw schematic) |
-| untrimmed depth, mid code | >= 40 dB (stretch, tt) | 49.1 dB | | |
-| attenuation at 60 Hz after trim, nominal | >= 20 dB | 30.8 dB | 43.3 dB | 27.6 dB |
-| the same, worst sample (30 / 10 / 10) | >= 20 dB | 25.3 dB | 25.4 dB | 25.5 dB |
-| gain at 20 / 200 Hz after trim, nominal | +-1 dB | -0.25 / -0.26 dB | -0.25 / -0.25 dB | -0.24 / -0.28 dB |
-| output offset, samples (30 / 10 / 10) | +-15 mV | -8.6 to +6.7 mV | -9.3 to +1.9 mV | -8.7 to +1.4 mV |
-| output noise 0.5 to 500 Hz | <= 200 uV rms | 67.6 | 63.6 | 75.2 |
-| test-mode error, nominal | +-0.5 % | -0.417 % | **-0.508 %** | -0.220 % |
-| test-mode error at vin = vcm, 10 samples | +-0.5 % | **-0.531** to +0.203 % | **-0.614** to +0.456 % | -0.272 to +0.261 % |
-| test-mode error, vin 20 mV from vcm, samples (8 / 10 / 10) | +-0.5 % | **-0.535** to +0.197 % | **-0.618** to +0.458 % | -0.277 to +0.312 % |
-| test-mode swing at the window's end, every entry above | <= 30 mV pk-pk | 14.4 to 24.8 mV | 13.4 to 27.9 mV | 7.7 to 13.8 mV |
-| 50 mV pk-pk tone at 60 Hz, trimmed, nominal | >= 20 dB (project row) | 20.5 dB | 21.2 dB | 23.7 dB |
-| the same, 10 samples | >= 20 dB (project row) | **18.6** to 25.1 dB | **16.7** to 23.1 dB | 21.4 to 26.2 dB |
-| supply power, normal mode | <= 0.8 uW (tt) | 0.483 uW | | |
-| buffer phase margin into 2 pF | >= 45 deg | 71.9 | 74.1 | 70.7 |
+| row | limit | unit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| notch_centre_untrimmed | 54 to 66 | Hz | 60.58 |  |  | met |
+| attenuation_60hz_trimmed | >= 20 | dB | 25.31 to 47.27 (30 samples) |  |  | met |
+| gain_20hz_trimmed | -1 to 1 | dB | -0.2498 | -0.2521 | -0.2437 | met |
+| gain_200hz_trimmed | -1 to 1 | dB | -0.2581 | -0.2547 | -0.2794 | met |
+| offset_untrimmed | -15 to 15 | mV | -8.559 to 6.719 (30 samples) |  |  | met |
+| noise_out_0p5_500hz | <= 200 | uV rms | 67.56 | 63.58 | 75.18 | met |
+| testmode_frequency_error | -0.5 to 0.5 | % | -0.4174 | -0.5077 | -0.2204 | missed |
+| testmode_swing_at_window_end | <= 30 | mV pk-pk | 20.5 | 22.88 | 11.54 | met |
+| power_normal_mode | <= 0.8 | uW | 0.4832 |  |  | met |
+| buffer_phase_margin | >= 45 | deg | 71.87 | 74.11 | 70.67 | met |
+| model_notch_centre_match | -2 to 2 | % | 0.1949 | 0.07536 | 0.2636 | met |
+| thd_10hz_50mvpp | <= 1 (stretch) | % | 0.3977 | 0.4886 | 0.258 | met (stretch) |
+| depth_untrimmed | >= 40 (stretch) | dB | 49.08 |  |  | met (stretch) |
+| model_yield_500 | >= 100 (stretch) | % | 100 | 100 | 100 | met (stretch) |
+| adc_sample_error | -293 to 293 | uV | 2.5 | 7.8 | -3.7 | met |
+| testmode_error_vin20_mismatch | -0.5 to 0.5 | % | -0.535 to 0.1965 (8 samples) |  |  | missed |
+| testmode_swing_vin20_mismatch | <= 30 | mV pk-pk | 14.46 to 24.78 (8 samples) |  |  | met |
+| testmode_exit_level | <= 1 | mV | 0.002691 | 0.001756 | 0.003317 | met |
+| attenuation_60hz_tone_50mvpp | >= 20 | dB | 20.55 | 21.23 | 23.66 | met |
+| attenuation_60hz_tone_mismatch | >= 20 | dB | 18.59 to 25.11 (10 samples) |  |  | missed |
+| attenuation_60hz_tone_corners | >= 20 | dB |  | 16.65 to 23.11 (10 samples) | 21.38 to 26.16 (10 samples) | missed |
+| ota_vds_margin_slow_cold | >= 0 | mV |  | 122.6 |  | met |
+| attenuation_60hz_trimmed_once_pvt | >= 20 | dB | 26.48 |  |  | met |
+| supply_rejection_60hz | >= 50 | dB | 73.53 | 77.88 | 54.17 | met |
+| attenuation_60hz_vin_offset | >= 20 | dB | 26.04 | 30.19 | 31.34 | met |
+| trim_step_major_carry | 1.487 to 1.687 | % | 1.573 | 1.566 | 1.507 | met |
+| g3_tail_ratio | 0.4167 to 0.4762 |  | 0.4366 | 0.4393 | 0.432 | met |
+| attenuation_60hz_trimmed_corners | >= 20 | dB |  | 25.39 to 39.56 (10 samples) | 25.53 to 42.74 (10 samples) | met |
+| gain_20hz_trimmed_corners | -1 to 1 | dB |  | -0.323 to -0.1358 (10 samples) | -0.284 to -0.1605 (10 samples) | met |
+| gain_200hz_trimmed_corners | -1 to 1 | dB |  | -0.3125 to -0.1668 (10 samples) | -0.3088 to -0.2144 (10 samples) | met |
+| offset_untrimmed_corners | -15 to 15 | mV |  | -9.345 to 1.947 (10 samples) | -8.711 to 1.408 (10 samples) | met |
+| testmode_error_vin20_corners | -0.5 to 0.5 | % |  | -0.6184 to 0.4577 (10 samples) | -0.2773 to 0.3123 (10 samples) | missed |
+| testmode_swing_vin20_corners | <= 30 | mV pk-pk |  | 13.42 to 27.9 (10 samples) | 7.724 to 13.02 (10 samples) | met |
+| testmode_error_mismatch | -0.5 to 0.5 | % | -0.5308 to 0.2033 (10 samples) |  |  | missed |
+| testmode_swing_mismatch | <= 30 | mV pk-pk | 14.38 to 24.76 (10 samples) |  |  | met |
+| testmode_error_corners | -0.5 to 0.5 | % |  | -0.6139 to 0.4556 (10 samples) | -0.2715 to 0.2611 (10 samples) | missed |
+| testmode_swing_corners | <= 30 | mV pk-pk |  | 14.13 to 27.85 (10 samples) | 8.254 to 13.84 (10 samples) | met |
+| trim_code_margin | >= 2 | codes | 11 to 15 (30 samples) |  |  | met |
+| trim_code_margin_corners | >= 2 | codes |  | 7 to 15 (10 samples) | 6 to 12 (10 samples) | met |
+| latchup_tie_distance_ota | <= 20 | um | 3.101 |  |  | met |
+| wide_line_space_margin_ota | >= 0 | um | 0.73 |  |  | met |
+| latchup_tie_distance_ota_d | <= 20 | um | 2.301 |  |  | met |
+| wide_line_space_margin_ota_d | >= 0 | um | 0.65 |  |  | met |
+| latchup_tie_distance_bias | <= 20 | um | 19.9 |  |  | met |
+| wide_line_space_margin_bias | >= 0 | um | 0.07 |  |  | met |
+| latchup_tie_distance_buf | <= 20 | um | 4.901 |  |  | met |
+| wide_line_space_margin_buf | >= 0 | um | 0.42 |  |  | met |
+| latchup_tie_distance_tmsw | <= 20 | um | 1.511 |  |  | met |
+| wide_line_space_margin_tmsw | >= 0 | um | 0 |  |  | met |
+<!-- end of the generated results table -->
 
-Figures in bold miss their limit; each stands in signoff/pending with its cause. The test-mode count misses the
-locked +-0.5 % at slow_cold nominal since tmsw is drawn (-0.508 %; -0.492 % with tmsw schematic: docs/failures.md,
-entry 34) and in some samples at tt and slow_cold. Under mismatch its cause (entry 24): the count follows the
-normal-mode pole at the nulled vin, and that pole moves from its value at vin = vcm with g3's and g1's offsets (-0.25
-to +0.58 % in the six samples run there). The 50 mV tone misses 20 dB in 2 of 10 tt samples and 6 of 10 slow_cold
-samples: the tone compresses g1 and g2 and moves the notch down with its amplitude, and a sample whose trimmed pole
-sits low at a high Q misses (architecture.md, "The tone at the rated input"). The fixes of both (thick-oxide mirrors,
-the zero placed above the pole) change the circuit and are the next step of architecture.md, "Build order".
+Rows marked missed stand in signoff/pending with their figures and causes. The test-mode count misses the locked
++-0.5 % at slow_cold nominal since tmsw is drawn (docs/failures.md, entry 34) and in some samples at tt and
+slow_cold. Under mismatch its cause (entry 24): the count follows the normal-mode pole at the nulled vin, and that
+pole moves from its value at vin = vcm with g3's and g1's offsets. The 50 mV tone misses 20 dB in some tt and
+slow_cold samples: the tone compresses g1 and g2 and moves the notch down with its amplitude, and a sample whose
+trimmed pole sits low at a high Q misses (architecture.md, "The tone at the rated input"). The fixes of both
+(thick-oxide mirrors, the zero placed above the pole) change the circuit and are the next step of architecture.md,
+"Build order".
 
 ## Trim
 
@@ -99,11 +166,19 @@ sign-off run).
    most five entries). What is left once the kick is nulled is a drop of y at tm's edge that vin's DC does not
    move (docs/failures.md, entry 24). Without it, g3's offset or a vin - vcm difference
    starts the oscillation at a large swing, and the count is taken on a compressed swing and reads low.
-3. Binary search of the five bits from the MSB: at each trial code, settle in normal mode, then raise tm
-   and step vin by 1 mV at the same instant; count five periods from the first swing above 5 mV pk-pk, on
-   crossings of the settled pre-step output plus 1 mV, rising and falling edges counted apart and
-   averaged. Above 60 Hz clears the bit. After every count the tester lowers tm again.
-4. Keep the nearer to 60 Hz of the final code and its upper neighbour.
+3. Binary search of the five bits from the MSB (t4 first). For each trial code, set the pins and settle in
+   normal mode (tm low), then:
+   - **Entry:** raise tm and step vin by 1 mV at the same instant (a 10 us edge as simulated, through the
+     tester's driver).
+   - **Count:** from the first output swing above 5 mV pk-pk, count five periods on crossings of the settled
+     pre-step output plus 1 mV, rising and falling edges counted apart and averaged (notch/tester.py,
+     count_frequency). The count completes about 10 periods after the entry (a well-nulled start takes longer;
+     the benches record up to 0.7 s).
+   - **Exit:** lower tm. The output is back within 1 mV of its normal-mode level about 15 ms later (testmode_exit,
+     below), and the next trial code may be set.
+   - A count above 60 Hz clears the bit; otherwise it stays set.
+4. Keep the nearer to 60 Hz of the final code and its upper neighbour (the neighbour gets its own entry, count
+   and exit if the search did not count it).
 
 The procedure refuses, with an error naming the code and what was seen, an oscillation that never
 starts, a count that does not complete within the record, a frequency that is not monotonic in code, a
@@ -191,41 +266,80 @@ tmsw 31 um2 (signoff run signoff/tmsw.toml, commit 095297f), 41 303 um2 of devic
 All bias comes from ibias; no block is self-biased. With vdd, ibias and the trim pins ramping from 0 in
 1 ms (powerup, schematic, make records of commit 7640550; not rerun on the extracted cells): the part comes up at every corner; out is within 1 mV of its final level 26.5 ms (tt), 20.6 ms (slow_cold) and 67.4 ms (fast_hot) after the ramp starts, and that level is the operating point's (0.08, 0.09 and -0.13 mV from vin); g1's tail ends at 584, 537 and 660 pA (a hand-started make records of commit 7640550).
 
+## The Verilog-A model
+
+model/notch.va is the biquad's equations for OpenVAF, continuous time only (architecture.md, "The circuit's
+equations"): g1, g2 and g3 as tanh-limited transconductors, i = Gm VL tanh((v+ - v- - Vos) / VL) with VL = 2 n U_T
+(the tail current over Gm) and an output conductance; g3's inputs swapped in test mode at its test-mode Gm (the tm
+pin, blended over 10 mV); C1 and C2 with the parasitic capacitance at n1 and at y; the buffer as a follower with its
+offset and one pole. `make model` compiles it (build/model/notch.osdi); signoff/notch.toml's [spice] osdi loads it.
+
+Its parameters come from block runs that each model bench makes at its own corner (notch/model.py): the bias at
+every code (its output levels and each code's tail currents); one ota and one ota_d with their outputs held at vcm
+and their input swept (Gm where the current crosses zero, Vos, VL = I_sat / Gm; ota_d in both modes); the nets n1
+and y as the top wires them, C1 and C2 left out (go at n1, the parasitic capacitance at 60 Hz); the buffer into
+2 pF; C1 and C2 from cells/notch.sp's arrays measured at the corner. Mismatch sigmas come from 30 instances of each
+block alone under the kit's mismatch sections (ten a run, fixed seeds). Gm and go at other codes follow each code's
+measured tail current. Nothing is typed in; nothing passes between the benches.
+
+| figure (row) | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model's notch centre against the transistors', mid code (model_notch_centre_match) | +-2 % | +0.195 % (60.69 / 60.57 Hz) | +0.0754 % (55.94 / 55.90 Hz) | +0.264 % (65.77 / 65.60 Hz) |
+| THD, 50 mV pk-pk at 10 Hz, model, its trimmed code (thd_10hz_50mvpp, stretch) | <= 1 % | 0.398 % (code 16) | 0.489 % (code 21) | 0.258 % (code 11) |
+| 500 model samples trimmed as trim_ac trims, share at 20 dB or more (model_yield_500, stretch) | 100 % | 100 % (least 22.66 dB; codes 10 to 25) | 100 % (least 21.86 dB; codes 14 to 31) | 100 % (least 22.81 dB; codes 6 to 18) |
+
+From the sign-off run; the same figures came from the model benches run of commit bc9eacc (docs/review.md, "The
+Verilog-A model (issue 7)"). Against the transistors' 30 samples at each corner, the model's 500 reach a little
+lower: least 22.66 / 21.86 / 22.81 dB against 25.31 / 25.38 / 25.37 dB, medians 29.0 / 28.9 / 28.9 dB against 31.1
+/ 32.3 / 27.5 dB (tt / slow_cold / fast_hot; docs/review.md). At slow_cold 3 of the model's 500 samples trim at code
+31, the end of the range, with 20 dB or more; the transistors' 30 reached code 26 there. The model's
+sigma(f_pole) at mid code is 3.2 / 3.9 / 2.7 %.
+
 ## Not covered
 
-- The Verilog-A model and its rows (notch centre match, THD, yield) and the second circuit fault: not built
-  (issue 7).
-- The test-mode count under mismatch misses +-0.5 % in some tt and slow_cold samples (signoff/pending; docs/failures.md,
-  entries 24 to 28, with the changes tried).
-- The PTAT input's error that the trim absorbs and the shorter acquisition windows: nominal runs only, no mismatch
-  samples (docs/review.md, "PTAT input range and ADC acquisition window (records)").
-- Design-review R1 and R3 targets (pole spread at mid code, Q within 1.3 to 1.7 in every sample): missed; the
-  trimmed attenuation they protect holds (signoff/pending).
-- The power-up transient, vcm_ac (F5) and the buffer's noise were last recorded on the schematic (make records);
-  the top's capacitors are not drawn; no top-level layout.
+Said plainly, each with where it stands:
+- **Missed rows** (signoff/pending, each with its figures and cause): the locked test-mode row at slow_cold nominal
+  (-0.508 % against +-0.5 %), and the count under mismatch in some tt and slow_cold samples (to -1.06 % over 30
+  samples); the 50 mV pk-pk tone at 60 Hz under mismatch (under 20 dB in 2 of 10 tt and 6 of 10 slow_cold samples).
+  Their fix (thick-oxide mirrors, the zero placed above the pole, architecture.md, "Revision after the drawn
+  core") changes the circuit and is not in this release.
+- **Missed targets of the design review and budget lines** (signoff/pending): R1 (sigma of the pole at mid code;
+  the model's 500 samples trim 3 at code 31 at slow_cold) and R3 (Q within 1.3 to 1.7); F5's +-0.1 dB common gain
+  at fast_hot by 0.003 dB; the budget lines for ota's gain at fast_hot, ota's sigma(Vos), ota_d's mirror node, the
+  bias's supply, copies and DNL, and the buffer's supply at fast_hot. The rows they protect hold.
+- **Not run or not modelled:** the model has no noise, no mirror excess phase and a linear buffer, and no row runs it
+  in test mode; the power-up transient, vcm_ac (F5) and the buffer's noise were last recorded on the schematic
+  (make records); the PTAT input's range that the trim absorbs and the shorter acquisition windows are records, not
+  rows, nominal runs only, no mismatch samples (docs/review.md, "PTAT input range and ADC acquisition window
+  (records)").
+- **Not drawn:** the top level (C1, C2, Cc and the wiring between the cells); the top's wire capacitance is not in
+  the netlist, and the sources are ideal (architecture.md asks 100 kohm and estimated wiring next).
+- **No logic:** the check's logic parts (self-checking bench, Icarus reset test, OpenROAD flow, logic fault) have
+  nothing to judge.
 
 ## Plots
 
 ![response at tt](plots/response_tt.png)
 
 docs/plots/response_tt.png: the response from vin to out at tt, mid code 16 and the trimmed code, from
-`make` (python3 -m notch.response, on the schematic cells), 2026-12-25, commit c15afaa's circuit: notch 60.46 Hz at mid code, depth
-49.6 dB, 32.7 dB at 60 Hz at the trimmed code 16. The plot is generated; `make plots` refreshes it.
+`make` (python3 -m notch.response, on the schematic cells), run by `make plots` on commit 08bd6b0 (the merge of the
+records; no cell changed since commit c15afaa): notch 60.46 Hz at mid code, depth 49.6 dB, 32.7 dB at 60 Hz at the
+trimmed code 16.
 
 The plots below are generated by notch/plots.py from a sign-off run's folder (`make plots RUN=build/signoff/notch
-RUN_NAME="..."`); each names its run and its inputs in a footnote. These are from the CI run of commit f7b5b3b (its
-build/signoff/notch, extracted cells).
+RUN_NAME="..."`); each names its run and its inputs in a footnote. These are from the sign-off run, the CI run of
+commit 8f9a2d2 (its build/signoff/notch, extracted cells).
 
 ![response at the corners](plots/response_corners.png)
 
-docs/plots/response_corners.png: |H| at the trimmed code (trim_ac, the code of the row's figure) at each corner, and at
-mid code 16 (notch_ac) at tt; signoff runs notch_ac at tt only, where its rows are, and the plot says so.
+docs/plots/response_corners.png: |H| at each corner at the trimmed code (trim_ac, the code of the row's figure) and
+at mid code 16, of the transistors and of the model (model_match's two responses).
 
 ![trimmed attenuation under mismatch](plots/atten_samples.png)
 
-docs/plots/atten_samples.png: the trimmed 60 Hz attenuation of every mismatch sample (rows attenuation_60hz_trimmed and
-attenuation_60hz_trimmed_corners) against 20 dB. The model's 500 samples go beside them once a run holds
-model_yield/CORNER/model_yield_samples.csv; this run does not, and the plot says so.
+docs/plots/atten_samples.png: the trimmed 60 Hz attenuation of every transistor mismatch sample (rows
+attenuation_60hz_trimmed and attenuation_60hz_trimmed_corners: 30 at tt, 10 at each other corner) beside the model's
+500 samples at each corner (model_yield), against 20 dB.
 
 ![test-mode record](plots/testmode_record.png)
 
@@ -234,15 +348,13 @@ docs/plots/testmode_record.png: the counted test-mode entry at tt, with the coun
 
 ![output noise](plots/noise_density.png)
 
-docs/plots/noise_density.png: the output noise at each corner. benches/noise.py writes the density
-(noise_codeN_onoise.txt) in runs made after this plot was added; this run has only the integrated figures, which the
-plot shows. The density plot needs a sign-off run made since.
+docs/plots/noise_density.png: the output noise density at the trimmed code at each corner (the noise bench's
+onoise_spectrum), with each corner's figure over 0.5 to 500 Hz.
 
 ![untrimmed offset under mismatch](plots/offset_spread.png)
 
 docs/plots/offset_spread.png: the untrimmed output offset of every sample (rows offset_untrimmed and
 offset_untrimmed_corners) against +-15 mV.
 
-![ota](plots/layout_ota.png) ![ota_d](plots/layout_ota_d.png) ![bias](plots/layout_bias.png) ![buf](plots/layout_buf.png)
-
-docs/plots/layout_CELL.png: the drawn cells (layout/draw.py), rendered by KLayout (layout/plot.py, `make layout`).
+docs/plots/layout_CELL.png (under "Block diagram"): the drawn cells (layout/draw.py), rendered by KLayout
+(layout/plot.py, `make layout`).

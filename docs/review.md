@@ -7,10 +7,70 @@ fix, test or run). Since issue 12 every leaf cell (ota, ota_d, bias, tmsw, buf) 
 their C-only extracted netlists (`make extract`) with C1, C2 and Cc from cells/notch.sp; from commit 0864c94 to
 then, tmsw ran from its schematic; figures of earlier runs are on the schematic and say so.
 
-The first part, "The drawn core's review (issue 12)", holds that issue's runs; "The redesign (issue 6)" the runs
+The first part, "The Verilog-A model (issue 7)", holds the model's runs; "The drawn core's review (issue 12)" that
+issue's runs; "The redesign (issue 6)" the runs
 before it, newest first. The parts after them are the record of the first cut (commit 6c760aa and before), kept as
 they were: their figures are that circuit's. "Corner crossings (design-review D9)" and "PTAT input range and ADC
 acquisition window (records)" close the file.
+
+# The Verilog-A model (issue 7)
+
+Runs named in this part:
+- **Model benches run**: `signoff sim signoff/notch.toml model_match model_thd model_yield --corner
+  tt,slow_cold,fast_hot --samples 0 -j 3 --out build/model_sim`, 2026-12-26, commit bc9eacc, on the extracted cells
+  (`make extract`), in the project's tree.
+- **CI run of commit 8f9a2d2**: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone with ../shared beside it,
+  2026-12-26, 09:11 to 10:30 UTC: green, notch SIGNOFF OPEN with only pending rows failing, both circuit faults
+  caught, 183 tests passed. Its model_match, model_thd and model_yield figures equal the model benches run's to the
+  last digit.
+- **Transistor samples**: `signoff sim signoff/notch.toml trim_ac --corner slow_cold,fast_hot --samples 30 --out
+  build/mm_trim`, 2026-12-26, commit 84f3c20 (the circuit of f7b5b3b and of this issue: no cell changed), extracted
+  cells: 30 samples at each corner, every one with a value (the run stopped before writing values.csv, while its
+  nominal fast_hot run was in its last AC; the figures below are read from each sample's command.log). tt's 30
+  samples: the CI run of commit ad3746d (the same circuit).
+- **Fault run**: tests/faults/c2_unit_missing.patch applied to a clone of commit 8f9a2d2, then `signoff sim
+  signoff/notch.toml model_match notch_ac --corner tt --samples 0`, 2026-12-26.
+
+| Figure | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| model_notch_centre_match (+-2 %): the model's notch against the transistors', mid code | +0.195 % (60.685 / 60.567 Hz) | +0.075 % (55.938 / 55.896 Hz) | +0.264 % (65.771 / 65.598 Hz) | model benches run |
+| Q at mid code, model / transistors | 1.534 / 1.541 | 1.517 / 1.525 | 1.530 / 1.548 | model benches run |
+| thd_10hz_50mvpp (<= 1 %): model, 50 mV pk-pk at 10 Hz, its trimmed code | 0.398 % (code 16) | 0.489 % (code 21) | 0.258 % (code 11) | model benches run |
+| model_yield_500 (100 %) | 100 % | 100 % | 100 % | model benches run |
+| trimmed attenuation, model, 500 samples: least / 1st percentile / median / greatest | 22.66 / 23.39 / 28.97 / 41.08 dB | 21.86 / 22.82 / 28.93 / 46.14 dB | 22.81 / 23.72 / 28.92 / 38.88 dB | model benches run |
+| trimmed attenuation, transistors, 30 samples: least / median / greatest | 25.31 / 31.08 / 47.28 dB | 25.38 / 32.25 / 43.78 dB | 25.37 / 27.45 / 42.74 dB | tt: CI run of ad3746d; others: transistor samples |
+| codes found, model's 500 / transistors' 30 | 10 to 25 / 11 to 20 | 14 to 31 / 15 to 26 | 6 to 18 / 6 to 14 | as above (transistors' tt: make mismatch, commit 562d544) |
+| Q at the trimmed code, model's 500 / transistors' 30 | 1.16 to 2.38 / 1.23 to 1.99 | 1.08 to 2.73 / 1.18 to 2.08 | 1.22 to 2.13 / 1.27 to 1.90 | model benches run; make mismatch, commit 562d544 |
+| sigma(f_pole) at mid code, model's 500 / transistors' estimate | 3.23 % / 3.6 % | 3.91 % / 4.3 % | 2.71 % / 3.2 % | model benches run; make mismatch, commit 562d544 (each sample's trimmed pole scaled by 64 / (48 + code)) |
+
+The blocks' sigmas as the model benches measured them (30 instances of each block alone, model benches run): Gm of
+ota 4.3 / 5.3 / 3.7 %, of ota_d 10.5 / 13.3 / 8.3 %; Vos of ota 2.58 / 2.87 / 2.54 mV (make size predicts 2.35 /
+2.55 / 2.34 mV), of ota_d 6.8 / 7.9 / 6.3 mV; the bias's tail current errors 0.67 / 0.74 / 0.53 % (g1 and g2) and
+0.62 / 0.69 / 0.48 % (g3), correlated 0.84 / 0.83 / 0.82; C1 and C2 0.007 % and 0.010 % (tt / slow_cold /
+fast_hot).
+
+What the comparison shows:
+- The model's notch sits within 0.27 % of the transistors' at every corner, with the same Q to 1.2 %. Its Gm is the
+  slope at the centre of each OTA's measured current: a tanh fitted over the whole sweep put the model 2.4 % low
+  (docs/failures.md, entry 36).
+- The model's 500 samples reach lower than the transistors' 30 (least 21.9 to 22.8 dB against 25.3 to 25.4 dB):
+  more samples reach further into the tails of the pole's and Q's spread, and every one holds 20 dB. The model's
+  sigma(f_pole) at mid code is 0.4 to 0.5 points under the transistors' estimate, which carries the trim DAC's own
+  mismatch too (the model holds the bias's sigma at mid code for every code).
+- At slow_cold 3 of the model's 500 samples trim at code 31, the end of the range (the transistors' 30 reached 26).
+  Design-review R1 asks 2 codes of room in every sample; its rows run the transistors' samples (trim_code_margin,
+  trim_code_margin_corners: 5 codes least). The model's tail is recorded in signoff/pending under R1's row.
+- The model leaves out noise, the mirrors' excess phase (its residue e is positive at every corner, the
+  transistors' -0.23 % at tt and -0.26 % at slow_cold), the buffer's non-linearity, and the pA leakage of ota_d's test-mode tail
+  at fast_hot, which its tanh absorbs as VL 126 mV and Vos 14 mV (normal mode: 76 mV, 1.0 mV). No row runs the
+  model in test mode; tests/test_model_va.py runs it on the parameters of tests/cases/model_params.json and finds the
+  oscillation at the pole within 1 % and growing.
+
+**The second circuit fault** (c2_unit_missing: a unit of C2 left out of cells/notch.sp). Fault run: the model's
+notch at mid code moved from 60.685 to 70.073 Hz (+15.5 %) and the transistors' from 60.567 to 69.871 Hz; the model
+still matches (+0.29 %), and notch_centre_untrimmed (54 to 66 Hz) misses at 69.87 Hz. signoff's fault check runs
+that row at tt with the patch applied (signoff/notch.toml, [[fault]] c2_unit_missing): in the CI run of commit
+8f9a2d2, the check faults printed "2 of 2 items passed" (this fault and g3_copy_wrong_reference).
 
 # The drawn core's review (issue 12)
 
