@@ -5,23 +5,26 @@ offset, mismatch sigmas and capacitor values from block runs at the same corner"
 model/notch.va is the biquad's equations with tanh-limited transconductors. Its parameters come from three kinds
 of run, each made in the bench's own folder with the netlist in use (the extracted cells under signoff):
 
-- nominal(): one run of the blocks at one code. bias at the code, in normal and in test mode; one ota and one
-  ota_d with their outputs held at vcm and their differential input swept over +-0.3 V: Gm, VL = I_tail / Gm and
-  Vos from a tanh fitted to the output current (ota_d from vbp3 in both modes), and go from the held output's AC
-  admittance. The nets as the top level wires them, each held by an AC source with C1 and C2 left out: n1 (g1's
-  output and g2's input) and y (g1's inverting input, g2's and g3's outputs, tmsw with g3 damping, the buffer's
-  input); the parasitic capacitance on each is Im(Y) / w at 60 Hz. The buffer in unity gain into the ADC's 2 pF:
-  its offset and -3 dB frequency. The capacitor arrays that cells/notch.sp holds between n1 and vcm (C1) and
-  between y and vin (C2), read from that file and measured by AC at the corner.
-- tails(): one run of bias at every code asked, with copies of ota's and ota_d's tail devices (read from the
-  netlist in use) on vbp, vbp3 and test mode's vbp3, and on vbp and vbp3 1 mV higher: each code's tail
-  currents, and d ln I / dV of the tails. In weak inversion Gm = I_tail / VL with VL = 2 n U_T, and go follows
-  I_tail, so at_codes() scales the nominal run's Gm and go by each code's tail current over the nominal code's.
-- sigmas(): two mismatch runs (the kit's *_mismatch sections, a fixed seed) of N separate instances of each block
-  alone: ota and ota_d at the nominal run's gate voltages (Gm and Vos from a +-30 mV sweep; VL is the nominal
-  run's), in both of ota_d's modes; bias at the code (its output voltages, turned into tail current errors by the
-  measured d ln I / dV); the buffer in unity gain (its offset); the capacitor arrays. Their spreads are the sigmas
-  that model_yield draws from.
+- nominal(): one run of the blocks at one code, their gates on ideal sources at the bias's levels that tails()
+  found at that code (with the bias instances in the same deck the operating point fell back at slow_cold). One ota
+  and one ota_d with their outputs held at vcm and their differential input swept over +-0.3 V (ota_d at vbp3 in
+  both modes): Vos where the output current crosses zero and Gm its slope there (a cubic through the points within
+  30 mV), VL = I_sat / Gm; go from the held output's AC admittance. The nets as the top level wires them, each held
+  by an AC source with C1 and C2 left out: n1 (g1's output and g2's input) and y (g1's inverting input, g2's and
+  g3's outputs, tmsw with g3 damping, the buffer's input); the parasitic capacitance on each is Im(Y) / w at 60 Hz,
+  and n1's conductance is the model's go1. The buffer in unity gain into the ADC's 2 pF: its offset and -3 dB
+  frequency. The capacitor arrays that cells/notch.sp holds between n1 and vcm (C1) and between y and vin (C2),
+  read from that file and measured by AC at the corner.
+- tails(): one run of bias at every code asked, in normal and in test mode, with copies of ota's and ota_d's tail
+  devices (read from the netlist in use) on vbp, vbp3 and test mode's vbp3, and on vbp and vbp3 1 mV higher: each
+  code's output levels and tail currents, and d ln I / dV of the tails. In weak inversion Gm = I_tail / VL with
+  VL = 2 n U_T, and go follows I_tail, so at_codes() scales the nominal run's Gm and go by each code's tail current
+  over the nominal code's.
+- sigmas(): mismatch runs (the kit's *_mismatch sections) of ten separate instances of one block each, each run
+  with a seed of its own, N instances of each block in all: ota and ota_d (normal mode) at the nominal run's gate
+  voltages (Gm and Vos from a +-30 mV sweep); bias at the code (its output voltages, turned into tail current
+  errors by the measured d ln I / dV); the buffer in unity gain (its offset); and the capacitor arrays, N of each
+  in one run. Their spreads are the sigmas that model_yield draws from.
 
 No figure is typed in and nothing is kept between benches: each model bench calls these itself.
 """

@@ -123,8 +123,8 @@ From the sign-off run inside CI on a clean clone of commit 8f9a2d2 (`signoff run
 | wide_line_space_margin_tmsw | >= 0 | um | 0 |  |  | met |
 <!-- end of the generated results table -->
 
-The main job at tt (`make`, on the schematic cells, in a clean clone of commit 5bc088a with an empty HOME,
-2026-12-26; docs/review.md, "A fresh machine (D7)"): notch 60.46 Hz at mid code, depth 49.6 dB,
+The main job at tt (`make`, on the schematic cells, in a clean clone of commit b5d1b6b with an empty HOME,
+2026-12-26, as in docs/review.md, "A fresh machine (D7)"): notch 60.46 Hz at mid code, depth 49.6 dB,
 32.7 dB at 60 Hz, -0.25 dB at 20 Hz and -0.24 dB at 200 Hz; the trimmed code is 16. docs/review.md holds the
 design-review findings and review cases with their runs (R1 to R8 of the review of the first cut among them);
 docs/failures.md the failures met; docs/datasheet.md the datasheet.
