@@ -61,6 +61,7 @@ def header(corner, seed=None):
     """Model, temperature and parameter lines for one corner, as signoff makes them (mismatch with a seed)."""
     models, end = pdk() / "models", "_mismatch" if seed else ""
     lines = [f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
+             f".lib {models}/cornerMOShv.lib mos_{corner.process}{end}",
              f".lib {models}/cornerCAP.lib cap_{corner.cap}{end}",
              f".option seed={seed or 1} method=gear reltol=1e-4 rshunt=1e15 gmin=1e-15",
              f".temp {corner.temp}", f".param vdd={corner.vdd}", f".param iptat={corner.iptat}"]
