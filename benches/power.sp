@@ -4,8 +4,11 @@
 * vdd and iptat are the corner's, from signoff's header.
 vdd    vdd 0 {vdd}
 vbench vbench 0 {vdd}           ; feeds the bench's PTAT source only
-vcm    vcm 0 0.4
-vin    vin 0 0.4
+* vin and vcm each come through 100 kohm, the largest source impedance the port table supports (design-review D6).
+vcm    vcms 0 0.4
+rvcm vcms vcm 100k
+vin    vins 0 0.4
+rvin vins vin 100k
 iref   vbench ibias {iptat}
 vt4    t4  0 {vdd}               ; mid code 16
 vt3    t3  0 0

@@ -5,8 +5,8 @@
 * vdd and iptat are the corner's, from signoff's header.
 vdd  vdd 0 {vdd}
 vc   vc  0 dc 0.4 ac 1           ; one source for both: vin and vcm move together
-vcm  vcm vc 0
-vin  vin vc 0
+rvcm vc vcm 100k              ; vin and vcm each through 100 kohm, the largest source impedance the port table
+rvin vc vin 100k              ; supports (design-review D6), from the common source
 iref vdd ibias {iptat}
 vt4  t4  0 {vdd}                 ; mid code 16
 vt3  t3  0 0

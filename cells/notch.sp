@@ -28,4 +28,20 @@ xc2b y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 2 of 4
 xc2c y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 3 of 4
 xc2d y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 4 of 4
 xcc  cc out cap_cmim w={cc_side} l={cc_side} ; buffer's Miller capacitor, value shared with buf_loop (cc.sp)
+* Estimated top-level wiring (design-review D6; architecture.md, "Top-level wiring and sources"). The top level is
+* not drawn; the estimate comes from this floorplan: the 14 cap_cmim units (C1's 9, C2's 4, Cc) and two dummies in
+* a 4 x 4 array at 56 um pitch (about 225 x 225 um); below it bias (218 x 151 um) on the left and, on the right,
+* g1 and g2 (ota, 116 x 14 um each) stacked above g3 (ota_d, 204 x 18 um), with tmsw (6 x 6 um) at g3's inputs
+* and buf (43 x 33 um) at the array's corner nearest Cc. Wires are Metal3, 0.5 um wide: 0.068 fF/um to the
+* substrate by the kit's extraction rules for Magic (12 aF/um2, 31 aF/um of edge), taken as 0.1 fF/um for
+* neighbours and crossings. Each lumps to vss; the lengths are beside each capacitor.
+cwn1  n1   vss 25f  ; n1: g1's out to g2's input 30 um, up to C1's group 160 um, C1's plates joined 60 um: 250 um
+cwy   y    vss 35f  ; y: g2's out, g1's inn, g3's out and tmsw 60 um, to buf 60 um, up to C2's group 170 um, C2's plates 60 um: 350 um
+cwbp  vbp  vss 22f  ; vbp: bias to g1's and g2's tails, 220 um
+cwbp3 vbp3 vss 24f  ; vbp3: bias to g3's tail, 240 um
+cwbpb vbpb vss 30f  ; vbpb: bias across to buf, 300 um
+cwcc  cc   vss 15f  ; cc: buf up to Cc's unit, 150 um
+cwout out  vss 12f  ; out: buf to the port, 120 um
+cwg3p g3p  vss 3f   ; g3p: tmsw to g3's non-inverting input, 30 um (g3p and g3n run side by side, equal lengths)
+cwg3n g3n  vss 3f   ; g3n: tmsw to g3's inverting input, 30 um
 .ends notch

@@ -1,5 +1,7 @@
 """The circuit around the IP that the command benches and the tester share: supplies, the PTAT input,
-the trim pins, test mode, vcm, vin and the ADC's 2 pF (architecture.md, "Ports")."""
+the trim pins, test mode, vcm, vin and the ADC's 2 pF (architecture.md, "Ports"). vin and vcm each come from
+their source through SOURCE_R (100 kohm), the largest source impedance the port table supports (design-review
+D6); the sources keep the names vin and vcm, so `alter vin` still sets vin's level."""
 
 from pathlib import Path
 
@@ -15,6 +17,7 @@ def bits(code):
     return [(code >> k) & 1 for k in range(5)]
 
 
+SOURCE_R = "100k"  # vin's and vcm's source impedance: the largest the port table supports (design-review D6)
 FIXED_LOAD = "cadc out 0 2p\n"  # the ADC's input as a fixed 2 pF (architecture.md, "Ports")
 
 
@@ -28,8 +31,10 @@ def circuit(vin="dc {vcm}", tm="0", nodeset=True, load=FIXED_LOAD):
     return f"""\
 .param vcm={VCM} b0=0 b1=0 b2=0 b3=0 b4=1
 vdd  vdd 0 {{vdd}}
-vcm  vcm 0 {{vcm}}
-vin  vin 0 {vin}
+vcm  vcms 0 {{vcm}}
+rvcm vcms vcm {SOURCE_R}
+vin  vins 0 {vin}
+rvin vins vin {SOURCE_R}
 iref vdd ibias {{iptat}}
 vt0  t0 0 {{b0*vdd}}
 vt1  t1 0 {{b1*vdd}}

@@ -78,6 +78,24 @@ def cap_lines(elements, prefix, plus, minus="0"):
     return "".join(f"{name[0]}{prefix}{name[1:]} {plus} {minus} {rest}\n" for name, rest in elements)
 
 
+# cells/notch.sp's nets as the nominal deck's blocks carry them: n1 is g2's input gi (with g1's output held by vo,
+# whose admittance the n1 fixture reads as g1's), the buffer's cc and out are the unity-gain buffer's bcc and bo.
+# vbp, vbp3 and vbpb are ideal sources there, so capacitors on them change nothing and are left out.
+WIRING_NETS = {"n1": "gi", "y": "y", "g3p": "g3p", "g3n": "g3n", "vcm": "vcm", "vss": "0", "cc": "bcc", "out": "bo"}
+ARRAYS = ({"n1", "vcm"}, {"y", "vin"}, {"cc", "out"})
+
+
+def wiring_lines(groups):
+    """Every capacitor of cells/notch.sp other than C1, C2 and Cc, on the nominal deck's nets (WIRING_NETS)."""
+    lines = ""
+    for nets, elements in groups.items():
+        if set(nets) in ARRAYS or not set(nets) <= set(WIRING_NETS):
+            continue
+        a, b = sorted(nets)
+        lines += cap_lines(elements, "w", WIRING_NETS[a], WIRING_NETS[b])
+    return lines
+
+
 def tail_device(setting, cell):
     """(model, parameters) of the cell's tail device in the netlist in use (notch.fixture.tail_device)."""
     tokens = fixture.tail_device(setting, cell)
@@ -266,6 +284,8 @@ cbo bo 0 2p
 vbi bi 0 dc {VCM} ac 1
 * the capacitor arrays of cells/notch.sp: C1 (n1 to vcm) and C2 (y to vin)
 """ + cap_lines(c1, "k1", "k1") + "vk1 k1 0 dc 0 ac 1\n" + cap_lines(c2, "k2", "k2") + "vk2 k2 0 dc 0 ac 1\n"
+    deck += "* every other capacitor of cells/notch.sp (the wiring estimate, the zero's capacitor) on its nets here\n"
+    deck += wiring_lines(groups)
     deck += tail_nodeset(["xo", "xgi", "xd", "xdt", "xy1", "xy2", "xy3"])
     deck += ".nodeset v(bo)=0.4 v(yb)=0.4\n"
     # the sweep in two halves from vdp = 0, where the nodeset holds (from -0.3 V gmin stepping failed: 46 s)
