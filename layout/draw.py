@@ -12,6 +12,7 @@ import gdstk
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
+THICKOX = (44, 0)                               # ThickGateOx: sg13_hv devices
 GRID = 0.005
 
 
@@ -90,13 +91,13 @@ def pair(c, y_d1, y_out):
     # right island to row B's left one through a Metal2 jog; both leave downwards to the mirror.
     box(c, METAL1, 43.37, 2.1, 43.63, 4.37)          # d1, row T
     box(c, METAL1, 43.37, 2.1, 44.83, 2.4)          # d1 jog
-    box(c, METAL1, 44.57, y_d1, 44.83, 2.4)         # d1, row B and down to the mirror's gate bar
+    box(c, METAL1, 44.57, y_d1, 44.83, 2.4)         # d1, row B and down to the mirror's gap line
     box(c, METAL1, 44.57, 2.705, 44.83, 4.37)        # out, row T
     via1(c, 44.7, 2.85)
     box(c, METAL2, 44.55, 1.40, 44.85, 3.0)
     box(c, METAL2, 43.35, 1.40, 44.85, 1.70)
     via1(c, 43.5, 1.55)
-    box(c, METAL1, 43.37, y_out, 43.63, 1.695)      # out, row B and down to the mirror's out stack
+    box(c, METAL1, 43.37, y_out, 43.63, 1.695)      # out, row B and down to the mirror's out via
     # gates to Metal2: inp joins row T left and row B right round the right end, inn the others round the left
     for xc, ytop, yv in ((23.0, 4.62, 5.6), (65.0, 4.62, 6.4)):
         box(c, METAL1, xc - 0.15, ytop, xc + 0.15, yv + 0.145)
@@ -112,12 +113,80 @@ def pair(c, y_d1, y_out):
     box(c, METAL2, -2.65, -1.35, -2.35, 6.55)        # inn, left end
 
 
+def mirror(c, w, l, ld, g, yt, x_tie):
+    """The NMOS mirror of ota and ota_d under the pair: xm3 (diode, d1) and xm4 (out), sg13_hv_nmos of W 2w L l
+    each as two fingers of W w, dummies L ld, rows g apart, row T's top at yt; a substrate tie (vss) under it from
+    x_tie[0] to x_tie[1]. Returns the gap's middle line, where pair() brings d1, and the tie's centre line."""
+    # Cross-coupled quad, common centroid in x and y, as pair(): row T is xm4 | xm3, row B is xm3 | xm4. Each row
+    # is two islands, vss | gate | drain  and  drain | gate | vss, with a dummy (every terminal on vss, so LVS
+    # drops it) beyond each source and a 0.6 um break between the drains, which lie under the pair's drain
+    # columns: out at x 43.5, d1 at 44.7. Every gate is d1, so each column's gate is one poly sheet through both
+    # rows, contacted in the gap between them beside the drains, where a Metal1 line joins both sheets and d1's
+    # two drains (row T right, row B left). out goes round that line in Metal2 down the break, from above row T
+    # (row T left) to below row B (row B right).
+    # x of the row's parts: outer | dummy | vss | gate | drain || drain | gate | vss | dummy | outer
+    xr0, xr1 = 43.2, 44.4
+    xg0, xg1 = xr0 - l, xr1 + 0.6
+    xs0, xs1 = xg0 - 0.6, xg1 + l
+    xd0, xd1 = xs0 - ld, xs1 + 0.6
+    xo0, xo1 = xd0 - 0.6, xd1 + ld
+    xend = xo1 + 0.6
+    ym = yt - w - g / 2                              # the gap's middle line
+    yb = ym - g / 2 - w                              # row B's bottom
+    for y in (ym + g / 2, yb):
+        box(c, ACTIV, xo0, y, xr0 + 0.6, y + w)     # left island
+        box(c, ACTIV, xr1, y, xend, y + w)          # right island
+        for xc in (xo0 + 0.3, xs0 + 0.3, xr0 + 0.3, xr1 + 0.3, xs1 + 0.3, xo1 + 0.3):
+            cuts(c, CONT, xc - 0.08, y + 0.07, xc + 0.08, y + w - 0.07)
+    for x0, x1 in ((xg0, xg0 + l), (xg1, xg1 + l), (xd0, xd0 + ld), (xd1, xd1 + ld)):
+        box(c, GATPOLY, x0, yb - 0.18, x1, yt + 0.18)   # gates (d1) and dummies (vss), through both rows
+    for x0 in (xd0, xd1):                                # dummies contacted in the gap (Cnt.e 0.14 to Activ)
+        cuts(c, CONT, x0 + 0.07, ym - 0.08, x0 + ld - 0.07, ym + 0.08)
+    for xc in (xr0 - 0.25, xg1 + 0.25):                  # gates contacted in the gap, beside the drains
+        box(c, CONT, xc - 0.08, ym - 0.08, xc + 0.08, ym + 0.08)
+    # ThickGateOx 0.4 um past the quad's Activ (TGO.a 0.27; TGO.c 0.34 past the gates), drawn finger by finger as
+    # each finger's quarter of that box, split at the break and the gap's middle line; the four abut into one.
+    quarters = {
+        "xm4, row T": (xo0 - 0.4, ym, 44.1, yt + 0.4),
+        "xm3, row T": (44.1, ym, xend + 0.4, yt + 0.4),
+        "xm3, row B": (xo0 - 0.4, yb - 0.4, 44.1, ym),
+        "xm4, row B": (44.1, yb - 0.4, xend + 0.4, ym),
+    }
+    for x0, y0, x1, y1 in quarters.values():
+        box(c, THICKOX, x0, y0, x1, y1)
+    # d1: the gap line over both gate contacts (2.56 um), up to row T's right drain (the pair's d1 column, drawn by
+    # pair() down to ym) and down to row B's left drain; the mirror's only metal on d1.
+    box(c, METAL1, xr0 - 0.38, ym - 0.13, xg1 + 0.38, ym + 0.13)
+    box(c, METAL1, 43.37, yb + 0.02, 43.63, ym)
+    # out: row T's left drain (the pair's out column, drawn down to ym + 0.33) to Metal2 above row T, down the
+    # break (0.3 um of Metal2 over d1's line) and onto row B's right drain below row B
+    via1(c, 43.5, yt + 0.3)
+    box(c, METAL2, 43.35, yt + 0.15, 44.25, yt + 0.45)
+    box(c, METAL2, 43.95, yb - 0.45, 44.25, yt + 0.45)
+    box(c, METAL2, 43.95, yb - 0.45, 44.85, yb - 0.15)
+    via1(c, 44.7, yb - 0.3)
+    box(c, METAL1, 44.57, yb - 0.445, 44.83, ym - 0.33)
+    # substrate tie (vss) 0.35 under the oxide (TGO.b 0.27), its pSD 0.57 from the gates (pSD.j1 0.40); each end's
+    # outer diffusion, dummy and source in one Metal1 block down to it
+    yt0 = yb - 1.25
+    box(c, ACTIV, x_tie[0], yt0, x_tie[1], yt0 + 0.5)
+    cuts(c, CONT, x_tie[0] + 0.07, yt0 + 0.07, x_tie[1] - 0.07, yt0 + 0.43)
+    box(c, PSD, x_tie[0] - 0.18, yt0 - 0.18, x_tie[1] + 0.18, yt0 + 0.68)
+    box(c, METAL1, x_tie[0] - 0.05, yt0 - 0.05, x_tie[1] + 0.05, yt0 + 0.55)
+    box(c, METAL1, xo0 + 0.1, yt0, xs0 + 0.5, yt - 0.02)
+    box(c, METAL1, xs1 + 0.1, yt0, xend - 0.1, yt - 0.02)
+    return ym, yt0 + 0.25
+
+
 def ota(lib):
     """cells/ota.sp: PMOS pair xm1/xm2 (W 2 L 40 each, as two fingers of W 1), PMOS tail xmt (W 2 L 20),
-    NMOS mirror xm3/xm4 (64 series elements of W 0.5 L 0.13 each)."""
+    NMOS mirror xm3/xm4 (sg13_hv_nmos W 3.2 L 12.6 each, as two fingers of W 1.6 in mirror()'s quad)."""
     c = lib.new_cell("ota")
 
-    pair(c, -4.7, -2.98)  # the input pair (ota's mirror gate bar and out stack lie at these levels)
+    # ---- NMOS mirror under the pair, 0.9 um under its n-well (NW.d1 0.62); dummies L 2 um as the pair's ---------
+    # rows 1 um apart: d1 has room (architecture.md: 0.15 pF)
+    ym, y_tie = mirror(c, 1.6, 12.6, 2.0, 1.0, -1.4, (-2.5, 113.4))
+    pair(c, ym, ym + 0.33)  # the input pair, its drains down to the mirror's gap line (d1) and over row T (out)
 
     # ---- tail xmt, beside the pair in its own n-well on vdd (2.0 um from the pair's well, NW.b1 1.8) ----------
     ax = 92.05                                       # tail (drain) | gate L 20 | vdd (source), W 2 um
@@ -135,51 +204,13 @@ def ota(lib):
     box(c, METAL1, ax - 0.05, 3.95, ax + 21.25, 4.55)   # vdd: tie
     box(c, METAL1, ax + 20.77, 1.22, ax + 21.25, 4.55)  # vdd: source to tie
 
-    # ---- NMOS mirror: two chains of 64 minimum gates, element by element on shared poly lines ---------------
-    # Strip 4 (xm4, out) above strip 3 (xm3, d1), each W 0.5 um: drain | 64 gates | source (vss). Every poly
-    # line crosses both strips, so element k of xm3 and of xm4 lie side by side. A dummy gate at each end sits on
-    # an outer diffusion tied to the neighbouring contact, its gate on that net too (shorted dummies, no current):
-    # vss at the sources' end; at the drains' end, split between the strips, d1 (from the gate bar) and out.
-    g0, pitch, ng = 43.8, 0.31, 64
-    ax0, ax1 = 42.47, g0 + (ng - 1) * pitch + 0.13 + 1.33      # 42.47 .. 64.79
-    for y in (-3.1, -4.2):
-        box(c, ACTIV, ax0, y, ax1, y + 0.5)
-        for xc in (ax0 + 0.3, ax0 + 1.03, ax1 - 1.03, ax1 - 0.3):
-            cuts(c, CONT, xc - 0.08, y + 0.17, xc + 0.08, y + 0.33)
-    for k in range(ng):
-        x = g0 + k * pitch
-        box(c, GATPOLY, x, -4.4, x + 0.13, -2.4)
-    xl = ax0 + 0.6                                      # drains' end dummies, x 43.07
-    box(c, GATPOLY, xl, -4.7, g0 + (ng - 1) * pitch + 0.13, -4.4)   # gate bar (d1) under strip 3
-    box(c, GATPOLY, xl, -4.7, xl + 0.13, -3.5)          # d1 dummy on strip 3, from the gate bar
-    box(c, GATPOLY, xl, -3.3, xl + 0.13, -2.0)          # out dummy on strip 4, contacted above it
-    box(c, GATPOLY, xl - 0.085, -2.3, xl + 0.215, -2.0)
-    cuts(c, CONT, xl - 0.015, -2.23, xl + 0.145, -2.07)
-    box(c, METAL1, xl - 0.065, -2.28, 43.63, -2.02)
-    for k in range(9):
-        cuts(c, CONT, 44.62 + 2.0 * k, -4.63, 44.78 + 2.0 * k, -4.47)
-    xr = ax1 - 0.73                                     # sources' end dummy (vss), contacted below the bar
-    box(c, GATPOLY, xr, -5.3, xr + 0.13, -2.4)
-    box(c, GATPOLY, xr - 0.085, -5.3, xr + 0.215, -5.0)
-    cuts(c, CONT, xr - 0.015, -5.23, xr + 0.145, -5.07)
-    box(c, METAL1, 42.64, -2.98, 43.63, -2.72)          # out: outer and drain of strip 4
-    box(c, METAL1, 42.64, -4.08, 43.63, -3.82)          # d1: outer and drain of strip 3
-    box(c, METAL1, 43.37, -4.7, 43.63, -3.82)           # d1: drain to gate bar (diode)
-    box(c, METAL1, 43.37, -4.7, 60.83, -4.4)            # d1: gate bar
-    box(c, METAL1, ax1 - 1.16, -5.65, ax1 - 0.17, -2.72)   # vss: sources, outer diffusions, dummy
-    # substrate tie (vss): a p+ strip under the whole cell, pSD 0.18 around it; every device lies within 11 um
-    box(c, ACTIV, -2.5, -6.2, 113.4, -5.7)
-    cuts(c, CONT, -2.43, -6.13, 113.33, -5.77)
-    box(c, PSD, -2.68, -6.38, 113.58, -5.52)
-    box(c, METAL1, -2.55, -6.25, 113.45, -5.65)
-
     # ---- ports ------------------------------------------------------------------------------------------------
     port(c, "inp", METAL2, 80.0, 5.6)
     port(c, "inn", METAL2, 10.0, 6.4)
     port(c, "out", METAL1, 43.5, -1.5)
     port(c, "vbp", METAL1, ax + 10.6, 0.6)
     port(c, "vdd", METAL1, ax + 21.0, 2.5)
-    port(c, "vss", METAL1, 50.0, -5.95)
+    port(c, "vss", METAL1, 50.0, y_tie)
     return c
 
 
@@ -457,56 +488,21 @@ def buf(lib):
 
 def ota_d(lib):
     """cells/ota_d.sp: PMOS pair xm1/xm2 (W 2 L 40 each, as two fingers of W 1), PMOS tail xmt (W 0.3 L 200),
-    NMOS mirror xm3/xm4 (48 series elements of W 0.15 L 0.13 each, nstackd). The tail's 200 um sets the cell's
-    width: 204 x 18.4 um, the pair and the mirror under the tail's left half."""
+    NMOS mirror xm3/xm4 (sg13_hv_nmos W 1.2 L 4.8 each, as two fingers of W 0.6 in mirror()'s quad). The tail's
+    200 um sets the cell's width: 204 x 17.3 um, the pair and the mirror under the tail's left half."""
     c = lib.new_cell("ota_d")
 
-    pair(c, -3.98, -2.88)  # the input pair, as ota's (the compact mirror sits closer under it)
-
-    # ---- NMOS mirror: two chains of 48 minimum gates, element by element on shared poly lines ---------------
-    # Strip 4 (xm4, out) above strip 3 (xm3, d1), channels W 0.15 um: drain | 48 gates | source (vss), widened to
-    # 0.3 um only round each contact (0.07 enclosure), 0.15 um before the nearest gate. Every poly line crosses
-    # both strips, so element k of xm3 and of xm4 lie side by side. A dummy gate at each end sits on an outer
-    # diffusion tied to the neighbouring contact, its gate on that net too (shorted, no current): vss at the
-    # sources' end; at the drains' end, split between the strips, d1 (from the gate bar) and out. The mirror node
-    # d1 is kept small (architecture.md: 20 fF): its gate bar is poly, and its only metal is the pair's drain column
-    # and a 1.5 um piece over the bar's two contacts (4.8 fF of wiring extracted, `signoff run signoff/ota_d.toml`).
-    g0, pitch, ng = 43.8, 0.31, 48
-    ge = g0 + (ng - 1) * pitch + 0.13                # last gate's right edge, 58.50
-    ax0, ax1 = g0 - 1.33, ge + 1.33                  # 42.47 .. 59.83
-    pads = ((ax0, ax0 + 0.45, ax0 + 0.3), (ax0 + 0.88, ax0 + 1.18, ax0 + 1.03),   # pad x0, x1, contact centre
-            (ge + 0.15, ge + 0.45, ge + 0.3), (ax1 - 0.45, ax1, ax1 - 0.3))
-    for y, yp0, yp1 in ((-2.75, -2.90, -2.60), (-3.50, -3.50, -3.20)):       # channel bottom, pads (inwards)
-        box(c, ACTIV, ax0, y, ax1, y + 0.15)
-        for px0, px1, xc in pads:
-            box(c, ACTIV, px0, yp0, px1, yp1)
-            box(c, CONT, xc - 0.08, yp0 + 0.07, xc + 0.08, yp1 - 0.07)
-    for k in range(ng):
-        x = g0 + k * pitch
-        box(c, GATPOLY, x, -4.0, x + 0.13, -2.42)
-    xl = ax0 + 0.6                                   # drains' end dummies, x 43.07
-    box(c, GATPOLY, xl, -4.0, ge, -3.70)             # gate bar (d1) under strip 3, poly only
-    box(c, GATPOLY, xl, -4.0, xl + 0.13, -3.17)      # d1 dummy on strip 3, from the gate bar
-    box(c, GATPOLY, xl, -2.93, xl + 0.13, -2.0)      # out dummy on strip 4, contacted above it
-    box(c, GATPOLY, xl - 0.085, -2.3, xl + 0.215, -2.0)
-    box(c, CONT, xl - 0.015, -2.23, xl + 0.145, -2.07)
-    box(c, METAL1, xl - 0.065, -2.28, 43.63, -2.02)
-    for xc in (43.5, 44.7):                          # the gate bar's two contacts, under d1's Metal1
-        box(c, CONT, xc - 0.08, -3.93, xc + 0.08, -3.77)
-    xr = ge + 0.6                                    # sources' end dummy (vss), contacted below strip 3
-    box(c, GATPOLY, xr, -4.4, xr + 0.13, -2.42)
-    box(c, GATPOLY, xr - 0.085, -4.4, xr + 0.215, -4.1)
-    box(c, CONT, xr - 0.015, -4.33, xr + 0.145, -4.17)
-    box(c, METAL1, ax0 + 0.17, -2.88, 43.63, -2.62)  # out: outer and drain of strip 4
-    box(c, METAL1, ax0 + 0.17, -3.48, 43.63, -3.22)  # d1: outer and drain of strip 3
-    box(c, METAL1, 43.37, -3.98, 43.63, -3.22)       # d1: drain to gate bar (diode)
-    box(c, METAL1, 43.37, -3.98, 44.83, -3.72)       # d1: over the gate bar's contacts, to the pair's d1
-    box(c, METAL1, ax1 - 1.16, -5.45, ax1 - 0.17, -2.62)   # vss: sources, outer diffusions, dummy, to the tie
-    # substrate tie (vss): a p+ strip under the pair and the mirror, pSD 0.18 around it
-    box(c, ACTIV, -2.5, -5.4, 91.5, -4.9)
-    cuts(c, CONT, -2.43, -5.23, 91.43, -5.07)
-    box(c, PSD, -2.68, -5.58, 91.68, -4.72)
-    box(c, METAL1, -2.55, -5.45, 91.55, -4.85)
+    # ---- NMOS mirror under the pair, 0.9 um under its n-well (NW.d1 0.62); dummies L 1 um ---------------------
+    # The mirror node d1 is kept small (architecture.md: 20 fF with its wiring; its delay acts as -C/2 on y in
+    # normal mode, design-review F2): rows 0.44 um apart (the gate contacts' least, Cnt.e 0.14 to Activ), one
+    # 0.36 um2 drain a finger, and beside the pair's drain column only the gate sheets' poly and the gap line's
+    # 2.56 um of Metal1; out crosses that line once, 0.3 um of Metal2. Extracted (signoff extract), d1's wiring is
+    # 4.36 fF (3.09 to vss, 0.66 to out, 0.28 to tail, 0.23 to inp, 0.10 to inn), and the node with its devices
+    # 23.7 fF at tt (23.3 slow_cold, 24.6 fast_hot; 1 / Z of d1 at 10 Hz in ota_d_gm's bench), against 18.0 fF for
+    # the schematic's devices alone: the node is over its 20 fF by the wiring and 1.5 fF of the fingers' edges
+    # and drains.
+    ym, y_tie = mirror(c, 0.6, 4.8, 1.0, 0.44, -1.4, (-2.5, 91.5))
+    pair(c, ym, ym + 0.33)  # the input pair, its drains down to the mirror's gap line (d1) and over row T (out)
 
     # ---- tail xmt above the pair, in its own n-well on vdd (2.0 um from the pair's well, NW.b1 1.8) -----------
     # tail (drain, over the pair's left tail block) | gate L 200 | vdd (source), W 0.3 um; a vdd tie along its top.
@@ -532,7 +528,7 @@ def ota_d(lib):
     port(c, "out", METAL1, 43.5, -1.5)
     port(c, "vbp", METAL1, ax + 100.0, ay - 0.37)
     port(c, "vdd", METAL1, ax + 201.0, ay + 1.35)
-    port(c, "vss", METAL1, 50.0, -5.15)
+    port(c, "vss", METAL1, 50.0, y_tie)
     return c
 
 
