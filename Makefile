@@ -1,7 +1,7 @@
 # daymark-notch. Every target runs from the project's root; ngspice runs one thread each.
 # make            the main job: the filter at tt, its response at mid code and trimmed (build/response_tt.png)
 # make test       pytest: the tester's procedure, the sizing, one integration run at tt
-# make tables     gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the locked corners (build/tables/)
+# make tables     gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at the locked corners (build/tables/)
 # make size       the sizing script's choices and predicted figures (needs the tables)
 # make model      model/notch.va compiled by OpenVAF into build/model/notch.osdi (make signoff builds it first)
 # make signoff    signoff run on every configuration in signoff/ (the check every landing passes)

@@ -18,19 +18,22 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from notch.spice import corners
-from sizing.gmid import NARROW, STACKS, TABLES, single_key, stack_key
+from sizing.gmid import AS_DRAWN, STACKS, TABLES, single_key, stack_key
 
 Q_E = 1.602176634e-19
 K_B = 1.380649e-23
 
-# Mismatch: the kit's own figures, from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib,
-# where delvto and factuo are drawn with sigma = *_mm / sqrt(m l w) (l, w in um): A_VT in V um, A_beta in um;
-# and W and L of every instance with an absolute sigma of dw_mm and dl_mm (sg13g2_moslv_mod_mismatch.lib:
-# w = agauss(w, sg13g2_lv_*_dw_mm, 1)), so a narrow device's current has a width error of dw / W.
-A_VT = {"nmos": 3.9e-3, "pmos": 2.2e-3}     # sg13g2_lv_{nmos,pmos}_delvto_mm
-A_BETA = {"nmos": 0.005, "pmos": 0.0033}    # sg13g2_lv_{nmos,pmos}_factuo_mm
-DW = {"nmos": 4e-3, "pmos": 4e-3}           # um, sg13g2_lv_{nmos,pmos}_dw_mm (4 nm)
-DL = {"nmos": 2e-3, "pmos": 2e-3}           # um, sg13g2_lv_{nmos,pmos}_dl_mm (2 nm)
+# Mismatch: the kit's own figures, from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib
+# and sg13g2_moshv_mismatch.lib, where delvto and factuo are drawn with sigma = *_mm / sqrt(m l w) (l, w in um):
+# A_VT in V um, A_beta in um; and W and L of every instance with an absolute sigma of dw_mm and dl_mm
+# (sg13g2_mos{lv,hv}_mod_mismatch.lib: w = agauss(w, sg13g2_*_dw_mm, 1)), so a narrow device's current has a width
+# error of dw / W.
+A_VT = {"nmos": 3.9e-3, "pmos": 2.2e-3,     # sg13g2_lv_{nmos,pmos}_delvto_mm
+        "hv_nmos": 7.0e-3}                  # sg13g2_hv_nmos_delvto_mm: the thick oxide's larger A_VT (known-traps.md)
+A_BETA = {"nmos": 0.005, "pmos": 0.0033,    # sg13g2_lv_{nmos,pmos}_factuo_mm
+          "hv_nmos": 0.005}                 # sg13g2_hv_nmos_factuo_mm
+DW = {"nmos": 4e-3, "pmos": 4e-3, "hv_nmos": 3e-3}  # um, sg13g2_{lv_nmos,lv_pmos,hv_nmos}_dw_mm (4, 4, 3 nm)
+DL = {"nmos": 2e-3, "pmos": 2e-3, "hv_nmos": 3e-3}  # um, sg13g2_{lv_nmos,lv_pmos,hv_nmos}_dl_mm (2, 2, 3 nm)
 
 # --- the biquad (architecture.md, "The circuit's equations")
 F0 = 60.0                     # Hz, the notch
@@ -69,7 +72,7 @@ def vds_floor(ut):
 # --- devices
 @dataclass(frozen=True)
 class Dev:
-    kind: str        # "nmos" or "pmos"
+    kind: str        # "nmos" or "pmos" (sg13_lv), or "hv_nmos" (sg13_hv_nmos)
     w: float         # um, one element
     l: float         # um, one element
     m: float = 1     # parallel units (separate instances, m=, or a cascode's W in um over the table's 1 um)
@@ -78,7 +81,7 @@ class Dev:
     @property
     def drawn(self):
         """Swept as drawn (stacks, narrow devices), or scaled from W = 1 um."""
-        return self.series > 1 or (self.w, self.l) in NARROW.get(self.kind, ())
+        return self.series > 1 or (self.w, self.l) in AS_DRAWN.get(self.kind, ())
 
     @property
     def key(self):
@@ -113,15 +116,21 @@ def shape(dev, m=None):
 TAIL = Dev("pmos", 2, 20)            # one unit of vbp's diode: the copy ratio is a count; 40 um2 for about 1% copy
 PAIR = Dev("pmos", 2, 40)            # 80 um2 for offset (sigma dVth 0.25 mV); L 40 um for gain; W/L 1/20 keeps weak
                                      # inversion; n-well on the tail (R6), so Vsb = 0
-MIRROR = stack(64, 0.5)              # 64 x (0.5/0.13): minimum-L elements leak least at ff/70 C (W 1 um L 30 um passes
-                                     # 0.64 nA at Vgs = 0 against the 0.27 nA branch); W/L 0.5/8.3 holds the diode
-                                     # near 0.2 V at ff/70 C (F10); 32 um of gate width keeps the node under 0.15 pF
-                                     # (docs/failures.md, 1 and 4)
+MIRROR = Dev("hv_nmos", 3.2, 12.6)   # one sg13_hv_nmos a side (architecture.md, "Revision after the drawn core"):
+                                     # the thick oxide leaks about 0.6 pA at Vgs = 0, ff/70 C, where a long thin-oxide
+                                     # device passes 0.9 to 2.7 nA against the 0.29 nA branch, so no series stack and
+                                     # no inner nodes for the operating-point search (failures 26 to 28); 40 um2, the
+                                     # revision's area for sigma(eps) 3.5 % (V2: sigma(f_pole) = sigma(eps) / 2.83),
+                                     # though the tables give 3.8 to 4.8 % at gm/ID 24 to 31 /V (make size); W/L 1/4
+                                     # holds the diode's Vgs under 0.5 V at slow_cold (F10) and its node near 0.1 pF
 # ota_d (g3): cells/ota_d.sp, the same pair, a compact mirror for the test-mode error (F2)
 TAIL_D = Dev("pmos", 0.3, 200)       # W/L 1/667: Vsg above 5 U_T at the 31 pA test-mode tail, ff/70 C (F7); W 0.3 um
                                      # halves W 0.15 um's width error (4 nm / W); 60 um2
-MIRROR_D = stack(48, 0.15)           # 7.2 um of gate width for a small node (F2); W/L 0.15/6.2 holds the diode near
-                                     # 0.17 V at ff/70 C (F10); its larger offset only moves n1
+MIRROR_D = Dev("hv_nmos", 1.2, 4.8)  # one sg13_hv_nmos a side, 5.8 um2: a small node (budget 20 fF with wiring),
+                                     # since its delay acts as -C_m/2 on y and +C_m/2 in test mode (F2); W/L 1/4 as
+                                     # ota's for the same Vgs; its larger offset only moves n1, and its ratio error
+                                     # (10 to 13 %) moves Q (R3); it leaks about 0.4 pA at ff/70 C, against the 15 pA
+                                     # test-mode branch
 
 # bias: cells/bias.sp. Every NMOS copy is cascoded (R2); every array is separate unit instances (R1).
 NUNIT = stack(2, 1, 100)             # NMOS unit: two W 1 um L 100 um in series, W/L 1/200, 200 um2: 0.15 nA at Vgs = 0
@@ -435,8 +444,8 @@ def bias_sigmas(c, p):
     # Each OTA's own mirror: at DC its output current is zero, so a mirror ratio error eps unbalances the pair to
     # I2 = (1 + eps) I1, and gm = I_tail (1 + eps) / ((2 + eps) n U_T), eps / 2 high (docs/failures.md, entry 13)
     i_side, i_side_d = p["i_vbp"] / VBP_UNITS / 2, p["i_vbp3"] / VBP3_UNITS / 2
-    s["ota mirror (gm: half of it)"] = sigma_copy(MIRROR, MIRROR, slope(op(MIRROR, c, i_side, 0.3), c), c)
-    s["ota_d mirror (gm: half of it)"] = sigma_copy(MIRROR_D, MIRROR_D, slope(op(MIRROR_D, c, i_side_d, 0.3), c), c)
+    s["ota mirror (gm: half of it)"] = mirror_eps(MIRROR, c, i_side)
+    s["ota_d mirror (gm: half of it)"] = mirror_eps(MIRROR_D, c, i_side_d)
     s_gm, s_gm_d = s["ota mirror (gm: half of it)"] / 2, s["ota_d mirror (gm: half of it)"] / 2
     pole = math.sqrt(sum(x ** 2 for x in chain) + 2 * (s_tail / 2) ** 2 + 2 * (s_gm / 2) ** 2)
     # Q = sqrt(g1 g2 C2 / C1) / g3: the input copy and the DAC cancel; g3's chain against g1's and g2's remains
@@ -452,17 +461,54 @@ def bias_sigmas(c, p):
 
 
 # --- the 5T OTA (cells/ota.sp, ota_d.sp)
+# The mirror node d1's wiring, estimated until the hv cells are extracted: the pair's drain column, as on the drawn
+# ota_d with the stack mirror (4.8 fF extracted, layout/draw.py), plus the mirror's own runs of d1 at the capacitance
+# of a 0.26 um Metal1 line from the kit's Magic extraction figures ($PDK_ROOT/ihp-sg13g2/libs.tech/magic/
+# ihp-sg13g2-extract.tech: 35.0 aF/um2 of area and 39.6 aF/um an edge to the substrate).
+PAIR_COLUMN = 4.8e-15                        # F
+M1_PER_UM = 35.0e-18 * 0.26 + 2 * 39.6e-18   # F/um, 88 aF/um
+WIRE = PAIR_COLUMN + 40 * M1_PER_UM          # ota: d1 to both devices' gates and the diode's drains across the
+                                             # common-centroid quad of two fingers a side (about 40 um), 8.3 fF
+WIRE_D = PAIR_COLUMN + 8 * M1_PER_UM         # ota_d: d1 across two single devices side by side (about 8 um), 5.5 fF
+
+# The mirrors' budgets (architecture.md, "Blocks" and "Revision after the drawn core"; design-review.md V2 to V4)
+GAIN_MIN = 56.0       # dB, g1's and g2's DC gain at every corner: the test-mode term -0.25 / A1 (F2) and the residue
+                      # e = 1 / A1 of lossy integrators (F4)
+VOS_MAX = 1.5e-3      # V, ota's sigma(Vos) line (V3: the offset row, 15 mV worst of 30, is what binds)
+EPS_MAX = 0.035       # ota's mirror ratio, sigma: eps moves each OTA's Gm by eps / 2, so sigma(f_pole) = eps / 2.83
+                      # from g1's and g2's mirrors (V2), inside R1's 1.5 % with the bias chain's share
+EPS_D = 0.085         # ota_d's, the revision's figure: g3's Gm moves by eps / 2 and Q with it (R3)
+POLE_MIN = 10e3       # Hz, ota's mirror pole (its excess phase in F4's zero-pole split); the revision names slow_cold,
+                      # the block table every corner, so every corner is checked
+VGS_MAX = 0.5         # V, the mirror diodes' Vgs at slow_cold: xm1's Vsd, tail - d1, keeps its floor at 0.4 V inputs
+BRANCH_TEST = 15e-12  # A, ota_d's branch in test mode: 1/8 of its 0.26 nA tail, halved
+OFF_SHARE = 0.10      # of BRANCH_TEST: the off current of one mirror device at ff/70 C, Vgs = 0
+
+
 @dataclass(frozen=True)
 class Ota:
     tail: Dev       # the tail unit
     ref: Dev        # its reference diode in bias (tail units)
     mirror: Dev     # each side of the NMOS mirror
-    node_budget: float  # F, the mirror node (architecture.md, "Blocks")
+    node_budget: float  # F, the mirror node with its wiring (architecture.md, "Blocks")
+    wire: float     # F, the mirror node's wiring (estimated above)
+    eps_budget: float   # sigma of the mirror's ratio
 
 
 def otas():
-    return {"ota": Ota(TAIL, TAIL.units(VBP_UNITS), MIRROR, 0.15e-12),
-            "ota_d": Ota(TAIL_D, TAIL_D.units(VBP3_UNITS), MIRROR_D, 20e-15)}
+    return {"ota": Ota(TAIL, TAIL.units(VBP_UNITS), MIRROR, 0.15e-12, WIRE, EPS_MAX),
+            "ota_d": Ota(TAIL_D, TAIL_D.units(VBP3_UNITS), MIRROR_D, 20e-15, WIRE_D, EPS_D)}
+
+
+def mirror_eps(mirror, c, i_side):
+    """sigma(eps) of a mirror's ratio I_out / I_in at its branch current: the two devices at one Vgs, each its own draw
+    (Pelgrom), dVth through the diode's gm/ID (weak inversion: dI/I = gm/ID dVth) and dbeta / beta."""
+    return sigma_copy(mirror, mirror, slope(op(mirror, c, i_side, diode(mirror, c, i_side)), c), c)
+
+
+def area_for_eps(mirror, eps, gm_id):
+    """um2 a side for sigma(eps) = eps at gm_id, from the dVth term alone: eps = sqrt(2) A_VT gm_id / sqrt(W L)."""
+    return 2 * (A_VT[mirror.kind] * gm_id / eps) ** 2
 
 
 def pair_point(c, i, mirror, pair=PAIR, well_on_vdd=False):
@@ -490,14 +536,19 @@ def ota_figures(c, v_bias, ota):
     p1, p2 = op(PAIR, c, i / 2, tail - d1), op(PAIR, c, i / 2, tail - VCM)
     m3, m4 = op(mirror, c, i / 2, d1), op(mirror, c, i / 2, VCM)
     gm = p1["gm"]
-    c_m = m3["cg"] + m4["cg"] + m3["cjd"] + p1["cjd"] + p1["cgdo"]  # both stacks' gates, d1's drains, xm1's overlap
+    # d1: both devices' gates (PSP's cgg with both overlaps, less the diode's own gate-drain overlap, which joins d1
+    # to itself), the diode's and xm1's drain junctions, xm1's gate-drain overlap, and the wiring
+    c_gates = m3["cg"] - m3["cgdo"] + m4["cg"]
+    c_m = c_gates + m3["cjd"] + p1["cjd"] + p1["cgdo"] + ota.wire
     vos = sigma_vos(PAIR, mirror, gm, m3["gm"], i / 2)
     s_th = (p1["sid"] + p2["sid"] + m3["sid"] + m4["sid"]) / gm ** 2  # the mirror's noise refers 1:1 (F9)
     s_fl = (p1["sfl"] + p2["sfl"] + m3["sfl"] + m4["sfl"]) / gm ** 2  # at 1 Hz
     n_tail = slope(op(ota.tail, c, i, vdd - tail), c)
     vds = {"xmt": vdd - tail, "xm1": tail - d1, "xm2": tail - VCM, "xm3": d1, "xm4": VCM}
     return {**pt, "gm": gm, "n": slope(p1, c), "gain_db": 20 * math.log10(p2["gm"] / (p2["gds"] + m4["gds"])),
-            "c_m": c_m, "f_m": m3["gm"] / (2 * math.pi * c_m), "vos": vos,
+            "c_m": c_m, "c_gates": c_gates, "f_m": m3["gm"] / (2 * math.pi * c_m), "vos": vos,
+            "gm_id_m": m3["gm"] / (i / 2), "eps": sigma_copy(mirror, mirror, slope(m3, c), c),
+            "off": current(mirror, c, 0.0, VCM),  # one mirror device at Vgs = 0, its drain at out (VCM)
             "systematic": ota_systematic(c, i, tail, d1, mirror), "noise": band_rms(s_th, s_fl), "s_th": s_th,
             "s_fl": s_fl, "vds": vds, "copy": sigma_copy(ota.tail, ota.ref, n_tail, c)}
 
@@ -584,35 +635,60 @@ def report_ota(name, points, test_points=None):
     print(f"\n{name}")
     show_sizes(name)
     ota = otas()[name]
-    budget_cm = ota.node_budget
+    budget_cm, mirror = ota.node_budget, ota.mirror
+    print(f"    d1's wiring (estimated, PAIR_COLUMN and M1_PER_UM): {ota.wire * 1e15:.1f} fF")
     for cname, (c, p) in points.items():
         v_bias = p["v_bp"] if name == "ota" else p["v_bp3"]
         f = ota_figures(c, v_bias, ota)
         text, least = margins(f["vds"], c)
-        print(f"  {cname}: I_tail {f['i'] * 1e9:.3f} nA  gm {f['gm'] * 1e9:.2f} nS  "
-              f"gm/ID {2 * f['gm'] / f['i']:.1f} /V  n {f['n']:.3f}  gain {f['gain_db']:.1f} dB  "
-              f"mirror node {f['c_m'] * 1e15:.1f} fF (pole {f['f_m'] / 1e3:.1f} kHz)")
-        print(f"      sigma(Vos) {f['vos'] * 1e3:.2f} mV  systematic {f['systematic'] * 1e3:+.3f} mV")
+        floor = vds_floor(ut(c))
+        print(f"  {cname}: I_tail {f['i'] * 1e9:.3f} nA ({f['i'] / 2 * 1e9:.3f} nA a branch)  "
+              f"gm {f['gm'] * 1e9:.2f} nS  gm/ID {2 * f['gm'] / f['i']:.1f} /V  n {f['n']:.3f}")
+        print(f"      gain {f['gain_db']:.1f} dB (xm2's Vsd {f['vds']['xm2']:.3f} V, floor 4 U_T + 50 mV "
+              f"{floor:.3f} V)  sigma(Vos) {f['vos'] * 1e3:.2f} mV  systematic {f['systematic'] * 1e3:+.3f} mV")
+        # the mirror: one sg13_hv_nmos a side
+        print(f"      mirror: diode Vgs {f['d1']:.3f} V  gm/ID {f['gm_id_m']:.1f} /V  sigma(eps) {f['eps'] * 100:.2f}% "
+              f"(Pelgrom, A_VT {A_VT[mirror.kind] * 1e3:g} mV um over {mirror.area:.1f} um2)  "
+              f"off {f['off'] * 1e12:.3f} pA at Vgs = 0 ({f['off'] / (f['i'] / 2) * 100:.2f}% of the branch)")
+        print(f"      mirror node {f['c_m'] * 1e15:.1f} fF (the hv gates {f['c_gates'] * 1e15:.1f} fF, wiring "
+              f"{ota.wire * 1e15:.1f} fF): pole {f['f_m'] / 1e3:.1f} kHz; sigma(eps) {ota.eps_budget * 100:g}% would "
+              f"need {area_for_eps(mirror, ota.eps_budget, f['gm_id_m']):.0f} um2 a side here")
         print(f"      noise 0.5-500 Hz {f['noise'] * 1e6:.1f} uV rms (white {math.sqrt(f['s_th']) * 1e9:.0f} nV/rtHz, "
               f"flicker {math.sqrt(f['s_fl']) * 1e6:.2f} uV/rtHz at 1 Hz)  "
               f"tail copy sigma(dI/I) {f['copy'] * 100:.2f}%")
         print(f"      Vds (margin over 4 U_T + 50 mV): {text}")
         if name == "ota":
+            a1 = 10 ** (f["gain_db"] / 20)
             print(f"      f0 = g / (2 pi sqrt(C1 C2)) = {f['gm'] / (2 * math.pi * math.sqrt(C1 * C2)):.2f} Hz at mid "
                   f"code; the code for 60 Hz about {(TRIM_FIXED + CODE_MID) * g_target() / f['gm'] - TRIM_FIXED:.1f}")
+            # V4: A1 carried into F2's test-mode error and F4's residue e = g_o1 C2 / (g3 C1) = 1 / A1
+            print(f"      from g1's gain: test-mode term -0.25 / A1 = {-25 / a1:.3f}% (F2); residue e = 1 / A1 = "
+                  f"{1 / a1:.4f} (F4: e <= 0.01); sigma(f_pole) from g1's and g2's mirrors eps / 2.83 = "
+                  f"{f['eps'] / (2 * math.sqrt(2)) * 100:.2f}% (R1: 1.5% in all)")
         else:
             g1 = ota_figures(c, p["v_bp"], otas()["ota"])["gm"]
-            print(f"      g3 / g1 {f['gm'] / g1:.4f} (4/9 = {4 / 9:.4f}): Q {Q_POLE * (4 / 9) / (f['gm'] / g1):.3f}")
+            print(f"      g3 / g1 {f['gm'] / g1:.4f} (4/9 = {4 / 9:.4f}): Q {Q_POLE * (4 / 9) / (f['gm'] / g1):.3f}; "
+                  f"sigma(Q) from the mirror eps / 2 = {f['eps'] / 2 * 100:.2f}%")
         if test_points:
             ft = ota_figures(c, test_points[cname]["v_bp3"], ota)
             print(f"      test mode: I_tail {ft['i'] * 1e12:.1f} pA, {ft['i'] / f['i']:.4f} of normal (1/8 = 0.125); "
-                  f"gm {ft['gm'] / f['gm']:.4f} of normal")
-        checks = [("gain >= 56 dB", f["gain_db"] >= 56),
-                  (f"mirror node <= {budget_cm * 1e15:.0f} fF", f["c_m"] <= budget_cm)]
-        if name == "ota":
-            checks += [("sigma(Vos) <= 1.5 mV", f["vos"] <= 1.5e-3), ("mirror pole >= 10 kHz", f["f_m"] >= 1e4)]
+                  f"gm {ft['gm'] / f['gm']:.4f} of normal; branch {ft['i'] / 2 * 1e12:.1f} pA, a mirror device's off "
+                  f"current {f['off'] / BRANCH_TEST * 100:.2f}% of {BRANCH_TEST * 1e12:g} pA; mirror pole "
+                  f"{ft['f_m'] / 1e3:.2f} kHz, diode Vgs {ft['d1']:.3f} V, sigma(eps) {ft['eps'] * 100:.2f}%")
+        checks = [(f"mirror node <= {budget_cm * 1e15:.0f} fF", f["c_m"] <= budget_cm)]
+        if name == "ota":  # g1's gain (V4) at every corner; ota_d's gain sets no line
+            checks = [(f"gain >= {GAIN_MIN:g} dB", f["gain_db"] >= GAIN_MIN),
+                      (f"sigma(Vos) <= {VOS_MAX * 1e3:g} mV", f["vos"] <= VOS_MAX),
+                      (f"sigma(eps) <= {EPS_MAX * 100:g}%", f["eps"] <= EPS_MAX), *checks,
+                      (f"mirror pole >= {POLE_MIN / 1e3:g} kHz", f["f_m"] >= POLE_MIN)]
+        else:
+            checks = [(f"sigma(eps) <= {EPS_D * 100:g}%", f["eps"] <= EPS_D), *checks]
+            if cname == "fast_hot":
+                checks.append((f"off current <= {OFF_SHARE:.0%} of the test-mode branch",
+                               f["off"] <= OFF_SHARE * BRANCH_TEST))
         if cname == "slow_cold":
-            checks.append(("every Vds >= 4 U_T + 50 mV", least >= 0))
+            checks.append((f"diode Vgs <= {VGS_MAX:g} V", f["d1"] <= VGS_MAX))
+        checks.append(("every Vds >= 4 U_T + 50 mV", least >= 0))  # at every corner (V4)
         print("      budget: " + "; ".join(f"{text} {flag(ok)}" for text, ok in checks))
 
 
@@ -645,8 +721,8 @@ def report_bias(points, tests):
         print(f"      width error dw / W alone: ota tail unit {s['tail_width'] * 100:.2f}%, ota_d tail unit "
               f"{s['tail_d_width'] * 100:.2f}%; trim unit {s['unit'] * 100:.2f}%, code 15 to 16 step {s['dnl'] * 100:.3f}% "
               f"of I_t")
-        print(f"      pole frequency at mid code from the copy chain (xcr, DAC, xcp, vbp's diode, g1's and g2's tails): "
-              f"sigma {s['pole'] * 100:.2f}%;  Q from g3's chain against g1's and g2's: sigma {s['q'] * 100:.2f}%")
+        print(f"      pole frequency at mid code from the copy chain (xcr, DAC, xcp, vbp's diode, g1's and g2's tails) "
+              f"and g1's and g2's mirrors: sigma {s['pole'] * 100:.2f}%;  Q from g3's chain against g1's and g2's: sigma {s['q'] * 100:.2f}%")
         print(f"      supply {p['supply'] * 1e9:.1f} nA normal, {t['supply'] * 1e9:.1f} nA test (iptat itself from the pin)")
         budgeted = {k: v for k, v in s["copies"].items() if not k.startswith(("buf", "ota mirror", "ota_d mirror"))}  # bias's copies only: buf's tail sets no filter figure, the mirrors are the OTAs'
         worst = max(budgeted, key=budgeted.get)

@@ -49,8 +49,8 @@ def shape(cells, model, params, nodes):
     """(w, l, parallel units, elements in series) of one instance of model, its terminals d g s b = nodes.
 
     A subcircuit's devices are either all between its d and s (parallel units, counted) or a chain from s to d
-    (series elements, counted); every element has one W and L."""
-    if model.startswith("sg13_lv_"):
+    (series elements, counted); every element has one W and L. The kit's devices (sg13_lv_*, sg13_hv_nmos) end it."""
+    if model.startswith(("sg13_lv_", "sg13_hv_")):
         return um(params["w"]), um(params["l"]), int(params.get("m", 1)), 1
     ports, defaults, body = cells[model]
     inner = {**defaults, **params}
@@ -100,6 +100,28 @@ def test_chosen_sizes_are_the_cells(cell):
     assert {name: drawn(cells, cell, name) for name in chosen} == chosen
 
 
+def test_ota_mirrors_are_single_hv_devices():
+    """Both OTAs' mirrors are one sg13_hv_nmos a side (architecture.md, "Revision after the drawn core"), the sizes
+    the script sizes and the tables sweep as drawn."""
+    cells = subckts()
+    for cell, dev in (("ota", size.MIRROR), ("ota_d", size.MIRROR_D)):
+        rows = {row[0]: row for row in cells[cell][2]}
+        for name in ("xm3", "xm4"):
+            assert rows[name][2] == "sg13_hv_nmos", (cell, name)
+            assert drawn(cells, cell, name) == (dev.w, dev.l, 1, 1)
+        assert dev.kind == "hv_nmos" and (dev.w, dev.l) in gmid.AS_DRAWN["hv_nmos"]
+        assert dev.key == gmid.single_key("hv_nmos", dev.w, dev.l) and dev.scale == 1
+    assert (size.MIRROR.w, size.MIRROR.l) == (3.2, 12.6) and (size.MIRROR_D.w, size.MIRROR_D.l) == (1.2, 4.8)
+
+
+def test_stack_tables_are_the_stacks_in_use():
+    """The lv stack tables left are exactly those the sizing reads: buf's mirror and stage-2 device, bias's unit and
+    cascode (the OTAs' mirrors are single hv devices, so their stacks' tables are gone)."""
+    used = {dev.key for dev in (size.BUF_MIRROR, size.BUF_CS, size.NUNIT, size.CAS)}
+    assert used == set(gmid.STACKS)
+    assert "nstk64_w0.5" not in gmid.STACKS and "nstk48_w0.15" not in gmid.STACKS
+
+
 def test_bias_arrays_are_the_cells():
     """bias: every group of devices on the same drain, gate and source, with its units counted (nunit, ncas,
     punit4/8, ptail4, pg3u4/8 read through), against the script's counts."""
@@ -136,7 +158,8 @@ def test_shape_reads_chains_and_arrays():
     assert shape(cells, "ncas", {"w": "3.5u"}, ["d", "g", "s", "b"]) == (3.5, 0.13, 1, 4)
     assert shape(cells, "ncas", {}, ["d", "g", "s", "b"]) == (0.5, 0.13, 1, 4)  # the subcircuit's default
     assert shape(cells, "pg3u8", {}, ["d", "g", "s", "b"]) == (0.3, 200, 8, 1)
-    assert shape(cells, "nstack64", {}, ["d", "g", "s"]) == (0.5, 0.13, 1, 64)
+    assert shape(cells, "bufstk8", {}, ["d", "g", "s", "b"]) == (4, 0.13, 1, 8)
+    assert shape(cells, "sg13_hv_nmos", {"w": "3.2u", "l": "12.6u"}, ["d", "g", "s", "b"]) == (3.2, 12.6, 1, 1)
 
 
 def test_miller_capacitor_is_the_cells():
@@ -164,7 +187,9 @@ def test_biquad_targets():
 def test_vds_floor_and_pelgrom():
     assert size.vds_floor(size.K_B * 273.15 / size.Q_E) == approx(0.1441, abs=1e-4)  # slow_cold, 0 C
     assert size.sigma_vt(size.PAIR) == approx(2.2e-3 / math.sqrt(80))
-    assert size.sigma_vt(size.MIRROR) == approx(3.9e-3 / math.sqrt(64 * 0.5 * 0.13))  # elements' over sqrt(64)
+    assert size.sigma_vt(size.MIRROR) == approx(7.0e-3 / math.sqrt(3.2 * 12.6))  # sg13_hv_nmos: 1.10 mV
+    assert size.sigma_vt(size.MIRROR_D) == approx(7.0e-3 / math.sqrt(1.2 * 4.8))
+    assert size.sigma_vt(size.BUF_MIRROR) == approx(3.9e-3 / math.sqrt(32 * 4 * 0.13))  # elements' over sqrt(32)
     assert size.sigma_vt(size.NUNIT.units(4)) == approx(3.9e-3 / math.sqrt(4 * 200))
 
 
@@ -175,6 +200,42 @@ def test_width_error():
     assert size.sigma_width(size.NUNIT) == approx(4e-3 / math.sqrt(2))
     beta = size.sigma_beta(size.TAIL_D)
     assert beta == approx(math.sqrt(0.0033 ** 2 / 60 + (4e-3 / 0.3) ** 2 + (2e-3 / 200) ** 2))
+
+
+def test_hv_mismatch_is_the_kits():
+    """sg13g2_moshv_mismatch.lib: delvto 7 mV um, factuo 0.005 um, dw and dl 3 nm each."""
+    beta = size.sigma_beta(size.MIRROR)
+    assert beta == approx(math.sqrt(0.005 ** 2 / (3.2 * 12.6) + (3e-3 / 3.2) ** 2 + (3e-3 / 12.6) ** 2))
+    assert size.sigma_width(size.MIRROR_D) == approx(3e-3 / 1.2)
+
+
+def test_mirror_ratio_and_area():
+    """sigma(eps) = sqrt(2) sigma(dVth) gm/ID (and dbeta / beta): at ota's gm/ID near 28 /V (tt) the 40 um2 mirror
+    gives about 4.4 %, and 3.5 % needs about 63 um2 a side."""
+    n = 1 / (28.1 * UT_27C)
+    c = Corner("tt", "tt", 1.2, 27)
+    eps = size.sigma_copy(size.MIRROR, size.MIRROR, n, c)
+    assert eps == approx(math.sqrt(2) * math.hypot(7.0e-3 / math.sqrt(40.32) * 28.1, size.sigma_beta(size.MIRROR)))
+    assert eps == approx(0.0438, abs=0.0005)
+    assert size.area_for_eps(size.MIRROR, 0.035, 28.1) == approx(2 * (7.0e-3 * 28.1 / 0.035) ** 2)
+    assert size.area_for_eps(size.MIRROR, 0.035, 28.1) == approx(63.2, abs=0.1)
+    assert size.area_for_eps(size.MIRROR, eps, 28.1) == approx(40.32, rel=0.01)  # the beta term is under 1 %
+
+
+def test_mirror_node_wiring():
+    """d1's wiring: the pair's drain column (4.8 fF) and the mirror's runs at a 0.26 um Metal1 line's 88 aF/um."""
+    assert size.M1_PER_UM == approx(88.3e-18, abs=0.1e-18)
+    assert size.WIRE == approx(4.8e-15 + 40 * size.M1_PER_UM)
+    assert size.WIRE_D == approx(4.8e-15 + 8 * size.M1_PER_UM)
+    ota, ota_d = size.otas()["ota"], size.otas()["ota_d"]
+    assert (ota.node_budget, ota.eps_budget, ota.wire) == (0.15e-12, 0.035, size.WIRE)
+    assert (ota_d.node_budget, ota_d.eps_budget, ota_d.wire) == (20e-15, 0.085, size.WIRE_D)
+
+
+def test_test_mode_branch():
+    """ota_d's test-mode branch: 1/8 of its 0.26 nA tail, halved, about 15 pA; the off current may take a tenth."""
+    assert size.BRANCH_TEST == approx(0.26e-9 / 8 / 2, rel=0.1)
+    assert size.G3_UNITS[0] / sum(size.G3_UNITS) == 1 / 8
 
 
 def test_cc_value():
@@ -267,6 +328,42 @@ def test_missing_tables_name_make_tables(tmp_path, monkeypatch):
     with pytest.raises(size.TablesMissing, match="make tables"):
         size.current(size.Dev("nmos", 1, 2), Corner("tt", "tt", 1.2, 27), 0.3, 0.4)
     size.table.cache_clear()
+
+
+def test_mirror_eps_at_the_diode(tables):
+    """mirror_eps reads gm/ID at the diode (Vds = Vgs): in the exponential table 1 / (n U_T) at any current."""
+    dev, c = size.Dev("nmos", 1, 2), tables
+    eps = size.mirror_eps(dev, c, 1e-6)
+    assert eps == approx(math.sqrt(2) * math.hypot(3.9e-3 / math.sqrt(2) / (N * UT_27C), size.sigma_beta(dev)),
+                         rel=2e-3)
+
+
+def test_off_current_at_zero_vgs(tables):
+    dev, c = size.Dev("nmos", 3, 2), tables
+    assert size.current(dev, c, 0.0, 0.4) == approx(3 * I0 * (1 - math.exp(-0.4 / UT_27C)), rel=1e-3)
+
+
+# --- the decks of gmid -----------------------------------------------------------------------------
+
+def test_hv_deck_sweeps_the_mirrors_as_drawn():
+    deck = gmid.single_deck("hv_nmos")
+    assert "x0 d g 0 b sg13_hv_nmos w=3.2u l=12.6u" in deck and "x1 d g 0 b sg13_hv_nmos w=1.2u l=4.8u" in deck
+    assert "sg13_lv" not in deck and "dc vg 0 1.2 0.005" in deck  # NMOS polarity: gate swept upwards
+    assert gmid.vector("x1", "hv_nmos", "cgg") == "@n.x1.nsg13_hv_nmos[cgg]"
+    assert gmid.vector("x1", "pmos", "ids") == "@n.x1.nsg13_lv_pmos[ids]"
+    assert gmid.singles("hv_nmos") == [(3.2, 12.6), (1.2, 4.8)]
+    assert len(gmid.singles("nmos")) == len(gmid.LENGTHS["nmos"])
+    assert gmid.singles("pmos")[-1] == (0.3, 200)
+
+
+def test_overlap_deck_measures_each_drawn_device():
+    """One AC run: each device swept as drawn on its own gate source, its gate-bulk overlap printed as cgbo<i> (the AC
+    gate capacitance less cgg + cgsol + cgdol)."""
+    deck = gmid.overlap_deck("hv_nmos")
+    assert "vg0 g0 0 dc 0.3 ac 1" in deck and "x1 d g1 0 b sg13_hv_nmos w=1.2u l=4.8u" in deck
+    assert "ac lin 1 1000 1000" in deck and "print cgbo0" in deck and "print cgbo1" in deck
+    assert "-imag(i(vg1)) / (2 * pi * 1000) - (@n.x1.nsg13_hv_nmos[cgg]" in deck
+    assert "vg0 g0 0 dc -0.3 ac 1" in gmid.overlap_deck("pmos")
 
 
 # --- the raw reader ---------------------------------------------------------------------------------
