@@ -16,7 +16,7 @@ fails, prints 0; one that converges prints 1 with the mirror's diode voltage (Vg
 the output. The bench exits non-zero only when ngspice itself fails otherwise (an error that is not the search's).
 """
 
-from notch.fixture import TRAN_OPTIONS, bits
+from notch.fixture import TRAN_OPTIONS, pins
 from notch.spice import OperatingPointError, Setting
 
 VCM = 0.4
@@ -26,12 +26,11 @@ CASES = (("ota", "ota", "vbp", 0), ("ota_d", "ota_d", "vbp3", 0), ("ota_d_tm", "
 
 
 def deck(cell, port, tm, vdd, nodeset):
-    pins = "".join(f"vt{k} t{k} 0 {b * vdd:.6g}\n" for k, b in enumerate(bits(16)))
     body = f"""\
 vdd   vdd 0 {{vdd}}
 vcm   vcm 0 {VCM}
 iref  vdd ibias {{iptat}}
-{pins}vtm   tm 0 {tm * vdd:.6g}
+{pins(vdd, 16)}vtm   tm 0 {tm * vdd:.6g}
 xbias ibias t0 t1 t2 t3 t4 tm vbp vbp3 vbpb vdd 0 bias
 xdut  vcm out out {port} vdd 0 {cell}
 cb    vbpb 0 1p

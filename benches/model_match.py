@@ -11,7 +11,7 @@ f_notch_err_pct = 100 (f_model / f_transistors - 1), both centres, both fitted b
 import sys
 
 from notch import acfit, model
-from notch.fixture import run, start
+from notch.fixture import SOURCE_R, run, start
 from notch.spice import Setting, read_ac
 
 CODE = 16
@@ -24,7 +24,7 @@ def main():
     run(setting, "match_transistors", "dc {vcm} ac 1",
         start(setting.vdd, CODE) + f"ac {BAND}\nwrdata match_transistors.txt v(out)\n.endc")
     f, h = read_ac(setting.folder / "match_transistors.txt")
-    fm, hm, _ = model.model_ac(setting, "match_model", [p.instance("m", "vin vcm tm o0")], 1, points=BAND, low=False)
+    fm, hm, _ = model.model_ac(setting, "match_model", [p.instance("m", "vin vcm tm o0", source_r=SOURCE_R)], 1, points=BAND, low=False)
     f_tr, depth_tr = acfit.minimum(f, h)
     f_mod, depth_mod = acfit.minimum(fm, hm[0])
     for name, (ff, hh) in (("transistors", (f, h)), ("model", (fm, hm[0]))):

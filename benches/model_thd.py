@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 from notch import acfit, model
+from notch.fixture import SOURCE_R
 from notch.spice import Setting, SpiceError
 from notch.trim import Sweep
 
@@ -26,14 +27,14 @@ def main():
     setting = Setting.from_environment()
     params, _ = model.at_codes(setting, range(32))
     codes = sorted(params)
-    lines = [params[c].instance(f"c{c}", f"vin vcm tm o{k}") for k, c in enumerate(codes)]
+    lines = [params[c].instance(f"c{c}", f"vin vcm tm o{k}", source_r=SOURCE_R) for k, c in enumerate(codes)]
     f, h, _ = model.model_ac(setting, "thd_codes", lines, len(codes), low=False)
     code = Sweep({c: acfit.fit(f, h[k]) for k, c in enumerate(codes)}).nearest(1.0)
     p = params[code]
     # tight tolerances: the harmonics sit far below the fundamental
     deck = ".option reltol=1e-7 abstol=1e-18 vntol=1e-10\n" + model.MODEL_CARD
     deck += f"vcm vcm 0 {model.VCM}\nvin vin 0 sin({model.VCM} {AMPLITUDE} {F_TONE})\nvtm tm 0 0\n"
-    deck += p.instance("t", "vin vcm tm out") + "cadc out 0 2p\n"
+    deck += p.instance("t", "vin vcm tm out", source_r=SOURCE_R) + "cadc out 0 2p\n"
     deck += f".control\nset num_threads=1\ntran 20u {T_END} 0 20u\nlinearize v(out)\n"
     deck += f"wrdata thd_tran.txt v(out)\n.endc\n"
     setting.run("thd_tran", deck)

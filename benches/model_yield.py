@@ -21,6 +21,7 @@ from dataclasses import replace
 import numpy as np
 
 from notch import acfit, model
+from notch.fixture import SOURCE_R
 from notch.spice import Setting
 from notch.trim import TARGET_HZ, Sweep
 
@@ -41,7 +42,8 @@ def draw(rng, p, s):
     def at(q, name, nodes):
         return q.instance(name, nodes, g1=replace(q.g1.scaled(k1), vos=q.g1.vos + v1),
                           g2=replace(q.g1.scaled(k2), vos=q.g1.vos + v2),
-                          g3=replace(q.g3.scaled(k3), vos=q.g3.vos + v3), c1=q.c1 * c1, c2=q.c2 * c2)
+                          g3=replace(q.g3.scaled(k3), vos=q.g3.vos + v3), c1=q.c1 * c1, c2=q.c2 * c2,
+                          source_r=SOURCE_R)
     return at
 
 

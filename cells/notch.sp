@@ -27,6 +27,10 @@ xc2a y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 1 of 4: C2 = 16 pF from y to vin
 xc2b y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 2 of 4
 xc2c y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 3 of 4
 xc2d y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 4 of 4
+* The zero's place (design-review D1; architecture.md, "The tone at the rated input"): capacitance from y to vcm
+* puts the zero above the pole by Cp / (2 C2), so the small-signal notch sits a little above the trimmed pole and
+* the notch of the rated 50 mV pk-pk tone, which g1's and g2's compression moves down, a little below it.
+xcz  y  vcm cap_cmim w=11.49u l=11.49u ; 0.20 pF (1.5 fF/um2 plus edge): +0.6 % of split, 1.1 % with y's gates and wiring, within F4's 1.2 % (docs/failures.md, entry 43)
 xcc  cc out cap_cmim w={cc_side} l={cc_side} ; buffer's Miller capacitor, value shared with buf_loop (cc.sp)
 * Estimated top-level wiring (design-review D6; architecture.md, "Top-level wiring and sources"). The top level is
 * not drawn; the estimate comes from this floorplan: the 14 cap_cmim units (C1's 9, C2's 4, Cc) and two dummies in

@@ -63,6 +63,11 @@ def run(setting, name, vin, control, tm="0", load=FIXED_LOAD):
         return setting.run(f"{name}_nonodeset", circuit(vin, tm, nodeset=False, load=load) + control)
 
 
+def pins(vdd, code):
+    """The trim pins' sources at a code, for decks that hold the bias without the whole IP (vdd in V)."""
+    return "".join(f"vt{k} t{k} 0 {b * vdd:.6g}\n" for k, b in enumerate(bits(code)))
+
+
 def set_code(code, vdd):
     """Control lines that set a code's pins by altering their sources (vdd in V: the corner's supply); the
     next analysis takes them in. A mismatch sample keeps its draw across the alterations."""

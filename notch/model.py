@@ -37,7 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from notch import fixture
-from notch.fixture import VCM, bits
+from notch.fixture import VCM, pins, set_code
 from notch.spice import ROOT, OperatingPointError, SpiceError
 
 SWEEP, STEP = 0.3, 0.01   # V: the OTAs' differential input, swept over +-SWEEP, where the tail current has all gone
@@ -133,16 +133,24 @@ class Params:
     vbpb: float
     go_n1: float  # S: n1's conductance, g1's output with g2's gate on it
 
-    def instance(self, name, nodes, g1=None, g2=None, g3=None, c1=None, c2=None):
+    def instance(self, name, nodes, g1=None, g2=None, g3=None, c1=None, c2=None, source_r=None):
         """An ngspice line of the model (OSDI instances start with n, model card MODEL_CARD); g1, g2, g3, c1, c2
-        replace the nominal ones (g2 is g1's cell)."""
+        replace the nominal ones (g2 is g1's cell). With source_r (ohm, e.g. notch.fixture.SOURCE_R) the instance's
+        vin and vcm (the first two nodes) come each through a resistor of its own from the nodes named, as the
+        transistors' fixture feeds them (design-review D6), so instances that share the bench's sources do not
+        share a source impedance."""
+        lines = ""
+        if source_r is not None:
+            vin, vcm, rest = nodes.split(maxsplit=2)
+            lines = f"rsi{name} {vin} si{name} {source_r}\nrsc{name} {vcm} sc{name} {source_r}\n"
+            nodes = f"si{name} sc{name} {rest}"
         g1, g2, g3 = g1 or self.g1, g2 or self.g1, g3 or self.g3
         values = dict(gm1=g1.gm, vl1=g1.vl, go1=self.go_n1 * g1.go / self.g1.go, vos1=g1.vos,
                       gm2=g2.gm, vl2=g2.vl, go2=g2.go, vos2=g2.vos,
                       gm3=g3.gm, vl3=g3.vl, go3=g3.go, vos3=g3.vos, gm3t=self.g3t.gm, vl3t=self.g3t.vl,
                       go3t=self.g3t.go, vos3t=self.g3t.vos, c1=c1 or self.c1, c2=c2 or self.c2, cpy=self.cpy,
                       cpn1=self.cpn1, vosb=self.vosb, fb=self.fb)
-        return f"n{name} {nodes} notchm " + " ".join(f"{k}={v:.8g}" for k, v in values.items()) + "\n"
+        return lines + f"n{name} {nodes} notchm " + " ".join(f"{k}={v:.8g}" for k, v in values.items()) + "\n"
 
     def printout(self, prefix=""):
         """The parameters as 'name = value' lines (a bench prints them beside its figures)."""
@@ -190,14 +198,6 @@ def table(path, count, width):
     if data.shape[1] != width * count:
         raise SpiceError(f"{path} holds rows of {data.shape[1]} columns, not {width * count}")
     return data
-
-
-def pins(vdd, code):
-    return "".join(f"vt{k} t{k} 0 {b * vdd:.6g}\n" for k, b in enumerate(bits(code)))
-
-
-def set_code(code, vdd):
-    return "".join(f"alter vt{k} dc={b * vdd:.6g}\n" for k, b in enumerate(bits(code)))
 
 
 def run_twice(setting, name, deck):

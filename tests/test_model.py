@@ -92,3 +92,13 @@ def test_model_source_is_continuous_time():
     code = "\n".join(line.split("//")[0] for line in text.splitlines())
     for word in ("cross", "timer", "transition", "idtmod", "absdelay", "@"):
         assert word not in code
+
+
+def test_instance_with_its_own_source_impedance():
+    ota = model.Ota(9e-9, 0.065, 1e-4, 9e-12)
+    p = model.Params(g1=ota, g3=model.Ota(4e-9, 0.064, 0, 4e-12), g3t=model.Ota(5e-10, 0.065, 0, 1e-12), c1=36e-12,
+                     c2=16e-12, cpy=1.8e-13, cpn1=1e-13, vosb=0, fb=7.8e4, vbp=0.95, vbp3=0.84, vbp3t=0.92,
+                     vbpb=0.95, go_n1=2e-11)
+    lines = p.instance("a", "vin vcm tm o0", source_r="100k").splitlines()
+    assert lines[0].split() == ["rsia", "vin", "sia", "100k"] and lines[1].split() == ["rsca", "vcm", "sca", "100k"]
+    assert lines[2].split()[:6] == ["na", "sia", "sca", "tm", "o0", "notchm"]

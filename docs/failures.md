@@ -555,3 +555,56 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   test-mode ota_d then took 472 iterations); the mismatch runs hold 10 instances of one block each, each with a seed
   of its own; the model's runs write binary rawfiles (notch.model.read_raw). A whole model_yield took 300 s at tt
   outside signoff before the mismatch runs were split.
+
+## 38. ota_d's test-mode operating point alone: two starts that failed
+- **Failed:** cell_op (benches/cell_op.py) on the schematic cells with the thick-oxide mirrors, 2026-12-26: ota_d on
+  vbp3 with tm high (its tail at 1/8, 31 pA) found no operating point from ngspice's own start at tt (dynamic and
+  true gmin stepping and source stepping all failed, then the transient fallback), nor from the normal-mode nodeset
+  at slow_cold. The 48-element stack of the cell before failed the same starts, and both starts at slow_cold. Every
+  normal-mode start (ota, ota_d) converged at every corner.
+- **Cause:** at 15 pA a branch the test-mode nodes have almost no conductance of their own, and the normal-mode
+  nodeset (vbp3 at vdd - 0.5 V, the tail at 0.6 V) is far from test mode's levels (vbp3 at vdd - 0.28 V at tt).
+- **Fix:** the test-mode decks carry the options every test-mode run carries (notch.fixture.TRAN_OPTIONS: abstol
+  5e-14 A, cshunt 1 fF; the IP is in test mode only in transients, which use them), and the test-mode nodeset holds
+  test mode's own levels (vbp3 at vdd - 0.3 V, the mirror node at 0.3 V, the tail left free). Then all six starts
+  converged at every corner (`signoff sim signoff/notch.toml cell_op --corner tt,slow_cold,fast_hot --samples 0
+  --schematic`).
+
+## 39. ota's 40 um2 thick-oxide mirror: sigma(eps) 4.4 %, not 3.5 %
+- **Failed:** architecture.md's line for ota's mirror, sigma(eps) <= 3.5 % at about 40 um2 a side (design-review
+  V2): make size predicts 4.39 / 4.84 / 3.79 % (tt / slow_cold / fast_hot) for W 3.2 L 12.6, and 400 mirror samples
+  on the kit's mismatch sections at tt gave 4.33 % (a run outside the project's benches, with the sizing).
+- **Cause:** the plan scaled 3.5 % from a 25-seed run that read 4.1 % at 29 um2, a low draw. In weak inversion
+  sigma(eps)^2 times the mirror pole is fixed by the device at a given current: 3.5 % at slow_cold needs about
+  77 um2 a side, and the pole then falls to about 6.7 kHz, under the 10 kHz line.
+- **Fix:** none within both lines: the area stays at the plan's 40 um2, which meets the pole (11.7 / 12.2 /
+  10.6 kHz) and the node (112 fF against 150 fF). The miss is listed (signoff/pending, budget:ota_mirror_sigma_eps);
+  what it protects, R1's pole spread, is measured by make mismatch (review:R1_pole_sigma).
+
+## 40. ota_d's drawn mirror node over its 20 fF
+- **Failed:** ota_d's mirror node d1 on the extracted cell: 23.7 / 23.3 / 24.6 fF (tt / slow_cold / fast_hot; 1/Z of
+  d1 at 10 Hz in the cell's own bench) against architecture.md's 20 fF with wiring; the schematic's devices alone
+  give 18.0 fF.
+- **Cause:** the hv device's gate-to-bulk overlap (1.2 fF a device, which the model's reported Cgg leaves out; make
+  size's tables now measure it) and 4.4 fF of wiring: the pair's drain column, the mirror's poly and Metal1.
+- **Fix:** the rows 0.44 um apart (the least the gate contacts allow) and out's crossing moved off the gap took the
+  wiring from 5.0 to 4.4 fF. The rest needs a smaller device, which the ratio error forbids (sigma(eps) 11.7 %
+  already). The node's term in the count, C_m / (2 C2), is 0.07 %; the miss is listed (budget:ota_d_mirror_node).
+
+## 41. The layout fault no longer applied
+- **Failed:** signoff/ota.toml's fault check, after the mirrors were redrawn: "1 out of 1 hunk FAILED" for
+  tests/faults/ota_mirror_element_missing.patch.
+- **Cause:** the patch edited the stack's gate loop, which the single thick-oxide device no longer has.
+- **Fix:** a new planted fault, tests/faults/ota_mirror_thick_oxide_missing.patch: one of xm4's two fingers drawn
+  without ThickGateOx. DRC passes it and Magic extracts an sg13_lv_nmos there; LVS catches it ("sg13_lv_nmos: 1 in
+  the layout, 0 in the schematic").
+
+## 42. The rated tone missed 20 dB nominal once the wiring and the 100 kohm sources were in
+- **Failed:** tone at tt, nominal, 2026-12-26: 19.75 dB on the schematic cells with the thick-oxide mirrors, the
+  estimated wiring and the 100 kohm sources (10 samples: 19.37 to 23.98 dB); 20.36 dB on the extracted cells
+  (trim_ac's zero 0.50 % above its pole). The stacks' cells gave 20.55 dB.
+- **Cause:** the rated 50 mV pk-pk tone compresses g1 and g2, and the notch moves down by about 2.45 % from its
+  small-signal place (5 mV: 33.8 dB, 20 mV: 29.7 dB, 50 mV: 20.4 dB at the same codes); with the zero only 0.5 %
+  above the trimmed pole, the compressed notch sits 1.9 to 3 % below 60 Hz.
+- **Fix:** the zero's capacitor (architecture.md, "The tone at the rated input"), y to vcm. Entry 43 records its
+  choice.
