@@ -10,8 +10,9 @@ vcm; in test mode vbp3 at vdd - 0.3 V and the mirror node at 0.3 V, its levels a
 left free: at 0.6 V the search failed at slow_cold) and from ngspice's
 own start (no nodeset). The test-mode decks carry the options of every test-mode run (notch.fixture.TRAN_OPTIONS:
 abstol 5e-14 A for the 30 pA branches, cshunt 1 fF): the IP is in test mode only in transients, which use them.
-Without cshunt the test-mode start from ngspice's own levels failed at tt, for the 48-element stack as for the
-thick-oxide mirror, and from the normal-mode nodeset at slow_cold (docs/failures.md, entry 38). A start that falls back to a transient operating point, or
+Test mode's starts are a record that no row judges (signoff/notch.toml): alone at its 31 pA tail, ota_d's search
+converges from one start or the other depending on the netlist (schematic or extracted) and the options
+(docs/failures.md, entry 38), and the IP enters test mode only in a transient from normal mode. A start that falls back to a transient operating point, or
 fails, prints 0; one that converges prints 1 with the mirror's diode voltage (Vgs of the sg13_hv_nmos diode) and
 the output. The bench exits non-zero only when ngspice itself fails otherwise (an error that is not the search's).
 """

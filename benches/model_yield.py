@@ -13,7 +13,13 @@ from a fit of the biquad (notch.acfit), the codes from notch.trim.Sweep.codes() 
 test-mode error, 0.5 %, either way), and the attenuation is the gain at 1 mHz less the gain at 60 Hz; the worse of
 the two codes counts. Prints yield_pct, the worst sample's attenuation and codes, the spread of codes, the spread of
 attenuations, sigma(f_pole) at mid code, Q's range at the trimmed codes, the sigmas and the nominal parameters;
-writes model_yield_samples.csv (sample, code_high, code_low, atten_db) for the plots."""
+writes model_yield_samples.csv (sample, code_high, code_low, atten_db) for the plots.
+
+The 16000 instances share the bench's ideal vin and vcm. model_match and model_thd feed each instance through its
+own 100 kohm (design-review D6; notch.model.Params.instance, source_r); here the 32000 resistors and nodes took the
+one AC run from 18 s to 2 min at slow_cold (docs/failures.md, entry 45). vin's 100 kohm into an instance's 16 pF is
+a pole at 100 kHz, common to the whole response; vcm's carries C1's return current, R g1 = 9e-4 of g1's signal. The
+yield with the resistors has not been run; model_match holds the model with them against the transistors."""
 
 import sys
 from dataclasses import replace
@@ -21,7 +27,6 @@ from dataclasses import replace
 import numpy as np
 
 from notch import acfit, model
-from notch.fixture import SOURCE_R
 from notch.spice import Setting
 from notch.trim import TARGET_HZ, Sweep
 
@@ -42,8 +47,7 @@ def draw(rng, p, s):
     def at(q, name, nodes):
         return q.instance(name, nodes, g1=replace(q.g1.scaled(k1), vos=q.g1.vos + v1),
                           g2=replace(q.g1.scaled(k2), vos=q.g1.vos + v2),
-                          g3=replace(q.g3.scaled(k3), vos=q.g3.vos + v3), c1=q.c1 * c1, c2=q.c2 * c2,
-                          source_r=SOURCE_R)
+                          g3=replace(q.g3.scaled(k3), vos=q.g3.vos + v3), c1=q.c1 * c1, c2=q.c2 * c2)
     return at
 
 

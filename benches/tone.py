@@ -20,6 +20,9 @@ from notch.trim import sweep
 
 F_TONE = 60.0
 RUN = {50e-3: (0.12, 2), 5e-3: (0.3, 6), 20e-3: (0.3, 6)}  # tone (V pk-pk): run's end (s), whole periods fitted
+# The transient's largest step, 20 us: 50 and 100 us ran 2.6 and 5.6 times faster but moved the 50 mV attenuation at
+# tt by -0.21 and -0.16 dB and the 20 mV record by +0.6 dB (docs/failures.md, entry 45).
+TMAX = "20u"
 
 
 def tone_gain_db(setting, code, vpp):
@@ -27,7 +30,7 @@ def tone_gain_db(setting, code, vpp):
     control = start(setting.vdd, code, "v(out) v(vin)") + "ac dec 4 0.001 0.01\nlet gdc = vdb(out)[0]\nprint gdc\n"
     name = f"tone_code{code}_{1e3 * vpp:.0f}mv"
     t_end, periods = RUN[vpp]
-    control += f"tran 20u {t_end} 0 20u\nlinearize v(out) v(vin)\nwrdata {name}.txt v(out) v(vin)\n.endc"
+    control += f"tran 20u {t_end} 0 {TMAX}\nlinearize v(out) v(vin)\nwrdata {name}.txt v(out) v(vin)\n.endc"
     vin = f"dc {{vcm}} ac 1 sin({{vcm}} {vpp / 2:.6g} {F_TONE})"
     gdc = run(setting, name, vin, control)["gdc"]
     data = np.loadtxt(setting.folder / f"{name}.txt")

@@ -29,13 +29,21 @@ xc2c y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 3 of 4
 xc2d y  vin cap_cmim w=51.6u l=51.6u  ; C2 unit 4 of 4
 * The zero's place (design-review D1; architecture.md, "The tone at the rated input"): capacitance from y to vcm
 * puts the zero above the pole by Cp / (2 C2), so the small-signal notch sits a little above the trimmed pole and
-* the notch of the rated 50 mV pk-pk tone, which g1's and g2's compression moves down, a little below it.
-xcz  y  vcm cap_cmim w=11.49u l=11.49u ; 0.20 pF (1.5 fF/um2 plus edge): +0.6 % of split, 1.1 % with y's gates and wiring, within F4's 1.2 % (docs/failures.md, entry 43)
+* the notch of the rated 50 mV pk-pk tone, which g1's and g2's compression moves down, a little below it. 0.20 pF
+* in all (+0.6 % of split, 1.1 % with y's gates and wiring, within F4's 1.2 %; docs/failures.md, entry 43), in two
+* parts: xcz on y itself, and xcx on g3's inverting input g3n, which tmsw joins to y in normal mode and to vcm in
+* test mode. In normal mode the two are one 0.20 pF on y. In test mode xcx leaves y, so the count reads
+* Cx / (2 C_y) higher than the pole it is compared with: +0.15 %, against the count's compression by the growing
+* swing and the other terms that read it low (-0.43 / -0.45 / -0.19 % at tt / slow_cold / fast_hot without it;
+* docs/failures.md, entry 44). xcx returns to vcm, so in test mode both its plates sit at vcm and tm's edge moves
+* no charge into y but what y - vcm holds.
+xcz  y   vcm cap_cmim w=9.95u l=9.95u ; 0.150 pF (1.5 fF/um2 plus edge): the zero's capacitor on y
+xcx  g3n vcm cap_cmim w=5.72u l=5.72u ; 0.050 pF: the zero's capacitor's share on g3n, y's in normal mode only (+0.15 % on the count)
 xcc  cc out cap_cmim w={cc_side} l={cc_side} ; buffer's Miller capacitor, value shared with buf_loop (cc.sp)
 * Estimated top-level wiring (design-review D6; architecture.md, "Top-level wiring and sources"). The top level is
 * not drawn; the estimate comes from this floorplan: the 14 cap_cmim units (C1's 9, C2's 4, Cc) and two dummies in
 * a 4 x 4 array at 56 um pitch (about 225 x 225 um); below it bias (218 x 151 um) on the left and, on the right,
-* g1 and g2 (ota, 116 x 14 um each) stacked above g3 (ota_d, 204 x 18 um), with tmsw (6 x 6 um) at g3's inputs
+* g1 and g2 (ota, 116 x 14 um each) stacked above g3 (ota_d, 204 x 18 um), with tmsw (6 x 6 um), xcz and xcx at g3's inputs
 * and buf (43 x 33 um) at the array's corner nearest Cc. Wires are Metal3, 0.5 um wide: 0.068 fF/um to the
 * substrate by the kit's extraction rules for Magic (12 aF/um2, 31 aF/um of edge), taken as 0.1 fF/um for
 * neighbours and crossings. Each lumps to vss; the lengths are beside each capacitor.

@@ -5,7 +5,7 @@ D6); the sources keep the names vin and vcm, so `alter vin` still sets vin's lev
 
 from pathlib import Path
 
-from notch.spice import OperatingPointError, SpiceError
+from notch.spice import OperatingPointError, SpiceError, read_raw
 
 VCM = 0.4
 
@@ -53,14 +53,55 @@ NODESET = (Path(__file__).resolve().parent.parent / "benches/nodeset.sp").read_t
 
 def run(setting, name, vin, control, tm="0", load=FIXED_LOAD):
     """Run circuit(vin, tm) followed by `control` and return its values. The operating point's search
-    starts from the nodeset; where all of ngspice's methods fail from there, the same deck runs once more
-    from ngspice's own start, and a second failure stands (docs/failures.md, entry 6). Both starts seek the
-    same operating point; neither changes the circuit. A second start adds one to setting.op_retries."""
-    try:
-        return setting.run(name, circuit(vin, tm, nodeset=True, load=load) + control)
-    except OperatingPointError:
-        setting.op_retries += 1
-        return setting.run(f"{name}_nonodeset", circuit(vin, tm, nodeset=False, load=load) + control)
+    starts from the settled levels of the IP's nodes in this folder (warm_start, found once a folder); where
+    all of ngspice's methods fail from there, from the nodeset of benches/nodeset.sp; and where they fail from
+    that too, the same deck runs once more from ngspice's own start, and a failure there stands
+    (docs/failures.md, entry 6). Every start seeks the same operating point; none changes the circuit. Each
+    start after the first adds one to setting.op_retries."""
+    if setting.warm is None:
+        setting.warm = warm_start(setting)
+    starts = ([("", setting.warm)] if setting.warm else []) + [("_nodeset", NODESET), ("_nonodeset", "")]
+    for k, (suffix, nodeset) in enumerate(starts):
+        deck = circuit(vin, tm, nodeset=False, load=load) + nodeset + control
+        try:
+            return setting.run(name + (suffix if k else ""), deck)
+        except OperatingPointError:
+            if k == len(starts) - 1:
+                raise
+            setting.op_retries += 1
+
+
+WARM_NODES = ("xdut.", "out", "ibias")  # the IP's own nodes and its two pins that no source holds
+
+
+def warm_start(setting):
+    """A nodeset of every node of the IP at its settled levels (mid code, normal mode, vin at vcm), from one
+    operating point in setting's folder (warm_op.raw), or "" where that operating point falls back from the
+    nodeset and from ngspice's own start. From it, the search of a deck at another code, mode or vin takes a few
+    Newton steps, where from benches/nodeset.sp it took about 1000 in gmin stepping (5.5 s of a 7.8 s run;
+    docs/failures.md, entry 45). The PSP devices' inner nodes (names with #) take no nodeset."""
+    control = ".control\nset num_threads=1\nsave all\nop\nwrite warm_op.raw\n.endc\n"
+    for name, nodeset in (("warm_op", NODESET), ("warm_op_nonodeset", "")):
+        try:
+            setting.run(name, circuit(nodeset=False) + nodeset + control)
+            break
+        except OperatingPointError:
+            setting.op_retries += 1
+    else:
+        return ""
+    names, values = read_raw(setting.folder / "warm_op.raw")
+    pairs = [(n[2:-1], v) for n, v in zip(names, values[0])
+             if n.startswith("v(") and "#" not in n and n[2:-1].startswith(WARM_NODES)]
+    if not pairs:
+        raise SpiceError(f"{setting.folder / 'warm_op.raw'} holds no node of the IP")
+    lines, line = [], ".nodeset"
+    for node, value in pairs:
+        item = f" v({node})={value:.7g}"
+        if len(line) + len(item) > 200:
+            lines.append(line)
+            line = "+"
+        line += item
+    return "\n".join(lines + [line]) + "\n"
 
 
 def pins(vdd, code):

@@ -38,7 +38,7 @@ import numpy as np
 
 from notch import fixture
 from notch.fixture import VCM, pins, set_code
-from notch.spice import ROOT, OperatingPointError, SpiceError
+from notch.spice import ROOT, OperatingPointError, SpiceError, read_raw  # noqa: F401 (read_raw: model.read_raw)
 
 SWEEP, STEP = 0.3, 0.01   # V: the OTAs' differential input, swept over +-SWEEP, where the tail current has all gone
                            # one way (about 4.6 VL)
@@ -523,27 +523,6 @@ def caps_mismatch(ms, n):
 
 
 # ---- the model's runs ------------------------------------------------------------------------------------------
-
-def read_raw(path):
-    """(names, values[point, variable]) of an ngspice binary rawfile (`write`); complex where the plot is."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path} was not written")
-    data = path.read_bytes()
-    at = data.find(b"Binary:\n")
-    if at < 0:
-        raise SpiceError(f"{path} is not a binary rawfile")
-    header = data[:at].decode()
-    count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
-    points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
-    names = [line.split()[1] for line in header.split("Variables:\n", 1)[1].strip().splitlines()]
-    width = 2 if "complex" in re.search(r"Flags:(.*)", header).group(1) else 1
-    values = np.frombuffer(data[at + 8:], dtype="<f8")
-    if len(names) != count or len(values) != points * count * width:
-        raise SpiceError(f"{path} holds {len(values)} numbers, not {points} points of {count} variables")
-    values = values.reshape(points, count, width)
-    return names, values[:, :, 0] + 1j * values[:, :, 1] if width == 2 else values[:, :, 0]
-
 
 def model_ac(setting, name, lines, count, points="lin 91 30 120", low=True):
     """AC of `count` model instances (lines from Params.instance with nodes 'vin vcm tm oK'), each into the ADC's

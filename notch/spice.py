@@ -13,6 +13,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "ihp-sg13g2/libs.tech/ngspice"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -98,6 +100,7 @@ class Setting:
     vdd: float
     op_retries: int = 0
     sampled: bool = False
+    warm: str = None  # notch.fixture.warm_start's nodeset: this folder's settled levels, once found
 
     @classmethod
     def from_environment(cls, corner="tt", folder=None, seed=None):
@@ -145,3 +148,24 @@ def read_ac(path):
 
 def db(x):
     return 20 * math.log10(abs(x))
+
+
+def read_raw(path):
+    """(names, values[point, variable]) of an ngspice binary rawfile (`write`); complex where the plot is."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    data = path.read_bytes()
+    at = data.find(b"Binary:\n")
+    if at < 0:
+        raise SpiceError(f"{path} is not a binary rawfile")
+    header = data[:at].decode()
+    count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
+    points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
+    names = [line.split()[1] for line in header.split("Variables:\n", 1)[1].strip().splitlines()]
+    width = 2 if "complex" in re.search(r"Flags:(.*)", header).group(1) else 1
+    values = np.frombuffer(data[at + 8:], dtype="<f8")
+    if len(names) != count or len(values) != points * count * width:
+        raise SpiceError(f"{path} holds {len(values)} numbers, not {points} points of {count} variables")
+    values = values.reshape(points, count, width)
+    return names, values[:, :, 0] + 1j * values[:, :, 1] if width == 2 else values[:, :, 0]

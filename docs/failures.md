@@ -564,11 +564,16 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   normal-mode start (ota, ota_d) converged at every corner.
 - **Cause:** at 15 pA a branch the test-mode nodes have almost no conductance of their own, and the normal-mode
   nodeset (vbp3 at vdd - 0.5 V, the tail at 0.6 V) is far from test mode's levels (vbp3 at vdd - 0.28 V at tt).
-- **Fix:** the test-mode decks carry the options every test-mode run carries (notch.fixture.TRAN_OPTIONS: abstol
-  5e-14 A, cshunt 1 fF; the IP is in test mode only in transients, which use them), and the test-mode nodeset holds
-  test mode's own levels (vbp3 at vdd - 0.3 V, the mirror node at 0.3 V, the tail left free). Then all six starts
-  converged at every corner (`signoff sim signoff/notch.toml cell_op --corner tt,slow_cold,fast_hot --samples 0
-  --schematic`).
+- **Fix, in part:** the test-mode decks carry the options every test-mode run carries (notch.fixture.TRAN_OPTIONS:
+  abstol 5e-14 A, cshunt 1 fF; the IP is in test mode only in transients, which use them), and the test-mode nodeset
+  holds test mode's own levels (vbp3 at vdd - 0.3 V, the mirror node at 0.3 V, the tail left free). Then all six
+  starts converged at every corner on the schematic (`signoff sim signoff/notch.toml cell_op --corner
+  tt,slow_cold,fast_hot --samples 0 --schematic`). On the extracted cells (the CI run of commit 5363954) the
+  test-mode start from ngspice's own levels still fell back at tt; with abstol alone, or itl1 500 in place of
+  TRAN_OPTIONS, it converged there but the nodeset start failed at tt and fast_hot, and on the schematic the own
+  start failed at tt (hand runs of cell_op on copies of the project, 2026-12-26). No option set converged from both
+  starts on both netlists. The rows judge normal mode, where the IP's operating points are sought (every start
+  converged at every corner, on both netlists); test mode's starts are printed as a record that no row judges.
 
 ## 39. ota's 40 um2 thick-oxide mirror: sigma(eps) 4.4 %, not 3.5 %
 - **Failed:** architecture.md's line for ota's mirror, sigma(eps) <= 3.5 % at about 40 um2 a side (design-review
@@ -608,3 +613,53 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   above the trimmed pole, the compressed notch sits 1.9 to 3 % below 60 Hz.
 - **Fix:** the zero's capacitor (architecture.md, "The tone at the rated input"), y to vcm. Entry 43 records its
   choice.
+
+## 43. The zero's capacitor: the tone against the small-signal depth
+- **Failed:** with the zero's capacitor at 0.25 pF (architecture.md's figure), trim_ac at tt fell to 22.71 dB
+  nominal and 20.88 dB in the worst of 10 samples, and the split f_zero / f_pole came to +1.26 %, past F4's 1.2 %
+  (`signoff sim signoff/notch.toml tone trim_ac --corner tt --samples 10` on a copy of the project with xcz at
+  0.25 pF, extracted cells, 2026-12-26).
+- **Cause:** the trim sets the pole, and the small-signal notch sits at the zero: each 0.1 pF from y moves it
+  0.31 % above the pole, on top of the 0.50 % that y's gates and wiring give. The same move that keeps the 50 mV
+  tone's compressed notch near 60 Hz takes the small-signal notch away from it; at code 17 the zero sat at
+  61.44 Hz (+2.4 %).
+- **Fix:** a smaller capacitor. The same runs at 0.18 pF: split +1.05 %, trim_ac 31.02 dB nominal and 23.43 dB
+  worst of 10, the tone 25.69 dB nominal and 21.36 dB worst of 10 (at 0.25 pF: 22.29 dB). 0.20 pF is taken between
+  them (+1.1 %), a little above 0.18 pF because the tone compresses more at 0 C (U_T 9 % lower); its figures at
+  every corner are the sign-off run's (docs/review.md, "Thick-oxide mirrors, the zero's place and real sources").
+
+## 44. The count 0.43 % under the pole at tt and 0.45 % at slow_cold with the thick-oxide mirrors
+- **Failed:** the issue's aim of 0.1 % of room under the locked +-0.5 %: testmode_frequency_error -0.427 / -0.445 /
+  -0.187 % (tt / slow_cold / fast_hot), and under samples testmode_error_corners down to -0.547 % and
+  testmode_error_vin20_corners to -0.551 % at slow_cold (3 of 10 each beyond -0.5 %) (the CI run of commit
+  5363954, zero's capacitor 0.20 pF on y).
+- **Cause:** the count reads the pole through terms that all read low (architecture.md, F2): g1's and g2's tanh
+  compression by the swing that grows over the window (about -0.25 %: df/f = -(A_y^2 + A_n1^2) / (8 VL^2) with A_n1
+  = 0.67 A_y and VL about 60 mV), the growth itself (1 - sqrt(1 - zeta^2) at zeta = 1 / (2 * 8 Q), -0.09 %), ota_d's
+  mirror node (C_m / (2 C_y), -0.07 %) and g1's output conductance with g3 reversed (-0.01 % at tt, -0.1 % at
+  fast_hot). The window (five periods from 5 mV pk-pk) and g3's 1/8 are the specification's.
+- **Fix:** capacitance that y carries in normal mode only: 0.050 pF of the zero's 0.20 pF moves from y to g3's
+  inverting input g3n, which tmsw joins to y in normal mode and to vcm in test mode (cells/notch.sp, xcx). Normal
+  mode is unchanged (trim_ac at tt: f_pole 59.864 against 59.868 Hz, f_zero 60.530 against 60.534 Hz); the count
+  rises by Cx / (2 C_y), +0.15 %: testmode at tt -0.272 % (`signoff sim signoff/notch.toml trim_ac testmode --corner
+  tt --samples 0`, 2026-12-26). Its figures at every corner and under samples are the sign-off run's.
+
+## 45. CI at 46 minutes after the thick-oxide mirrors
+- **Failed:** the CI run of commit 5363954 (clean clone, empty HOME): green but 46 minutes, notch's spec check 2599 s,
+  against the 30-minute aim. The run folders' file times give 331 core-minutes: testmode 76, tone 74, testmode_vin20
+  70, trim_ac 40, model_yield 26.
+- **Cause:** (a) every deck's operating point (about 1000 iterations of dynamic gmin stepping from the nodeset of
+  benches/nodeset.sp) took 5.5 s of a 7.8 s trim-search run (`rusage all` on a trim_code22 deck of the CI run: 1022
+  iterations), and a trim search is 7 to 9 such runs, in about 150 benches; (b) model_yield's AC with each of its
+  16000 model instances fed through its own two 100 kohm resistors took 2 min at slow_cold against 18 s with the
+  shared ideal sources (the same deck by hand, both ways).
+- **Fix:** (a) each run folder's first deck finds the IP's settled levels once (notch.fixture.warm_start: one
+  operating point, save all, write); every later deck of that folder starts from them as a nodeset (about 200 nodes;
+  the PSP devices' inner nodes take none), and from benches/nodeset.sp, then ngspice's own start, where that falls
+  back. The same trim_code22 deck then took 4 Newton iterations and 2.4 s; a trim search at tt took 14 s against
+  34 s. Figures moved within the solver's tolerance (trim_ac at tt: f_pole 59.8642 Hz with the warm start). (b)
+  model_yield keeps the shared ideal sources (benches/model_yield.py says so); model_match and model_thd keep each
+  instance's own.
+- **Tried, not taken:** the tone's transient with its largest step at 50 or 100 us in place of 20 us (2.6 and 5.6
+  times faster) moved the 50 mV attenuation at tt from 25.698 dB to 25.487 and 25.538 dB, and the 20 mV record by
+  0.6 dB: the step stays 20 us.
