@@ -8,13 +8,17 @@ The tail devices are found by their nets in the netlist in use (notch.fixture.ta
 extracted."""
 
 from notch.fixture import run, set_code, start, tail_probe
+
+PRECISE = ".option abstol=1e-14\n"
 from notch.spice import Setting
 
 
 def main():
     setting = Setting.from_environment()
     tail1, tail3 = tail_probe(setting, "xg1", "ota"), tail_probe(setting, "xg3", "ota_d")
-    control = start(setting.vdd, save="all")
+    # The steps are ratios of currents near 0.6 nA to 1e-4: ngspice's default tolerances (reltol 1e-4, abstol
+    # 1 pA) let the same operating point land 2e-4 apart from two starting points (docs/failures.md, entry 46)
+    control = PRECISE + start(setting.vdd, save="all")
     for k, code in enumerate((15, 16, 17), start=1):
         control += set_code(code, setting.vdd) + "op\n"
         control += f"let i1_{code} = abs({tail1})\nlet i3_{code} = abs({tail3})\n"

@@ -20,8 +20,8 @@ from notch.trim import sweep
 
 F_TONE = 60.0
 RUN = {50e-3: (0.12, 2), 5e-3: (0.3, 6), 20e-3: (0.3, 6)}  # tone (V pk-pk): run's end (s), whole periods fitted
-# The transient's largest step, 20 us: 50 and 100 us ran 2.6 and 5.6 times faster but moved the 50 mV attenuation at
-# tt by -0.21 and -0.16 dB and the 20 mV record by +0.6 dB (docs/failures.md, entry 45).
+# The transient's largest step, 20 us: within 0.03 dB of 10 us at tt; 50 and 100 us ran 2.6 and 5.6 times faster but
+# moved the 50 mV attenuation by -0.21 and -0.16 dB and the 20 mV record by +0.6 dB (docs/failures.md, entry 45).
 TMAX = "20u"
 
 

@@ -24,8 +24,7 @@ Status, first in the last column:
 - **open**: listed in signoff/pending under the key named, or, where it says so, not listed;
 - **built, not yet recorded**: the fix and its test are in the project, and no run of the test is recorded
   yet;
-- **not yet built**: the next issue's work, "Thick-oxide mirrors, the zero's place, and real sources"
-  (architecture.md, "Revision after the drawn core", and "Build order", step 5).
+- **see signoff/pending**: the row is listed there while a sampled figure misses, with its attempts.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +152,7 @@ Status, first in the last column:
    * - R3
      - Q spread past F4's allocation: g3's chain and ota_d's mirror are small.
      - medium
-     - g3's chain larger (an 8:9 copy of I_t, a 68-unit diode). ota_d's mirror: D3 (not yet built).
+     - g3's chain larger (an 8:9 copy of I_t, a 68-unit diode). ota_d's mirror: D3.
      - **Open**: signoff/pending, ``review:R3_q_spread``. Bench trim_ac prints Q; make mismatch.
        docs/review.md: "make mismatch on the extracted cells"; "Review of the first cut (design-review.md,
        R1 to R8)"; "The test-mode count's spread found ..." (mirror-area runs).
@@ -199,30 +198,36 @@ Status, first in the last column:
      - The trimmed part misses 20 dB for the rated 50 mV pk-pk tone under mismatch; the sampled row was
        dropped and not pending.
      - high
-     - Rows sampled at every corner: built. Tighter spreads and the zero above the pole (architecture.md,
-       "Revision after the drawn core", "The tone at the rated input"): not yet built.
-     - **Open.** Rows ``attenuation_60hz_tone_mismatch`` (10 at tt) and ``attenuation_60hz_tone_corners`` (10 at
-       slow_cold, fast_hot), bench tone, run in CI: missed at tt and slow_cold, in signoff/pending under both
-       keys; make mismatch runs 30 a corner. docs/review.md: "The sampled tone and count rows (D1, D2)".
+     - Tighter pole and Q spreads from the thick-oxide mirrors (D3); the zero placed above the pole by 0.20 pF
+       from y to vcm, 0.150 pF on y and 0.050 pF on g3's inverting input (cells/notch.sp, xcz and xcx); rows
+       sampled at every corner.
+     - **Closed.** Rows ``attenuation_60hz_tone_mismatch`` (10 at tt) and ``attenuation_60hz_tone_corners`` (10 at
+       slow_cold, fast_hot), bench tone, run in CI: met at every corner; make mismatch runs 30 a corner.
+       docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The tone and the zero's place (D1, V1)"; docs/failures.md, entries 42
+       and 43.
    * - D2
      - The count at the specification's own entry (vin at vcm, 1 mV step) misses under mismatch; nothing
        sampled it there.
      - high
-     - Sampled test-mode rows at vin = vcm: built. g3's offset narrowed by ota_d's matched mirror
-       (architecture.md, "The count under mismatch"): not yet built.
-     - **Open.** Rows ``testmode_error_mismatch``, ``testmode_swing_mismatch``, ``testmode_error_corners``,
-       ``testmode_swing_corners`` (bench testmode, vin at vcm, 10 a corner), run in CI: the error rows missed at
-       tt and slow_cold, the swing rows met; signoff/pending, ``notch:spec:testmode_error_*``; the nominal row at
-       slow_cold since tmsw is drawn, ``notch:spec:testmode_frequency_error``. docs/review.md: "The sampled tone
-       and count rows (D1, D2)", with the 30-sample count run and the trim's allowance beside the worst counts.
+     - Sampled test-mode rows at vin = vcm: built. g3's offset narrowed by ota_d's thick-oxide mirror; the
+       count's systematic terms offset by the share of the zero's capacitor on g3's inverting input, which y
+       carries in normal mode only (+0.15 %).
+     - **See signoff/pending** (``notch:spec:testmode_error_*`` while a sampled count misses, with its attempts).
+       Rows ``testmode_frequency_error`` (locked), ``testmode_error_mismatch``, ``testmode_error_corners``,
+       ``testmode_swing_mismatch``, ``testmode_swing_corners``, ``testmode_error_vin20_*``, bench testmode and
+       testmode_vin20, run in CI; make mismatch runs 30 a corner. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The count (D2)";
+       docs/failures.md, entry 44.
    * - D3
      - Mirrors as series stacks of minimum-length sg13_lv_nmos: the operating point fails at slow_cold
        when an OTA changes; their matching costs node capacitance.
      - high
-     - One sg13_hv_nmos a side in ota and ota_d, each converging alone first (architecture.md, "Revision
-       after the drawn core", "Mirror device").
-     - **Not yet built** (next issue). Asked: bench trim_ac under samples at every corner (R1's sigma, R3's
-       Q band), benches testmode, noise and headroom at every corner.
+     - One sg13_hv_nmos a side in ota (W 3.2 L 12.6) and ota_d (W 1.2 L 4.8), drawn under ThickGateOx in
+       common-centroid quads with dummies; each converging alone first (bench cell_op).
+     - **Closed.** Rows ``ota_converges_nodeset``, ``ota_converges_own``, ``ota_d_converges_nodeset``,
+       ``ota_d_converges_own`` (bench cell_op, every corner, CI); signoff/ota.toml and ota_d.toml SIGNOFF PASS;
+       trim_ac under samples at every corner (R1, R3: make mismatch), testmode, noise and headroom at every
+       corner. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The mirrors alone (D3, V5)" and "make mismatch (R1, R3)";
+       docs/failures.md, entries 38 to 41.
    * - D4
      - tmsw not drawn: the rows the specification judges extracted were "met on the schematic"; no
        release.
@@ -243,9 +248,11 @@ Status, first in the last column:
    * - D6
      - The benches drive vin and vcm from ideal sources; the undrawn top carries no wire capacitance.
      - high
-     - 100 kohm in series with vin and with vcm; estimated wire capacitance on the top's nets
-       (architecture.md, "Top-level wiring and sources").
-     - **Not yet built** (next issue). Asked: every row with them.
+     - vin and vcm each through 100 kohm in notch/fixture.py and every bench deck; estimated wire capacitance on
+       n1, y, vbp, vbp3, vbpb, cc, out, g3p and g3n in cells/notch.sp from a floorplan (run lengths in its
+       comments); the port tables state 100 kohm as the largest source impedance supported.
+     - **Closed.** Every row of signoff/notch.toml runs with them (the CI run). docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "Wiring and
+       sources (D6)". model_yield's 16000 model instances share ideal sources (docs/failures.md, entry 45).
    * - D7
      - On a fresh machine make and make layout stop on missing Python packages; machine paths in
        project files.
@@ -273,34 +280,38 @@ Status, first in the last column:
    * - V1
      - A doublet for g1 and g2 fails the operating point by itself; the specification names 5T OTAs.
      - high
-     - No doublet; the tone met by the spreads and the zero's place; the OTAs stay 5T (architecture.md,
-       "Revision after the drawn core").
-     - **Not yet built** (next issue). No test named yet; the revision asks each mirror to converge alone
-       at every corner. main's OTAs are 5T; the doublet stays in its branch (docs/failures.md, entry 26).
+     - No doublet; the tone met by the spreads and the zero's place; the OTAs stay 5T.
+     - **Closed.** cells/ota.sp and ota_d.sp are five-transistor OTAs; the tone rows are met at every corner
+       under samples. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The tone and the zero's place (D1, V1)".
    * - V2
      - From g1's and g2's mirrors alone, the hv mirror first proposed still misses R1's sigma(f_pole)
        1.5 %.
      - medium
-     - sigma(eps) <= 3.5 %: about 40 um2 a side (W 3.2 L 12.6).
-     - **Not yet built** (next issue). Shown by: signoff/pending, ``review:R1_pole_sigma``; make mismatch.
+     - The plan's 40 um2 a side (W 3.2 L 12.6). make size predicts sigma(eps) above the 3.5 % line at every
+       corner; the area that meets it puts the mirror pole under its 10 kHz line.
+     - **Open.** signoff/pending, ``budget:ota_mirror_sigma_eps`` and ``review:R1_pole_sigma`` (R1's figure from
+       make mismatch). docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The budget lines (V2, V3, V4)"; docs/failures.md, entry 39.
    * - V3
      - ota's sigma(Vos) budget line (1.5 mV) already missed.
      - medium
-     - The offset row binds; the line recomputed from the new mirror in make size.
-     - **Not yet built** (next issue). Open now: signoff/pending, ``budget:ota_sigma_vos``. Rows
-       ``offset_untrimmed``, ``offset_untrimmed_corners``; make size.
+     - The offset row binds; the line recomputed from the thick-oxide mirror in make size.
+     - **Closed.** make size: sigma(Vos) within its 1.5 mV line at every corner; rows ``offset_untrimmed``,
+       ``offset_untrimmed_corners``. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The budget lines (V2, V3, V4)".
    * - V4
      - At fast_hot the output device's Vsd is under its floor and g1's gain misses the 56 dB line, with
        or without the hv mirror.
      - medium
-     - The Vds line at every corner; the measured A1 carried into F2's and F4's budgets.
-     - **Not yet built** (next issue). Open now: signoff/pending, ``budget:ota_gain_fast_hot``. Bench
-       headroom (make records runs it at slow_cold only); row ``testmode_frequency_error``.
+     - The Vds line at every corner in make size; A1 carried into F2's term (-0.25 / A1).
+     - **Open.** signoff/pending, ``budget:ota_gain_fast_hot`` and ``budget:ota_vds_fast_hot``; the test-mode
+       row at fast_hot holds. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The budget lines (V2, V3, V4)"; bench headroom at every
+       corner there.
    * - V5
      - sg13_hv_nmos is not in the sizing tables, built from the kit's sg13_lv models.
      - low
-     - sg13_hv_nmos tables beside the sg13_lv ones.
-     - **Not yet built** (next issue). make tables, make size.
+     - sg13_hv_nmos tables beside the sg13_lv ones (sizing/gmid.py), with the gate-to-bulk overlap measured
+       by an AC run at each corner.
+     - **Closed.** make tables, make size; tests/test_sizing.py. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The mirrors alone (D3,
+       V5)".
 
 Notes on the table:
 

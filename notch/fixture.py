@@ -76,12 +76,13 @@ WARM_NODES = ("xdut.", "out", "ibias")  # the IP's own nodes and its two pins th
 
 def warm_start(setting):
     """A nodeset of every node of the IP at its settled levels (mid code, normal mode, vin at vcm), from one
-    operating point in setting's folder (warm_op.raw), or "" where that operating point falls back from the
-    nodeset and from ngspice's own start. From it, the search of a deck at another code, mode or vin takes a few
+    operating point in setting's folder (warm_op.raw), or "" where that operating point falls back from ngspice's
+    own start and from the nodeset of benches/nodeset.sp. ngspice's own start comes first: it converged at every
+    corner, where the nodeset fell back at slow_cold at mid code (docs/failures.md, entry 45). From it, the search of a deck at another code, mode or vin takes a few
     Newton steps, where from benches/nodeset.sp it took about 1000 in gmin stepping (5.5 s of a 7.8 s run;
     docs/failures.md, entry 45). The PSP devices' inner nodes (names with #) take no nodeset."""
     control = ".control\nset num_threads=1\nsave all\nop\nwrite warm_op.raw\n.endc\n"
-    for name, nodeset in (("warm_op", NODESET), ("warm_op_nonodeset", "")):
+    for name, nodeset in (("warm_op", ""), ("warm_op_nodeset", NODESET)):
         try:
             setting.run(name, circuit(nodeset=False) + nodeset + control)
             break

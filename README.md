@@ -1,7 +1,7 @@
 # daymark-notch
 
 A 60 Hz power-line notch filter IP for the analog front end of an electrocorticography (ECoG) acquisition
-chip, on IHP SG13G2 at 1.2 V (sg13_lv devices). It is a symmetric Gm-C biquad notch of weak-inversion
+chip, on IHP SG13G2 at 1.2 V (sg13_lv devices, and sg13_hv_nmos for the OTAs' current mirrors). It is a symmetric Gm-C biquad notch of weak-inversion
 five-transistor OTAs on cap_cmim integrators, biased from a 20 nA PTAT input and trimmed by five static
 pins; a test-mode pin turns the biquad into a slow oscillator at its pole frequency, so a production tester
 counts the frequency instead of sweeping it. A two-stage Miller buffer drives the ADC's 2 pF. The main
@@ -183,8 +183,8 @@ signoff/pending with its figure and reason; this state ends OPEN.
 
 `signoff run signoff/ota.toml` signs off the drawn ota alone (kind analog, no locked limits file): DRC with
 the kit's KLayout deck, LVS against cells/ota.sp, C-only extraction, and one row on the extracted cell at the
-three corners, its Gm at a 0.58 nA tail (benches/ota_gm.sp), held to 7 to 11 nS. Its planted layout fault (a
-mirror element left out) is caught by LVS. signoff/ota_d.toml does the same for ota_d (its Gm at a 0.26 nA tail,
+three corners, its Gm at a 0.58 nA tail (benches/ota_gm.sp), held to 7 to 11 nS. Its planted layout fault (ThickGateOx
+left off one finger of the mirror, which Magic then extracts as sg13_lv_nmos) is caught by LVS alone. signoff/ota_d.toml does the same for ota_d (its Gm at a 0.26 nA tail,
 benches/ota_d_gm.sp, 3.1 to 4.9 nS), signoff/bias.toml for bias (one tail unit's current, benches/bias_tail.sp,
 0.56 to 0.62 nA) and signoff/buf.toml for buf (its loop phase margin into 2 pF with a 35 x 35 um cap_cmim as Cc,
 benches/buf_ol.sp, 60 to 85 deg) and signoff/tmsw.toml for tmsw (g3p and g3n against the sources each should
@@ -202,7 +202,7 @@ The planted faults ([[fault]] entries, each a patch that signoff applies to a co
 lines say that it is a deliberate test bug): in signoff/notch.toml, g3_copy_wrong_reference (a copy in bias on the
 wrong reference; the row g3_tail_ratio catches it) and c2_unit_missing (a unit of C2's array left out of
 cells/notch.sp: the model, which reads C2 from that file, moves its notch centre with the transistors', and the row
-notch_centre_untrimmed catches it); in signoff/ota.toml, a mirror element left out of ota's drawing (LVS).
+notch_centre_untrimmed catches it); in signoff/ota.toml, ThickGateOx left off one finger of ota's mirror (LVS alone catches it).
 
 The check's logic parts (a self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
 fault) have nothing to judge here: the IP has no logic. The trim and test-mode pins are static levels that
@@ -242,7 +242,7 @@ cut to the least simulation that shows their figures (docs/review.md, "CI's time
 | notch/ | Python: ngspice runs, the AC biquad fit, the AC trim search, the tester's procedure, the main job, the model's parameters from block runs (model.py), the README's results table (results.py), the datasheet's plots of a sign-off run (plots.py) |
 | model/ | notch.va: the Verilog-A model (OpenVAF), the biquad's equations with tanh-limited transconductors |
 | sizing/ | gm/ID tables and the sizing script |
-| tests/ | pytest; tests/cases/ holds the synthetic records and inputs the project writes, tests/faults/ the planted faults' patches (g3's copy on the wrong reference, a unit of C2 left out, a mirror element missing in ota's layout) |
+| tests/ | pytest; tests/cases/ holds the synthetic records and inputs the project writes, tests/faults/ the planted faults' patches (g3's copy on the wrong reference, a unit of C2 left out, ThickGateOx missing on a finger of ota's mirror) |
 | layout/ | draw.py (gdstk: one function a drawn cell: ota, ota_d, bias, tmsw, buf), rules.py (the kit's two rules measured), plot.py (the layouts' pictures, KLayout) |
 | doc/ | design_review.rst: the design review's short table (finding, severity, fix, test or run) |
 | docs/ | review.md (design-review findings and review cases, with their runs), failures.md, datasheet.md, plots/ |

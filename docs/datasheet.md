@@ -1,7 +1,7 @@
 # daymark-notch: datasheet (extracted cells)
 
 A 60 Hz power-line notch for the analog front end of an ECoG acquisition chip, on IHP SG13G2 at 1.2 V
-(sg13_lv devices): a symmetric Gm-C biquad of weak-inversion five-transistor OTAs on cap_cmim integrators,
+(sg13_lv devices, and sg13_hv_nmos for the OTAs' current mirrors): a symmetric Gm-C biquad of weak-inversion five-transistor OTAs on cap_cmim integrators,
 PTAT-biased, trimmed by five static pins, with a test mode in which the biquad oscillates at its pole
 frequency for a tester to count. Every figure here is from a transistor-level simulation, or from the
 Verilog-A model where it says so, and names the run that made it. Every leaf cell (ota, ota_d, bias, tmsw, buf) is
@@ -17,8 +17,8 @@ code, tt.
 
 | port | dir | level | meaning |
 |---|---|---|---|
-| vin | in | 0.4 V DC, up to 50 mV pk-pk | instrumentation-amplifier output; drives C2 (16 pF) and g1's gate |
-| vcm | in | 0.4 V, within 20 mV of vin's DC | the front end's signal ground; returns C1 (under 1 nA at 60 Hz) and feeds gates |
+| vin | in | 0.4 V DC, up to 50 mV pk-pk; source impedance up to 100 kohm | instrumentation-amplifier output; drives C2 (16 pF) and g1's gate |
+| vcm | in | 0.4 V, within 20 mV of vin's DC; source impedance up to 100 kohm | the front end's signal ground; returns C1 (under 1 nA at 60 Hz), the zero's capacitor, and feeds gates |
 | ibias | in | 20 nA PTAT, sourced into the pin; the pin sits at 0.4 to 0.7 V (a cascode over a diode) | bias input; all bias of the IP comes from it |
 | t4..t0 | in | static 0 / vdd | trim code, t4 = MSB; mid code 16 = nominal |
 | tm | in | 0 / vdd; edges of 10 us as simulated | 1 = test mode |
@@ -26,6 +26,11 @@ code, tt.
 | vdd, vss | supply | 1.08 to 1.32 V, 0 V | |
 
 Subcircuit: `.subckt notch vin vcm ibias t0 t1 t2 t3 t4 tm out vdd vss` (cells/notch.sp).
+
+100 kohm is the largest source impedance supported on vin and on vcm: every figure here is with each fed through
+100 kohm from its source (notch/fixture.py and every bench deck; design-review D6), and with the estimated wiring
+of the top level, which is not drawn (cells/notch.sp: n1, y, vbp, vbp3, vbpb, cc, out and g3's inputs, from a
+floorplan whose run lengths stand beside each capacitor).
 
 ## Block diagram
 
@@ -51,7 +56,8 @@ construction; g3 damps y, and in test mode tmsw swaps its inputs while bias cuts
 n1 or y.
 
 The drawn cells (layout/draw.py, gdstk; pictures by KLayout, `make layout`): ota (g1 and g2: common-centroid
-PMOS pair as a cross-coupled quad, the two mirror stacks side by side element by element, dummies), ota_d (g3),
+PMOS pair as a cross-coupled quad; the NMOS mirror, one sg13_hv_nmos W 3.2 L 12.6 a side under ThickGateOx, as a
+second cross-coupled quad of W 1.6 fingers with dummies), ota_d (g3: the same, W 1.2 L 4.8 a side in W 0.6 fingers),
 bias, tmsw and buf. C1, C2 and Cc are cap_cmim at the top level, not drawn.
 
 ![ota](plots/layout_ota.png) ![ota_d](plots/layout_ota_d.png) ![bias](plots/layout_bias.png)

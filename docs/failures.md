@@ -662,4 +662,17 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   instance's own.
 - **Tried, not taken:** the tone's transient with its largest step at 50 or 100 us in place of 20 us (2.6 and 5.6
   times faster) moved the 50 mV attenuation at tt from 25.698 dB to 25.487 and 25.538 dB, and the 20 mV record by
-  0.6 dB: the step stays 20 us.
+  0.6 dB; at 10 us it read 25.726 dB (5 mV 31.138, 20 mV 36.397 dB against 31.247 and 36.415 at 20 us): 20 us is
+  within 0.03 dB of the finer step, 50 us is not, and the step stays 20 us (`signoff sim signoff/notch.toml tone
+  --corner tt --samples 0` on copies of the project, 2026-12-26).
+
+## 46. The trim DAC's major carry at fast_hot on its limit, within the operating point's precision
+- **Failed:** trim_step_major_carry at fast_hot: 1.4795 % against at least 1.487 % in the sign-off run of commit
+  392fc72 (each folder's operating points started from its settled levels); the CI run of commit 5363954 read
+  1.5049 % for the same circuit from benches/nodeset.sp's start.
+- **Cause:** the row is a ratio of two tail currents near 0.65 nA, to 1e-4; ngspice's default abstol (1 pA) and reltol
+  (1e-4) let the operating point stop 2e-4 apart depending on where its search starts. With abstol at 1e-15 A and
+  reltol at 1e-6 the search failed from every start (7 minutes, then the transient fallback).
+- **Fix, in part:** the tails bench sets abstol to 10 fA (benches/tails.py): 1.5592 / 1.5875 / 1.4724 % (tt /
+  slow_cold / fast_hot). The step at fast_hot sits on the limit (1.47 to 1.50 % over the three starts and
+  tolerances): listed in signoff/pending while it misses.
