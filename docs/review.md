@@ -7,12 +7,90 @@ fix, test or run). Since issue 12 every leaf cell (ota, ota_d, bias, tmsw, buf) 
 their C-only extracted netlists (`make extract`) with C1, C2 and Cc from cells/notch.sp; from commit 0864c94 to
 then, tmsw ran from its schematic; figures of earlier runs are on the schematic and say so.
 
-The first part, "The Verilog-A model (issue 7)", holds the model's runs; "The drawn core's review (issue 12)" that
+The first part, "Thick-oxide mirrors, the zero's place and real sources (issue 13)", holds the runs of the thick-oxide
+mirrors, the zero's capacitor, the wiring and the sources; "The Verilog-A model (issue 7)" the model's runs; "The drawn core's review (issue 12)" that
 issue's runs; "The redesign (issue 6)" the runs
 before it, newest first. The parts after them are the record of the first cut (commit 6c760aa and before), kept as
 they were: their figures are that circuit's. "Corner crossings (design-review D9)" and "PTAT input range and ADC
 acquisition window (records)" close the file.
 
+# Thick-oxide mirrors, the zero's place and real sources (issue 13)
+
+Runs named in this part (2026-12-26, extracted cells unless said):
+- **CI run of 5363954**: `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone with ../shared beside it, 13:40 to
+  14:26 UTC: the thick-oxide mirrors drawn, the wiring, the sources and the zero's capacitor at 0.20 pF on y. bias
+  and buf SIGNOFF PASS; notch SIGNOFF FAIL on the count at slow_cold under samples and on pending rows that it met,
+  both circuit faults caught; make signoff then stopped, so ota, ota_d and tmsw did not run in it; 194 tests
+  passed; 46 minutes.
+- **Cell runs**: `signoff run signoff/ota.toml` and `signoff run signoff/ota_d.toml` on the drawn cells of commit
+  1892f50 (the layout's branch, merged), after `make extract`: both SIGNOFF PASS, the layout fault caught.
+- **Sign-off run of 392fc72**: `signoff run signoff/notch.toml` in the project tree after `make extract`, 14:52 to
+  15:30 UTC: 0.050 pF of the zero's capacitor moved onto g3n, each folder's operating points from its settled levels.
+  The README's and the datasheet's tables and plots come from it.
+- **Records of 587eee9**: `signoff sim signoff/notch.toml vcm_ac headroom --corner tt,slow_cold,fast_hot --samples 0
+  --out build/records13`.
+- **make mismatch of 587eee9**: 30 samples of trim_ac, offset, testmode, testmode_vin20 and tone at every corner
+  (build/mismatch).
+- Hand runs of `signoff sim` on copies of the project, named where used.
+
+## The mirrors alone (D3, V5)
+
+| Finding | Result | Run |
+|---|---|---|
+| D3: one sg13_hv_nmos a side | ota: W 3.2 L 12.6 (40 um2), ota_d: W 1.2 L 4.8 (5.8 um2); each drawn as two fingers a side in a cross-coupled quad under ThickGateOx, dummies at the ends (layout/draw.py, mirror()). No stack is left in ota or ota_d | cells/ota.sp, cells/ota_d.sp |
+| D3: each cell alone with the real bias (the gate) | bench cell_op: the bias cell at mid code and one OTA as a follower at vcm. Normal mode: ota and ota_d converged from the nodeset and from ngspice's own start at every corner, on the schematic and on the extracted cells; the diode's Vgs 0.384 / 0.468 / 0.270 V (ota) and 0.371 / 0.458 / 0.251 V (ota_d), tt / slow_cold / fast_hot. Test mode (ota_d at its 31 pA tail), a record: no option set converged from both starts on both netlists (docs/failures.md, entry 38) | CI run of 5363954; sign-off run of 392fc72 (rows ota_converges_*, ota_d_converges_*) |
+| D3: the cells signed off alone | ota: SIGNOFF PASS, ota_gm 9.13 / 10.05 / 7.96 nS (7 to 11); ota_d: SIGNOFF PASS, 3.90 / 4.40 / 3.23 nS (3.1 to 4.9). Mirror node on the extracted cells: ota 122 / 119 / 127 fF (budget 150), ota_d 23.7 / 23.3 / 24.6 fF (budget 20: budget:ota_d_mirror_node) | cell runs; the mirror nodes from 1/Z of d1 at 10 Hz in each cell's own bench, by hand |
+| D3: the layout fault | ThickGateOx left off one finger of ota's mirror: DRC passes, Magic extracts an sg13_lv_nmos, LVS catches it ("sg13_lv_nmos: 1 in the layout, 0 in the schematic") | signoff/ota.toml's fault check, cell runs |
+| V5: the tables | sg13_hv_nmos gm/ID tables at the three corners beside the sg13_lv ones, with the gate-to-bulk overlap that the model's reported Cgg leaves out measured by one AC run a corner (1.2 fF for W 1.2 L 4.8) | make tables; tests/test_sizing.py |
+
+## The budget lines (V2, V3, V4)
+
+From make size (commit 587eee9), tt / slow_cold / fast_hot:
+
+| line | figure | verdict |
+|---|---|---|
+| ota sigma(eps) <= 3.5 % (V2) | 4.39 / 4.84 / 3.79 %; 400 mirror samples at tt gave 4.33 % | missed: budget:ota_mirror_sigma_eps (docs/failures.md, entry 39) |
+| ota mirror pole >= 10 kHz | 11.7 / 12.2 / 10.6 kHz | met |
+| ota sigma(Vos) <= 1.5 mV (V3) | 1.44 mV at each corner (2.34 to 2.55 mV with the stacks) | met; budget:ota_sigma_vos removed |
+| ota gain >= 56 dB (V4) | 65.4 / 68.5 / 47.4 dB | missed at fast_hot: budget:ota_gain_fast_hot |
+| every Vds >= 4 U_T + 50 mV (V4) | least margin at fast_hot: g1 and g2 -19.5 mV, g3 -51.1 mV (headroom bench); +88 / +102 mV (g1) and +62 / +88 mV (g3) at tt / slow_cold | missed at fast_hot: budget:ota_vds_fast_hot |
+| ota_d sigma(eps) about 8.5 % | 11.70 / 12.92 / 10.07 % | missed: budget:ota_d_mirror_sigma_eps |
+| ota_d off current <= 10 % of the 15 pA branch | 2.6 % at fast_hot | met |
+
+The headroom figures are the records of 587eee9; make size predicted -20 and -52 mV.
+
+## Wiring and sources (D6)
+
+cells/notch.sp carries the estimated wiring: n1 25 fF, y 35 fF, vbp 22 fF, vbp3 24 fF, vbpb 30 fF, cc 15 fF, out 12 fF,
+g3p and g3n 3 fF each, from a floorplan whose run lengths stand beside each capacitor (Metal3 at 0.1 fF/um). vin and
+vcm come each through 100 kohm in notch/fixture.py and every bench deck; the datasheet's port table states 100 kohm
+as the largest source impedance supported. The model's block runs carry the same wiring (notch.model.wiring_lines),
+and model_match's and model_thd's instances each their own 100 kohm; model_yield's 16000 instances share ideal
+sources (docs/failures.md, entry 45). Every row of the sign-off run of 392fc72 ran with them. With them and the
+thick-oxide mirrors but no zero's capacitor, y's gates and wiring put the zero 0.50 % above the pole (trim_ac at tt,
+hand run) and the rated tone read 20.36 dB nominal at tt (docs/failures.md, entry 42).
+
+## The tone and the zero's place (D1, V1)
+
+| Finding | Result | Run |
+|---|---|---|
+| V1: five-transistor OTAs | ota and ota_d are 5T; no doublet | cells/ota.sp, cells/ota_d.sp |
+| D1: the zero's capacitor | 0.20 pF from y to vcm: 0.150 pF on y (xcz) and 0.050 pF on g3n (xcx), one 0.20 pF on y in normal mode. The split f_zero / f_pole at tt: +1.11 % (60.530 / 59.864 Hz), within F4's 1.2 %. Chosen between 0.18 pF (+1.05 %; trim_ac worst of 10 at tt 23.43 dB, tone 21.36 dB) and 0.25 pF (+1.26 %; 20.88 and 22.29 dB) | hand runs of tone and trim_ac with 10 tt samples (docs/failures.md, entry 43); sign-off run of 392fc72 |
+| D1: the tone under mismatch | Nominal 25.70 / 21.18 / 33.62 dB. 10 samples: tt 22.29 to 28.35 dB, slow_cold 20.27 to 25.17 dB, fast_hot 25.52 to 35.20 dB: met at every corner (with the stacks: 18.59 dB least at tt, 16.65 dB at slow_cold). The 5 and 20 mV records at tt: 31.247 and 36.415 dB | sign-off run of 392fc72 |
+| D1: the tone's step | The 50 mV attenuation at tt: 25.726 dB (10 us), 25.698 (20 us, the bench's), 25.487 (50 us), 25.538 (100 us) | hand runs (docs/failures.md, entry 45) |
+| D1: the small-signal rows with the zero above the pole | trim_ac: 30 tt samples 21.34 to 31.15 dB; slow_cold 22.60 to 29.62; fast_hot 21.86 to 29.22 (10 each); nominal 31.07 / 26.56 / 27.95 dB. Q at the trimmed code: tt 1.33 to 1.84, slow_cold 1.41 to 1.79, fast_hot 1.47 to 1.76 (1.23 to 1.99 with the stacks) | sign-off run of 392fc72 |
+
+## The count (D2)
+
+| Finding | Result | Run |
+|---|---|---|
+| D2: the nominal count, zero's capacitor all on y | -0.427 / -0.445 / -0.187 %: within the locked 0.5 %, not within the issue's 0.4 % at tt and slow_cold; under samples slow_cold -0.547 % (vin at vcm) and -0.551 % (vin 20 mV from vcm), 3 of 10 each beyond | CI run of 5363954 |
+| D2: the count's terms | compression by the growing swing about -0.25 %, growth -0.09 %, ota_d's mirror node -0.07 %, g1's output conductance -0.01 % at tt (docs/failures.md, entry 44) | analysis, architecture.md F2 |
+| D2: 0.050 pF on g3n | The count rises by Cx / (2 C_y), +0.15 %; normal mode unchanged (trim_ac at tt f_pole 59.864 against 59.868 Hz). Nominal -0.272 / -0.299 / -0.028 %, within 0.4 % at every corner. 10 samples at vin = vcm: tt -0.318 to +0.126 %, slow_cold -0.398 to +0.183 %, fast_hot -0.038 to +0.321 %; vin 20 mV from vcm: tt -0.319 to -0.127 % (8), slow_cold -0.401 to +0.168 %, fast_hot -0.051 to +0.313 %. Swings at the window's end at most 28.2 mV | sign-off run of 392fc72 |
+| D2: the count's step | testmode nominal with the transient's largest step at 25 / 50 (the bench's) / 100 us: tt -0.242 / -0.272 / -0.265 %, slow_cold -0.295 / -0.299 / -0.336 %: the count carries about 0.03 % of numerical spread at 50 us; the step stays 50 us | hand runs on copies of the project |
+| D2: exit | testmode_exit_level 0.17 / 1.71 / 0.29 uV against 1 mV | sign-off run of 392fc72 |
+
+<<MISMATCH>>
 # The Verilog-A model (issue 7)
 
 Runs named in this part:
