@@ -138,11 +138,12 @@ Status, first in the last column:
        sign-off sampled tt only.
      - high
      - Bias redesigned: copies of separate unit instances, long cascoded NMOS units; R2's supply term
-       removed; rows sampled at every corner. The rest: D3, V2.
-     - **Open**: signoff/pending, ``review:R1_pole_sigma`` (sigma(f_pole) <= 1.5 %). Rows
+       removed; rows sampled at every corner; the thick-oxide mirrors (D3, V2).
+     - **Closed.** make mismatch (30 tt samples, trim_ac): sigma(f_pole) at mid code within R1's 1.5 %. Rows
        ``attenuation_60hz_trimmed(_corners)``, ``trim_code_margin(_corners)``, bench trim_ac; bench
-       trim_check; make mismatch. docs/review.md: "make mismatch on the extracted cells"; "Review of the
-       first cut (design-review.md, R1 to R8)"; "The test-mode count's spread found ..." (mirror-area runs).
+       trim_check. docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)",
+       "make mismatch (R1, R3)"; "make mismatch on the extracted cells"; "Review of the first cut
+       (design-review.md, R1 to R8)".
    * - R2
      - At a fixed code the notch follows the supply: copies whose Vds follows vdd feed diodes that do not.
      - high
@@ -154,8 +155,9 @@ Status, first in the last column:
      - medium
      - g3's chain larger (an 8:9 copy of I_t, a 68-unit diode). ota_d's mirror: D3.
      - **Open**: signoff/pending, ``review:R3_q_spread``. Bench trim_ac prints Q; make mismatch.
-       docs/review.md: "make mismatch on the extracted cells"; "Review of the first cut (design-review.md,
-       R1 to R8)"; "The test-mode count's spread found ..." (mirror-area runs).
+       docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "make mismatch
+       (R1, R3)"; "make mismatch on the extracted cells"; "Review of the first cut (design-review.md, R1 to
+       R8)"; "The test-mode count's spread found ..." (mirror-area runs).
    * - R4
      - vin 20 mV from vcm moves the pole and Q after trim; the benches ran vin at vcm only.
      - high
@@ -289,8 +291,8 @@ Status, first in the last column:
      - medium
      - The plan's 40 um2 a side (W 3.2 L 12.6). make size predicts sigma(eps) above the 3.5 % line at every
        corner; the area that meets it puts the mirror pole under its 10 kHz line.
-     - **Open.** signoff/pending, ``budget:ota_mirror_sigma_eps`` and ``review:R1_pole_sigma`` (R1's figure from
-       make mismatch). docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The budget lines (V2, V3, V4)"; docs/failures.md, entry 39.
+     - **Open** as a budget line: signoff/pending, ``budget:ota_mirror_sigma_eps``. What it protects, R1's
+       sigma(f_pole), is met (make mismatch; R1). docs/review.md: "Thick-oxide mirrors, the zero's place and real sources (issue 13)", "The budget lines (V2, V3, V4)"; docs/failures.md, entry 39.
    * - V3
      - ota's sigma(Vos) budget line (1.5 mV) already missed.
      - medium
@@ -316,9 +318,7 @@ Status, first in the last column:
 Notes on the table:
 
 - make mismatch runs trim_ac, offset, testmode, testmode_vin20 and tone at every corner (30 samples); the whole
-  target last ran at commit 562d544, before testmode and tone were among its benches; the testmode part ran again
-  with this issue (docs/review.md, "The sampled tone and count rows (D1, D2)", the count samples run); the tone's
-  30 a corner have not run.
-- "make mismatch" in the table is the make target; where a row cites what it showed, that is docs/review.md's
-  run "make mismatch, extracted" (commit 562d544). "extracted run" is docs/review.md's "Extracted run"
-  (commit 0864c94).
+  target last ran at commit 587eee9, with the thick-oxide mirrors (docs/review.md, "make mismatch (R1, R3)").
+- "make mismatch" in the table is the make target; where a row of this issue cites what it showed, that is the
+  run of 587eee9; older rows cite docs/review.md's run "make mismatch, extracted" (commit 562d544). "extracted
+  run" is docs/review.md's "Extracted run" (commit 0864c94).

@@ -19,9 +19,11 @@ signoff/pending lists what is open. The OTAs' current mirrors are one thick-oxid
 D3), each OTA converging alone with the real bias at every corner (bench cell_op); a 0.20 pF capacitor from y to vcm
 places the zero about 1.1 % above the pole, a quarter of it on g3's inverting input so that y carries it in normal
 mode only; the top carries estimated wiring, and every bench feeds vin and vcm through 100 kohm. With them the 50 mV
-tone and the test-mode count hold at every corner under samples, and the count sits within 0.30 % of the pole
-nominally. Open: the trim DAC's major carry at fast_hot on its limit, design-review R1/R3 where make mismatch shows
-them, F5 at fast_hot by 0.003 dB, budget lines, and CI's time (46 minutes against the 30-minute aim).
+tone and the test-mode count hold at every corner in the sign-off's samples (10 a corner), and the count sits within
+0.30 % of the pole nominally; design-review R1's pole spread is met (1.44 % over 30 tt samples, make mismatch). Open:
+the trim DAC's major carry at fast_hot on its limit; over make mismatch's 30 samples a corner, Q outside R3's band in
+3 to 4 samples a corner, and at slow_cold one tone sample at 19.96 dB and two counts at -0.51 %; F5 at fast_hot by
+0.003 dB; budget lines; and CI's time (past the 30-minute aim).
 
 ## Block diagram
 

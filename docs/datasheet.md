@@ -226,10 +226,21 @@ measured, the worst at each corner:
 | nominal (sign-off run) | -0.272 % | -0.299 % | -0.028 % |
 | vin at vcm, 10 samples (sign-off run) | -0.318 % | -0.398 % | +0.321 % |
 | vin 20 mV from vcm, 10 samples (8 at tt) (sign-off run) | -0.319 % | -0.401 % | +0.313 % |
-<<MM_ALLOWANCE>>
+| vin at vcm, 30 samples (make mismatch of commit 587eee9) | -0.383 % | -0.511 % | +0.321 % |
+| vin 20 mV from vcm, 30 samples (make mismatch of commit 587eee9) | -0.383 % | -0.510 % | +0.313 % |
 
-Every count measured lies within the 0.5 % that the benches allow for it (the trimmed attenuation's budget,
-design-review F4, holds 0.5 % for it).
+Two of make mismatch's 30 slow_cold samples count 0.51 % low, past the 0.5 % that the benches allow for the count
+(the trimmed attenuation's budget, design-review F4, holds 0.5 % for it); a part trimmed by its count there can sit
+0.01 % further from 60 Hz than the benches assume.
+
+## Trim under mismatch
+
+make mismatch of commit 587eee9, 30 samples a corner (docs/review.md, "make mismatch (R1, R3)"): the trimmed 60 Hz
+attenuation 21.33 / 22.62 / 21.16 dB at least (tt / slow_cold / fast_hot); codes 14 to 19, 19 to 25 and 9 to 13, at
+least 12, 6 and 9 codes from the range's ends; sigma(f_pole) at mid code 1.44 / 1.59 / 1.25 %; Q at the trimmed
+code 1.33 to 1.84, 1.29 to 1.85 and 1.38 to 1.79; the untrimmed offset within -5.3 to +3.0 mV; the 50 mV tone
+21.37 / 19.96 / 24.59 dB at least (slow_cold sample 26 under 20 dB by 0.04 dB, at the code the benches take for a
+count reading 0.5 % high; signoff/pending, review:tone_30_samples).
 
 ## Drift once trimmed, supply rejection, input range
 

@@ -584,7 +584,7 @@ Each entry: what failed, why, and what changed. Figures name the run that made t
   77 um2 a side, and the pole then falls to about 6.7 kHz, under the 10 kHz line.
 - **Fix:** none within both lines: the area stays at the plan's 40 um2, which meets the pole (11.7 / 12.2 /
   10.6 kHz) and the node (112 fF against 150 fF). The miss is listed (signoff/pending, budget:ota_mirror_sigma_eps);
-  what it protects, R1's pole spread, is measured by make mismatch (review:R1_pole_sigma).
+  what it protects, R1's pole spread, is measured by make mismatch (docs/review.md, "make mismatch (R1, R3)").
 
 ## 40. ota_d's drawn mirror node over its 20 fF
 - **Failed:** ota_d's mirror node d1 on the extracted cell: 23.7 / 23.3 / 24.6 fF (tt / slow_cold / fast_hot; 1/Z of

@@ -90,7 +90,30 @@ hand run) and the rated tone read 20.36 dB nominal at tt (docs/failures.md, entr
 | D2: the count's step | testmode nominal with the transient's largest step at 25 / 50 (the bench's) / 100 us: tt -0.242 / -0.272 / -0.265 %, slow_cold -0.295 / -0.299 / -0.336 %: the count carries about 0.03 % of numerical spread at 50 us; the step stays 50 us | hand runs on copies of the project |
 | D2: exit | testmode_exit_level 0.17 / 1.71 / 0.29 uV against 1 mV | sign-off run of 392fc72 |
 
-<<MISMATCH>>
+## make mismatch (R1, R3)
+
+make mismatch of commit 587eee9 (2026-12-26, 15:41 to 17:01 UTC, 80 minutes, 616 core-minutes, the machine otherwise idle but for one niced test run):
+30 samples a corner of trim_ac, offset, testmode, testmode_vin20 and tone, every run with a value.
+
+| Finding | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R1: sigma(f_pole) at mid code (each sample's trimmed pole scaled by 64 / (48 + code)); target 1.5 % at tt | **1.44 %** (met) | 1.59 % | 1.25 % |
+| R3: Q at the trimmed code, target 1.3 to 1.7 | 1.330 to 1.839 (3 outside) | 1.288 to 1.853 (4 outside) | 1.375 to 1.794 (3 outside) |
+| trimmed attenuation at 60 Hz (least / median) | 21.33 / 27.06 dB | 22.62 / 26.22 dB | 21.16 / 25.65 dB |
+| trim codes found; least margin to the range's ends | 14 to 19; 12 | 19 to 25; 6 | 9 to 13; 9 |
+| untrimmed offset | -5.09 to +2.82 mV | -5.24 to +2.98 mV | -5.27 to +2.65 mV |
+| the 50 mV tone | 21.37 to 27.53 dB | 19.96 to 25.17 dB (sample 26: 19.956 dB, code 20) | 24.59 to 36.28 dB |
+| the count, vin at vcm | -0.383 to +0.126 % | -0.511 to +0.183 % (samples 12, 29: -0.5112, -0.5025) | -0.077 to +0.321 % |
+| the count, vin 20 mV from vcm | -0.383 to +0.129 % | -0.510 to +0.184 % (samples 12, 29: -0.5104, -0.5024) | -0.077 to +0.313 % |
+| swing at the window's end | 17.0 to 27.8 mV | 17.6 to 31.1 mV (sample 12: 31.1) | 10.2 to 14.9 mV |
+
+With the stacks (make mismatch of 562d544 and the count samples run of eba0ae8): sigma(f_pole) about 3.6 / 4.3 /
+3.2 %, Q 1.23 to 1.99 / 1.18 to 2.08 / 1.27 to 1.90, the count to -0.78 / -1.07 / -0.36 %, 8 to 9 slow_cold samples
+beyond 0.5 %. R1 is met; R3, the count's two slow_cold samples with sample 12's swing, and the tone's slow_cold sample
+26 stand in signoff/pending (review:R3_q_spread, review:testmode_swing_30_samples, review:tone_30_samples). The
+tone's sample 26 misses at code 20, the code the benches take for a count reading 0.5 % high, where its counts read
+low; the CI rows, 10 samples a corner, hold.
+
 # The Verilog-A model (issue 7)
 
 Runs named in this part:
