@@ -5,7 +5,8 @@ chip, on IHP SG13G2 at 1.2 V (sg13_lv devices, and sg13_hv_nmos for the OTAs' cu
 five-transistor OTAs on cap_cmim integrators, biased from a 20 nA PTAT input and trimmed by five static
 pins; a test-mode pin turns the biquad into a slow oscillator at its pole frequency, so a production tester
 counts the frequency instead of sweeping it. A two-stage Miller buffer drives the ADC's 2 pF. The main
-figure: at least 20 dB at 60 Hz after trim, at every corner and under mismatch.
+figure: at least 20 dB at 60 Hz after trim, with the code found at that corner, at every corner and under
+mismatch.
 
 Status: the whole circuit as transistors, every leaf cell drawn and extracted. ota (g1, g2), ota_d (g3), bias, tmsw
 and buf are drawn with gdstk (layout/draw.py), each signed off alone (signoff/ota.toml, ota_d.toml, bias.toml,
@@ -19,11 +20,11 @@ signoff/pending lists what is open. The OTAs' current mirrors are one thick-oxid
 D3), each OTA converging alone with the real bias at every corner (bench cell_op); a 0.20 pF capacitor from y to vcm
 places the zero about 1.1 % above the pole, a quarter of it on g3's inverting input so that y carries it in normal
 mode only; the top carries estimated wiring, and every bench feeds vin and vcm through 100 kohm. With them the 50 mV
-tone and the test-mode count hold at every corner in the sign-off's samples (10 a corner), and the count sits within
-0.30 % of the pole nominally; design-review R1's pole spread is met (1.44 % over 30 tt samples, make mismatch). Open:
-the trim DAC's major carry at fast_hot on its limit; over make mismatch's 30 samples a corner, Q outside R3's band in
-3 to 4 samples a corner, and at slow_cold one tone sample at 19.96 dB and two counts at -0.51 %; F5 at fast_hot by
-0.003 dB; budget lines; and CI's time (past the 30-minute aim).
+tone and the test-mode count (after the tester's kick null) hold at every corner in the sign-off's samples (10 a
+corner), and the count sits within 0.30 % of the pole nominally; design-review R1's pole spread is met (1.44 % over
+30 tt samples, make mismatch). Open: the trim DAC's major carry at fast_hot on its limit; over make mismatch's 30
+samples a corner, Q outside R3's band in 3 to 4 samples a corner, and at slow_cold one tone sample at 19.96 dB and
+two counts at -0.51 %; F5 at fast_hot by 0.003 dB; budget lines; and CI's time (past the 30-minute aim).
 
 ## Block diagram
 

@@ -151,10 +151,10 @@ From the sign-off run of commit 392fc72 in the project tree (`signoff run signof
 
 Rows marked missed stand in signoff/pending with their figures and causes: the trim DAC's major carry at fast_hot
 sits on its limit (1.47 to 1.50 % against 1.487 %, within the operating point's precision; docs/failures.md, entry
-46). The test-mode count and the 50 mV tone hold at every corner under samples, with the thick-oxide mirrors, which
-narrowed the pole's and Q's spreads, and the zero's capacitor (0.20 pF from y to vcm, a quarter of it on g3's
-inverting input so that y carries it in normal mode only; docs/review.md, "Thick-oxide mirrors, the zero's place
-and real sources (issue 13)").
+46). The test-mode count (after the tester's kick null) and the 50 mV tone hold at every corner under samples, with
+the thick-oxide mirrors, which narrowed the pole's and Q's spreads, and the zero's capacitor (0.20 pF from y to vcm,
+a quarter of it on g3's inverting input so that y carries it in normal mode only; docs/review.md, "Thick-oxide
+mirrors, the zero's place and real sources (issue 13)").
 
 ## Trim
 
@@ -211,11 +211,12 @@ count's window; the output is back within 1 mV of its normal-mode level 14.6 / 1
 0.0002 / 0.0017 / 0.0003 mV from it; the largest swing while tm was high, 22.0 / 22.3 / 13.1 mV pk-pk (tt /
 slow_cold / fast_hot).
 
-Under mismatch (sign-off run), at the specification's own entry (vin at vcm, the 1 mV step): -0.318 to +0.126 % at
+Under mismatch (sign-off run), with vin at vcm, after the kick null and the 1 mV step: -0.318 to +0.126 % at
 tt, -0.398 to +0.183 % at slow_cold and -0.038 to +0.321 % at fast_hot (10 samples each); with vin starting 20 mV
 from vcm and the kick null: -0.319 to -0.127 % at tt (8 samples), -0.401 to +0.168 % at slow_cold and -0.051 to
 +0.313 % at fast_hot (10 each). Swings at the window's end 10.2 to 28.2 mV pk-pk. make mismatch's 30 a corner:
-"Trim under mismatch", below.
+"Trim under mismatch", below. Without the kick null, some samples count more than 0.5 % low and end the window above
+30 mV pk-pk, so the tester nulls the kick first.
 
 **The trim's allowance for the count.** The benches pick each sample's code from its AC pole frequency offset by
 0.5 % up and down (notch/trim.py, TEST_ERROR: the locked test-mode limit), and judge the worse code. The counts
@@ -224,9 +225,9 @@ measured, the worst at each corner:
 | entry | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | nominal (sign-off run) | -0.272 % | -0.299 % | -0.028 % |
-| vin at vcm, 10 samples (sign-off run) | -0.318 % | -0.398 % | +0.321 % |
+| vin at vcm, after the kick null, 10 samples (sign-off run) | -0.318 % | -0.398 % | +0.321 % |
 | vin 20 mV from vcm, 10 samples (8 at tt) (sign-off run) | -0.319 % | -0.401 % | +0.313 % |
-| vin at vcm, 30 samples (make mismatch of commit 587eee9) | -0.383 % | -0.511 % | +0.321 % |
+| vin at vcm, after the kick null, 30 samples (make mismatch of commit 587eee9) | -0.383 % | -0.511 % | +0.321 % |
 | vin 20 mV from vcm, 30 samples (make mismatch of commit 587eee9) | -0.383 % | -0.510 % | +0.313 % |
 
 Two of make mismatch's 30 slow_cold samples count 0.51 % low, past the 0.5 % that the benches allow for the count
@@ -244,7 +245,9 @@ count reading 0.5 % high; signoff/pending, review:tone_30_samples).
 
 ## Drift once trimmed, supply rejection, input range
 
-- Trimmed once at tt, 1.2 V, 27 C, then the code held (trim_pvt, sign-off run): the 60 Hz attenuation stays
+- The 20 dB after trim assumes the code found at the part's own supply and temperature. A code found at 1.2 V and
+  27 C and then held is recorded here at tt only, and on a fast die under mismatch it can fall below 20 dB at
+  1.32 V. Trimmed once at tt, 1.2 V, 27 C, then the code held (trim_pvt, sign-off run): the 60 Hz attenuation stays
   26.5 dB or more at 1.08 and 1.32 V (27 C) and at 0 and 70 C (1.2 V), tt process (31.1 dB where it was
   trimmed); the pole moves -0.14 % / +0.11 % at 1.08 / 1.32 V and +0.65 % / -0.57 % at 0 / 70 C. The gm over the
   PTAT current holds the pole to 0.65 % over the 70 C span.
